@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
+PYTHON ?= python3
+
+.PHONY: all test adc-dc trim-drift synth test-rtl test-gate cosim clean
+
+all: synth cosim
+
+synth: build/synth/sar_ctrl.sp
+
+build/synth/sar_ctrl.v: rtl/sar_ctrl.sv tools/synth.ys
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log tools/synth.ys
+
+build/synth/sar_ctrl.sp: build/synth/sar_ctrl.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< $@ \
+		--cells $(CELLS)/spice/sg13g2_stdcell.spice \
+		--liberty $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+test-rtl: rtl/sar_ctrl.sv tests/sar_ctrl_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/sar_ctrl_tb.vvp tests/sar_ctrl_tb.sv rtl/sar_ctrl.sv
+	vvp -n build/rtl/sar_ctrl_tb.vvp | tee build/rtl/sar_ctrl_tb.log
+	grep -q '^failures = 0$$' build/rtl/sar_ctrl_tb.log
+
+# the kit models carry ifnone edge paths that Icarus does not support, and it says so once per cell
+test-gate: build/synth/sar_ctrl.v tests/sar_ctrl_tb.sv
+	mkdir -p build/gate
+	iverilog -g2012 -s sar_ctrl_tb -o build/gate/sar_ctrl_tb.vvp \
+		tests/sar_ctrl_tb.sv build/synth/sar_ctrl.v $(CELL_MODELS) 2> build/gate/iverilog.log \
+		|| { cat build/gate/iverilog.log; exit 1; }
+	vvp -n build/gate/sar_ctrl_tb.vvp | tee build/gate/sar_ctrl_tb.log
+	grep -q '^failures = 0$$' build/gate/sar_ctrl_tb.log
+
+# d_cosim reads the time unit of the top module, and the netlist has none of its own
+cosim: build/cosim/sar_ctrl.vvp
+
+build/cosim/sar_ctrl.vvp: build/synth/sar_ctrl.v
+	mkdir -p build/cosim
+	echo '`timescale 1ns / 10ps' > build/cosim/timescale.v
+	iverilog -g2012 -s sar_ctrl -o $@ \
+		build/cosim/timescale.v build/synth/sar_ctrl.v $(CELL_MODELS) 2> build/cosim/iverilog.log \
+		|| { cat build/cosim/iverilog.log; exit 1; }
+
+clean:
+	rm -rf build
+
+# the main job: the whole converter at the typical corner
+adc-dc: synth cosim
+	signoff sim signoff/shale_split.toml adc_dc --corner tt
+
+test: synth cosim test-rtl test-gate
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/shale_split.toml

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Whole-circuit DC bench of shale-split: reset, calibration and eight DC conversions."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from adc_measure import (LSB, MeasureError, cal_cycles, conversions, crossings, ideal_code,  # noqa: E402
+                         mean_power, worst_error)
+
+PERIOD = 1.0 / 600e3
+EDGE = 5e-9
+RESET_RELEASE = 1.7e-6
+STEP = "10n"
+
+# code centres, plus the two points that drive the lsb node hardest
+POINTS = [-0.9375, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
+          (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, 0.9375]
+
+# inputs change in the middle of the conversion before the one that samples them
+CHANGE_ORIGIN = 92.5e-6
+SLOT = 12 * PERIOD
+
+STDCELLS = "{}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PROBES = ["clk", "rst_n", "done", "cal_done", *(f"code{bit}" for bit in range(9, -1, -1)),
+          "xadc.top_en", "xadc.topp", "xadc.topn", "xadc.lsbp", "xadc.lsbn"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"adc_dc: {name} is not set")
+    return value
+
+
+def change_times():
+    return [CHANGE_ORIGIN + index * SLOT for index in range(1, len(POINTS))]
+
+
+def input_wave(vcm, sign):
+    points = [(0.0, POINTS[0])]
+    for change, before, after in zip(change_times(), POINTS, POINTS[1:]):
+        points += [(change - EDGE, before), (change, after)]
+    return " ".join(f"{moment:.6e} {vcm + sign * vid / 2:.6f}" for moment, vid in points)
+
+
+def input_at(moment):
+    value = POINTS[0]
+    for change, vid in zip(change_times(), POINTS[1:]):
+        if moment >= change:
+            value = vid
+    return value
+
+
+def deck(controller, stop, data, vdd, vref, vcm, options=""):
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    stdcells = STDCELLS.format(environment("PDK_ROOT"))
+    vectors = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vrefsource) i(vcmsource)"
+    loads = "\n".join(f"cload{bit} code{bit} 0 10f" for bit in range(10))
+    return f"""* shale-split dc conversions
+.include "{header}"
+.include "{netlist}"
+.include "{stdcells}"
+.include "{ROOT}/circuits/shale_split.sp"
+.include "{controller}"
+{options}
+
+* supplies and references through the bench's source resistance
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vrefsource vref_source 0 {vref}
+rref vref_source vref 1k
+vcmsource vcm_source 0 {vcm}
+rcm vcm_source vcm 1k
+
+* differential input, 1 kOhm a side
+vinpsource vinp_source 0 pwl({input_wave(vcm, +1)})
+rinp vinp_source vinp 1k
+vinnsource vinn_source 0 pwl({input_wave(vcm, -1)})
+rinn vinn_source vinn 1k
+
+* clock and reset with real edges
+vclksource clk_source 0 pulse(0 {vdd} {PERIOD / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+rclk clk_source clk 1k
+vrstsource rst_source 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + EDGE:.6e} {vdd})
+rrst rst_source rst_n 1k
+
+xadc vinp vinn vref vcm clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cal_done vdd vss
++ shale_split
+
+* outputs
+{loads}
+cdone done 0 10f
+ccal cal_done 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {vectors}
+tran {STEP} {stop:.6e}
+wrdata {data} {vectors}
+.endc
+"""
+
+
+def start(name, text, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return name, time.monotonic(), log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(run, folder):
+    name, started, log, process = run
+    process.wait()
+    log.close()
+    seconds = time.monotonic() - started
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+              or "simulation(s) aborted" in line]
+    if process.returncode != 0 or failed:
+        sys.exit(f"adc_dc: ngspice failed on {name} ({failed[:2] or process.returncode}); see {folder / name}.log")
+    print(f"adc_dc: {name} at {os.environ.get('SIGNOFF_CORNER', '?')} took {seconds:.0f} s", file=sys.stderr)
+    return seconds
+
+
+def load(path):
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    table = numpy.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names for {table.shape[1]} columns")
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--controller", choices=["cosim", "transistor"], default="cosim")
+    parser.add_argument("--power", choices=["auto", "yes", "no"], default="auto")
+    parser.add_argument("--slice", type=float, default=0.0, help="only time a transient of this many seconds")
+    arguments = parser.parse_args()
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    vref = float(environment("SIGNOFF_VREF"))
+    vcm = float(environment("SIGNOFF_VCM"))
+    transistor = str(ROOT / "build/synth/sar_ctrl.sp")
+    cosim = str(ROOT / "benches/sar_ctrl_cosim.sp")
+    for needed in (transistor, cosim, ROOT / "build/cosim/sar_ctrl.vvp"):
+        if not Path(needed).is_file():
+            sys.exit(f"adc_dc: {needed} is missing; run make first")
+
+    # the cosim model names its program relative to the run folder
+    link = folder / "sar_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/cosim/sar_ctrl.vvp")
+
+    if arguments.slice:
+        seconds = finish(start("slice", deck(transistor, arguments.slice, folder / "slice.dat", vdd, vref, vcm), folder), folder)
+        print(f"slice_seconds = {seconds:.1f}")
+        return
+
+    # the power deck runs the controller on transistors, so it is by far the longer and starts first
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    power = arguments.power == "yes" or arguments.power == "auto" and corner == "tt"
+    if power:
+        power_stop = CHANGE_ORIGIN + SLOT + 2 * SLOT - 5 * PERIOD
+        # ngspice's default tolerance is enough for a mean current and halves the time of this deck
+        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, ".option reltol=1e-3"), folder)
+    controller = transistor if arguments.controller == "transistor" else cosim
+    stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
+    finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
+
+    try:
+        waves = load(folder / "conversions.dat")
+        found = conversions(waves, vdd)
+        codes, errors = [], []
+        changes = change_times()
+        for sample, code in found:
+            # a conversion whose tracking window holds an input step is not one of the eight points
+            if any(sample - 3 * PERIOD < change <= sample for change in changes):
+                continue
+            vid = input_at(sample)
+            codes.append((vid, code))
+            errors.append(abs(code - ideal_code(vid)))
+        seen = sorted({vid for vid, _ in codes})
+        if len(seen) != len(POINTS):
+            raise MeasureError(f"{len(seen)} of {len(POINTS)} inputs converted cleanly; the schedule misses the controller's timing")
+        for vid, code in codes:
+            print(f"adc_dc: vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
+        print(f"code_error_lsb = {worst_error(errors)}")
+        print(f"cal_cycles = {cal_cycles(waves, vdd)}")
+        settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
+        for node in ("topp", "topn", "lsbp", "lsbn"):
+            trace = waves[f"v(xadc.{node})"][settled]
+            print(f"{node}_min_v = {trace.min():.4f}")
+            print(f"{node}_max_v = {trace.max():.4f}")
+    except MeasureError as error:
+        sys.exit(f"adc_dc: {error}")
+
+    if power:
+        finish(power_run, folder)
+        try:
+            waves = load(folder / "power.dat")
+            print(f"power_uw = {mean_power(waves, vdd, vref, vcm) * 1e6:.4f}")
+        except MeasureError as error:
+            sys.exit(f"adc_dc: {error}")
+
+
+if __name__ == "__main__":
+    main()

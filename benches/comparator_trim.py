@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+HALF_LSB = 0.977e-3
+# trtol 1, 2 and 3 and steps from 0.2 ns to 10 ns put the tt offset in the same 0.016 mV bin,
+# while the default trtol of 7 moves it by 0.25 mV
+TIME_STEP = "10n"
+TRTOL = 2
+
+# The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
+# evaluation to read the decision and set the next input. The comparator decides within about
+# 80 ns at slow_cold, and a 60 ns reset settles the inputs behind 1 kOhm and 0.85 pF to far below
+# 0.02 mV, so the system's 1.667 us cycle is kept only for the energy and delay transient.
+SEARCH_PERIOD = 300e-9
+SEARCH_DELAY = 50e-9
+SEARCH_HIGH = 225e-9
+SYSTEM_PERIOD = 1666.67e-9
+SYSTEM_HIGH = 828.33e-9
+EDGE = 5e-9
+READ_BEFORE_FALL = 15e-9
+
+WIDE_SPAN = 16e-3
+WIDE_HALVINGS = 11
+NEAR_SPAN = 1e-3
+NEAR_HALVINGS = 7
+END_SPAN = 4e-3
+END_HALVINGS = 9
+
+FIGURES = (
+    "offset_untrimmed_mv",
+    "offset_trimmed_mv",
+    "trim_word",
+    "trim_step_mv",
+    "trim_range_mv",
+    "carry_step_mv",
+    "energy_pj",
+    "decision_ns",
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck_text(header, netlist, vdd):
+    bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
+    complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
+    lines = [
+        "comparator_trim: comparator with both trim arrays, offset and trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELLS}",
+        f".option trtol={TRTOL}",
+        "",
+        "* supplies",
+        "vsup vdd 0 {vdd}",
+        "vcomp vddc 0 {vdd}",
+        "vtrim vddt 0 {vdd}",
+        "",
+        "* vcm and the dac top nodes",
+        "vcmsource vcm 0 {vcm}",
+        "vdiffp drivep vcm dc 0",
+        "vdiffn driven vcm dc 0",
+        "rinp drivep inp 1k",
+        "rinn driven inn 1k",
+        "ctopp inp vcm 0.85p",
+        "ctopn inn vcm 0.85p",
+        "",
+        "* clock",
+        "vclock clocksource 0 pulse(0 {vdd} 50n 5n 5n 225n 300n)",
+        "rclock clocksource clockin 1k",
+        "xclock clk clockin vdd 0 sg13g2_buf_2",
+        "",
+        "* device under test",
+        "xcomp inp inn clk outp outn ia ib vddc 0 comparator",
+        f"xtrima ia {bits} vddt 0 trim_array",
+        f"xtrimb ib {complements} vddt 0 trim_array",
+        "",
+        "* trim word",
+    ]
+    for bit in range(5, -1, -1):
+        lines += [
+            f"vbit{bit} bit{bit} 0 dc 0",
+            f"vinverse{bit} inverse{bit} 0 dc {{vdd}}",
+            f"xinva{bit} ta{bit} inverse{bit} vdd 0 sg13g2_inv_1",
+            f"xinvb{bit} tb{bit} bit{bit} vdd 0 sg13g2_inv_1",
+        ]
+    lines += [
+        "",
+        "* controller inputs",
+        "* an inv_1 input stands in for the flop's d input, which it exceeds in gate area;",
+        "* two dfrbp_1 cells would double the device count and the run time",
+        "xloadp loadp outp vdd 0 sg13g2_inv_1",
+        "xloadn loadn outn vdd 0 sg13g2_inv_1",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def clock_pulse(high, period):
+    return f"alter @vclock[pulse] = [ 0 $&supply {SEARCH_DELAY} {EDGE} {EDGE} {high} {period} ]"
+
+
+def set_word(word_vector):
+    lines = [f"let rest = {word_vector}"]
+    for bit in range(5, -1, -1):
+        lines += [
+            f"let level = floor(rest / {2 ** bit})",
+            f"let rest = rest - {2 ** bit} * level",
+            "let level = level * supply",
+            "let inverse = supply - level",
+            f"alter vbit{bit} dc = $&level",
+            f"alter vinverse{bit} dc = $&inverse",
+        ]
+    return lines
+
+
+def set_input(input_vector):
+    return [
+        f"let halfp = {input_vector} / 2",
+        f"let halfn = -{input_vector} / 2",
+        "alter vdiffp dc = $&halfp",
+        "alter vdiffn dc = $&halfn",
+    ]
+
+
+def next_cycle():
+    return [
+        "let readout = readout + cycle",
+        "delete all",
+        "stop when time > $&readout",
+        "resume",
+    ]
+
+
+def read_decision():
+    # the latch nodes are checked as well as the outputs, because the sr latch would
+    # otherwise pass on the previous decision when the latch failed to resolve
+    return [
+        "let last = length(time) - 1",
+        "let swing = v(outp)[last] - v(outn)[last]",
+        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+        "let decision = swing gt 0",
+        "let agree = (split gt 0) eq decision",
+        "if abs(swing) lt 0.5 * supply",
+        "  echo UNRESOLVED output",
+        "end",
+        "if abs(split) lt 0.5 * supply",
+        "  echo UNRESOLVED latch",
+        "end",
+        "if agree eq 0",
+        "  echo UNRESOLVED sign",
+        "end",
+    ]
+
+
+def decide(input_vector):
+    return set_input(input_vector) + next_cycle() + read_decision()
+
+
+def bisection(center, span, halvings):
+    return [
+        f"let low = {center} - {span}",
+        f"let high = {center} + {span}",
+        "let lowstart = low",
+        "let highstart = high",
+        "let step = 0",
+        f"while step lt {halvings}",
+        "let middle = (low + high) / 2",
+    ] + decide("middle") + [
+        "if decision",
+        "  let high = middle",
+        "else",
+        "  let low = middle",
+        "end",
+        "let step = step + 1",
+        "end",
+        "let edge = (low eq lowstart) or (high eq highstart)",
+    ]
+
+
+def offset_search(label, word, center="0", span=WIDE_SPAN, halvings=WIDE_HALVINGS):
+    lines = [f"let word = {word}"] + set_word("word")
+    lines += bisection(center, span, halvings)
+    if span != WIDE_SPAN:
+        # a narrow window that missed falls back to the wide one
+        lines += ["if edge"] + bisection("0", WIDE_SPAN, WIDE_HALVINGS) + ["end"]
+    lines += [
+        "if edge",
+        f"  echo BOUND {label}",
+        "end",
+        "let offset = (low + high) / 2",
+        f"let offset_{label} = offset",
+        f"echo RESULT offset_{label} $&offset",
+    ]
+    return lines
+
+
+def trim_search():
+    lines = ["let found = 0"]
+    for bit in range(5, -1, -1):
+        lines += [f"let trial = found + {2 ** bit}"] + set_word("trial")
+        lines += ["let zero = 0"] + decide("zero")
+        lines += ["if decision", "  let found = trial", "end"]
+    lines += ["echo RESULT trim_word $&found"]
+    return lines
+
+
+def search_start(temp=None):
+    lines = [f"option temp = {temp}"] if temp is not None else []
+    return lines + [
+        clock_pulse(SEARCH_HIGH, SEARCH_PERIOD),
+        f"let cycle = {SEARCH_PERIOD}",
+        f"let readout = {SEARCH_DELAY + EDGE + SEARCH_HIGH - READ_BEFORE_FALL}",
+        "save v(outp) v(outn) v(xcomp.lp) v(xcomp.ln)",
+        "stop when time > $&readout",
+        f"tran {TIME_STEP} 1",
+    ]
+
+
+def search_end(*kept):
+    lines = ["delete all", "set run = $curplot", "setplot const"]
+    lines += [f"let {name} = {{$run}}.{name}" for name in kept]
+    return lines + ["destroy $run"]
+
+
+def timed_cycles():
+    # one cycle at +0.5 lsb from the trimmed offset, then one at -0.5 lsb on the system clock;
+    # the second cycle, reset phase included, gives the energy of a decision that toggles the outputs
+    first_readout = SEARCH_DELAY + EDGE + SYSTEM_HIGH - READ_BEFORE_FALL
+    first_fall = SEARCH_DELAY + EDGE + SYSTEM_HIGH
+    second_fall = first_fall + SYSTEM_PERIOD
+    return [
+        clock_pulse(SYSTEM_HIGH, SYSTEM_PERIOD),
+    ] + set_word("found") + [
+        f"let plus = offset_trimmed + {HALF_LSB}",
+        f"let minus = offset_trimmed - {HALF_LSB}",
+    ] + set_input("plus") + [
+        "save v(clk) v(xcomp.setp) v(xcomp.setn) vcomp#branch",
+        f"stop when time > {first_readout}",
+        f"tran {TIME_STEP} {second_fall + 20e-9}",
+    ] + set_input("minus") + [
+        "delete all",
+        "resume",
+        "meas tran rise_plus when v(clk) = halfsupply rise=1",
+        "meas tran set_plus when v(xcomp.setp) = halfsupply rise=1",
+        "meas tran rise_minus when v(clk) = halfsupply rise=2",
+        "meas tran set_minus when v(xcomp.setn) = halfsupply rise=1",
+        f"meas tran charge integ i(vcomp) from={first_fall} to={second_fall}",
+        "let delay_plus = set_plus - rise_plus",
+        "let delay_minus = set_minus - rise_minus",
+        "let energy = -charge * supply",
+        "echo RESULT delay_plus $&delay_plus",
+        "echo RESULT delay_minus $&delay_minus",
+        "echo RESULT energy $&energy",
+    ]
+
+
+def control_text(vdd, trim_temp=None, hold_temp=None):
+    lines = [
+        ".control",
+        "set noaskquit",
+        f"let supply = {vdd}",
+        "let halfsupply = supply / 2",
+    ]
+    if trim_temp is not None:
+        lines += search_start(trim_temp) + trim_search()
+        lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS) + search_end("found")
+        lines += search_start(hold_temp) + offset_search("held", "found") + search_end()
+    else:
+        lines += search_start() + offset_search("t31", 31)
+        lines += trim_search()
+        lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS)
+        lines += offset_search("t32", 32, "offset_t31", NEAR_SPAN, NEAR_HALVINGS)
+        lines += ["let stride = 31 * (offset_t32 - offset_t31)"]
+        lines += offset_search("t0", 0, "offset_t31 - stride", END_SPAN, END_HALVINGS)
+        lines += ["let stride = (offset_t31 - offset_t0) * 32 / 31"]
+        lines += offset_search("t63", 63, "offset_t31 + stride", NEAR_SPAN * 2, NEAR_HALVINGS + 1)
+        lines += search_end("found", "offset_trimmed") + timed_cycles()
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def analysis_temps(text):
+    return [float(value) for value in re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.MULTILINE)]
+
+
+def parse_log(text):
+    if "DONE" not in text.split():
+        raise BenchError("ngspice stopped before the end of the control block")
+    for marker in ("UNRESOLVED", "BOUND"):
+        if re.search(rf"^{marker}\b", text, re.MULTILINE):
+            raise BenchError(f"comparator decision failed ({marker.lower()})")
+    if re.search(r"^\s*Error|failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
+        raise BenchError("ngspice reported an error")
+    results = {}
+    for line in text.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"unreadable result line: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise BenchError(f"unreadable result line: {line!r}") from None
+        if fields[1] in results:
+            raise BenchError(f"result {fields[1]} printed twice")
+        results[fields[1]] = value
+    return results
+
+
+def need(results, *names):
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise BenchError("missing results: " + ", ".join(missing))
+    return [results[name] for name in names]
+
+
+def checked_word(word):
+    if word != int(word) or not 0 <= word <= 63:
+        raise BenchError(f"trim word {word} out of range")
+    return int(word)
+
+
+def figures(results):
+    low, below, above, high, word, trimmed = need(
+        results, "offset_t0", "offset_t31", "offset_t32", "offset_t63", "trim_word", "offset_trimmed")
+    delay_plus, delay_minus, energy = need(results, "delay_plus", "delay_minus", "energy")
+    return {
+        "offset_untrimmed_mv": abs(below + above) / 2 * 1e3,
+        "offset_trimmed_mv": abs(trimmed) * 1e3,
+        "trim_word": checked_word(word),
+        "trim_step_mv": (high - low) / 63 * 1e3,
+        "trim_range_mv": (high - low) / 2 * 1e3,
+        "carry_step_mv": (above - below) * 1e3,
+        "energy_pj": energy * 1e12,
+        "decision_ns": max(delay_plus, delay_minus) * 1e9,
+    }
+
+
+def held_figures(results, temps, trim_temp, hold_temp):
+    # ngspice prints the temperature of every analysis, which shows that the word was
+    # really found at one temperature and measured at the other
+    if not temps or any(abs(temp - trim_temp) > 1e-6 for temp in temps[:-1]) or abs(temps[-1] - hold_temp) > 1e-6:
+        raise BenchError(f"analysis temperatures {temps} do not match {trim_temp} and {hold_temp}")
+    word, trimmed, held = need(results, "trim_word", "offset_trimmed", "offset_held")
+    return {
+        "trim_word": checked_word(word),
+        "offset_trimmed_mv": abs(trimmed) * 1e3,
+        "offset_held_mv": abs(held) * 1e3,
+    }
+
+
+def run_deck(directory, name, text):
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                                 stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hold-from", type=float, metavar="CELSIUS",
+                        help="trim at this temperature, then measure at the corner's own with the word held")
+    options = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        directory.mkdir(parents=True, exist_ok=True)
+        deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd)
+        if options.hold_from is None:
+            log = run_deck(directory, "comparator_trim", deck + control_text(vdd))
+            values = figures(parse_log(log))
+        else:
+            control = control_text(vdd, trim_temp=options.hold_from, hold_temp=temp)
+            log = run_deck(directory, "comparator_hold", deck + control)
+            values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp)
+    except (KeyError, ValueError, OSError, BenchError) as error:
+        print(f"comparator_trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

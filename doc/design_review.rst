@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design work began, against the specification alone, by working concrete cases through it. A second reading of the plan later added three cases (R2-1 to R2-3). Every accepted finding changed the design, and each is covered by the test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With both segments sampling, at +0.9375 V the LSB top node would swing about 0.4 V beyond either rail and lose charge through the top switch.
+     - fatal
+     - Only the MSB segment and its sampling unit (32 units) sample. The LSB plates sit at vcm while tracking and the termination unit is tied to vcm.
+     - adc_dc converts +0.9375 V and -0.9375 V at every corner and prints the minimum and maximum of topp, topn, lsbp and lsbn (``*_min_v``, ``*_max_v``).
+   * - DR-2
+     - A switched tail puts the input pair in strong inversion at fast_hot, so the trim step grows 3 to 6 times from slow_cold and either range or step fails.
+     - serious
+     - Wide input pair in weak inversion at every corner, current-limited clocked tail, and trim units of kit capacitors whose step does not follow the threshold.
+     - comparator_trim prints ``trim_step_mv`` and ``trim_range_mv`` at every corner and seed.
+   * - DR-3
+     - A sign-only search stops within a whole step, and the 31-to-32 carry widens that step under unit mismatch.
+     - serious
+     - Step of at most 0.4 mV at fast_hot, unit mismatch of at most 2 %, and majority votes on the trim decisions.
+     - comparator_trim prints ``carry_step_mv`` for each seed. tests/sar_ctrl_tb.sv checks that a minority of flipped decisions leaves the trim word unchanged.
+   * - DR-4
+     - An unsynchronized reset release, a stale latch or unsettled top nodes after a reset during a conversion set the trim MSB wrongly, and a shared register would publish the trim word as a code.
+     - serious
+     - Asynchronous assert and two-flop synchronized release, two settling cycles and one discarded comparison, the trim word in its own register, and done only after a whole conversion that began after cal_done.
+     - tests/sar_ctrl_tb.sv releases reset near both sides of a clock edge, resets mid-conversion and mid-calibration, and fails on any unknown output after reset. adc_dc calibrates from a reset at every corner.
+   * - DR-5
+     - The controller on transistors makes a 280 us transient take 20 to 40 minutes a corner, and power must still come from adc_dc.
+     - serious
+     - A 10 us slice is timed first. The DC points run with the controller's gates in Icarus through d_cosim and the kit cells that drive the analog blocks on transistors. A second deck in adc_dc measures power at tt with the controller on transistors.
+     - doc/notes/simulation-time.md records the slice and corner times with the runs that made them. .ci/run prints its total time.
+   * - DR-6
+     - At slow_cold a gate passing 0.5 V has no overdrive, so the sampling and vcm switches conduct in weak inversion.
+     - minor
+     - The sampling, top and mid switches are sized to settle in weak inversion at slow_cold.
+     - adc_dc at slow_cold, and the settling decks in benches/unit at slow_cold.
+   * - R2-1
+     - One noisy decision on trim bits 5 to 3 at a multiple of 8 can leave about 1.1 mV of offset, which the later majority votes can't undo.
+     - serious
+     - Every trim bit takes the majority of nine decisions. Calibration takes 60 cycles against the limit of 64.
+     - tests/sar_ctrl_tb.sv checks the 60-cycle sequence and the vote on every bit. adc_dc prints ``cal_cycles`` at every corner.
+   * - R2-2
+     - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
+     - serious
+     - Not built yet. The drawn array must be extracted in CI before the models configuration runs, adc_dc and the model must take their weights from that extraction, and both must fail when it is missing.
+     - Listed as open in signoff/pending (sar_cdac-extracted-weights).
+   * - R2-3
+     - The trim correction follows kT/q while the offset it cancels does not, so a part trimmed cold and then warmed can drift past 0.977 mV without a reset.
+     - serious
+     - The trim is held across temperature in a comparator_trim run, and the datasheet states the temperature change after which rst_n must be pulsed to recalibrate.
+     - ``make trim-drift`` and doc/notes/trim-drift.md.

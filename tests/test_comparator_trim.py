@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import comparator_trim as bench  # noqa: E402
+
+
+def log_with(results, tail="DONE\n"):
+    lines = [f"RESULT {name} {value}" for name, value in results.items()]
+    return "\n".join(["Initial Transient Solution"] + lines) + "\n" + tail
+
+
+KNOWN = {
+    "offset_t31": -1.0e-3,
+    "offset_t32": -0.6e-3,
+    "offset_t0": -12.0e-3,
+    "offset_t63": 13.2e-3,
+    "trim_word": 34,
+    "offset_trimmed": -0.25e-3,
+    "delay_plus": 40e-9,
+    "delay_minus": 55e-9,
+    "energy": 0.20e-12,
+}
+
+
+def test_known_answer():
+    values = bench.figures(bench.parse_log(log_with(KNOWN)))
+    assert values["offset_untrimmed_mv"] == pytest.approx(0.8)
+    assert values["offset_trimmed_mv"] == pytest.approx(0.25)
+    assert values["trim_word"] == 34
+    assert values["trim_step_mv"] == pytest.approx(0.4)
+    assert values["trim_range_mv"] == pytest.approx(12.6)
+    assert values["carry_step_mv"] == pytest.approx(0.4)
+    assert values["energy_pj"] == pytest.approx(0.20)
+    assert values["decision_ns"] == pytest.approx(55)
+
+
+def test_carry_step_keeps_its_sign():
+    swapped = dict(KNOWN, offset_t31=-0.6e-3, offset_t32=-1.0e-3)
+    assert bench.figures(bench.parse_log(log_with(swapped)))["carry_step_mv"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("first, second", [(40e-9, 55e-9), (55e-9, 40e-9)])
+def test_delay_takes_the_worst(first, second):
+    values = bench.figures(bench.parse_log(log_with(dict(KNOWN, delay_plus=first, delay_minus=second))))
+    assert values["decision_ns"] == pytest.approx(55)
+
+
+def test_trim_search_direction():
+    text = bench.control_text(1.2)
+    trial = text.index("let trial = found + 32")
+    keep = text.index("let found = trial", trial)
+    assert "if decision" in text[trial:keep]
+    assert text.index("let trial = found + 16") > keep
+
+
+def test_offset_search_direction():
+    lines = bench.offset_search("t31", 31)
+    narrow = lines.index("  let high = middle")
+    assert lines[narrow - 1] == "if decision"
+    assert lines[narrow + 2] == "  let low = middle"
+
+
+def test_narrow_search_falls_back_to_wide():
+    lines = bench.offset_search("t32", 32, "offset_t31", bench.NEAR_SPAN, bench.NEAR_HALVINGS)
+    assert lines.count("let edge = (low eq lowstart) or (high eq highstart)") == 2
+    assert f"let low = 0 - {bench.WIDE_SPAN}" in lines
+    assert lines.index("  echo BOUND t32") > lines.index(f"let low = 0 - {bench.WIDE_SPAN}")
+
+
+def test_search_resolution():
+    for span, halvings in ((bench.WIDE_SPAN, bench.WIDE_HALVINGS), (bench.NEAR_SPAN, bench.NEAR_HALVINGS),
+                           (bench.END_SPAN, bench.END_HALVINGS), (2 * bench.NEAR_SPAN, bench.NEAR_HALVINGS + 1)):
+        assert 2 * span / 2 ** halvings <= 0.02e-3
+
+
+HOLD = {"trim_word": 30, "offset_trimmed": 0.1e-3, "offset_held": -0.7e-3}
+
+
+def test_held_figures():
+    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0)
+    assert values == {"trim_word": 30, "offset_trimmed_mv": pytest.approx(0.1), "offset_held_mv": pytest.approx(0.7)}
+
+
+@pytest.mark.parametrize("temps", [[], [27.0, 85.0], [-20.0, 27.0], [85.0, -20.0]])
+def test_held_temperature_mismatch_fails(temps):
+    with pytest.raises(bench.BenchError):
+        bench.held_figures(bench.parse_log(log_with(HOLD)), temps, -20.0, 85.0)
+
+
+def test_analysis_temps():
+    text = "Doing analysis at TEMP = -20.000000 and TNOM = 27.000000\nRESULT x 1\nDoing analysis at TEMP = 85.000000 and TNOM = 27.000000\n"
+    assert bench.analysis_temps(text) == [-20.0, 85.0]
+
+
+def test_missing_result_fails():
+    partial = {key: value for key, value in KNOWN.items() if key != "offset_t63"}
+    with pytest.raises(bench.BenchError):
+        bench.figures(bench.parse_log(log_with(partial)))
+
+
+def test_garbled_result_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(log_with(KNOWN).replace("RESULT trim_word 34", "RESULT trim_word 3x4"))
+
+
+def test_unfinished_log_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(log_with(KNOWN, tail=""))
+
+
+def test_empty_log_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log("")
+
+
+@pytest.mark.parametrize("marker", ["UNRESOLVED latch", "UNRESOLVED output", "BOUND t31"])
+def test_failed_decision_fails(marker):
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(log_with(KNOWN, tail=f"{marker}\nDONE\n"))
+
+
+def test_simulator_error_fails():
+    text = log_with(KNOWN, tail="doAnalyses: TRAN:  Timestep too small; time = 9.5e-08\nDONE\n")
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(text)
+
+
+def test_failed_measure_fails():
+    text = log_with(KNOWN, tail=" meas tran latched when v(xcomp.setp)=0.6 rise=1 failed!\nDONE\n")
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(text)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) != 0
+    assert " = " not in capsys.readouterr().out
