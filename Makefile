@@ -49,9 +49,9 @@ build/cosim/sar_ctrl.vvp: build/synth/sar_ctrl.v
 clean:
 	rm -rf build
 
-# the main job: the whole converter at the typical corner
+# the main job: the whole converter at the typical corner, with the power deck (about two hours)
 adc-dc: synth cosim
-	signoff sim signoff/shale_split.toml adc_dc --corner tt
+	signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes
 
 test: synth cosim test-rtl test-gate
 	$(PYTHON) -m pytest -q tests

@@ -102,11 +102,13 @@ xadc vinp vinn vref vcm clk rst_n code9 code8 code7 code6 code5 code4 code3 code
 cdone done 0 10f
 ccal cal_done 0 10f
 
+* the converter powers up from zero with reset asserted, because at fast_hot the operating point
+* of the gates in d_cosim and the comparator's latch never settles and ngspice repeats it without end
 .control
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran {STEP} {stop:.6e}
+tran {STEP} {stop:.6e} uic
 wrdata {data} {vectors}
 .endc
 """
@@ -148,7 +150,7 @@ def load(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--controller", choices=["cosim", "transistor"], default="cosim")
-    parser.add_argument("--power", choices=["auto", "yes", "no"], default="auto")
+    parser.add_argument("--power", choices=["yes", "no"], default="no")
     parser.add_argument("--slice", type=float, default=0.0, help="only time a transient of this many seconds")
     arguments = parser.parse_args()
 
@@ -173,12 +175,11 @@ def main():
         return
 
     # the power deck runs the controller on transistors, so it is by far the longer and starts first
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    power = arguments.power == "yes" or arguments.power == "auto" and corner == "tt"
+    power = arguments.power == "yes"
     if power:
         power_stop = CHANGE_ORIGIN + SLOT + 2 * SLOT - 5 * PERIOD
-        # ngspice's default tolerance is enough for a mean current and halves the time of this deck
-        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, ".option reltol=1e-3"), folder)
+        # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
+        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, ".option trtol=1"), folder)
     controller = transistor if arguments.controller == "transistor" else cosim
     stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
     finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
