@@ -53,6 +53,13 @@ clean:
 adc-dc: synth cosim
 	signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes
 
+# trim word held across the temperature range, the rows' 20 mismatch samples at the typical process
+trim-drift:
+	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=85 \
+		-D hold=--hold-from=-20 --out build/trim-drift/warmed
+	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
+		-D hold=--hold-from=85 --out build/trim-drift/cooled
+
 test: synth cosim test-rtl test-gate
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/shale_split.toml

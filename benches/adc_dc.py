@@ -22,6 +22,15 @@ EDGE = 5e-9
 RESET_RELEASE = 1.7e-6
 STEP = "10n"
 
+# ngspice stops some whole-circuit transients with "timestep too small" a few tens of nanoseconds
+# after a comparator decision, and which abstol lets a run complete differs from corner to corner
+# (doc/notes/comparator-decisions.md). The conversions deck runs at the first abstol, and a run that
+# stops that way runs again at the next; the bench prints how many reruns it took. Every abstol
+# here is far below the microamperes that the figures are made of.
+ABSTOLS = (1e-10, 1e-12, 1e-9)
+# without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
+GATE_OPTIONS = ".option trtol=1"
+
 # code centres, plus the two points that drive the lsb node hardest
 POINTS = [-0.9375, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
           (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, 0.9375]
@@ -61,7 +70,7 @@ def input_at(moment):
     return value
 
 
-def deck(controller, stop, data, vdd, vref, vcm, options=""):
+def deck(controller, stop, data, vdd, vref, vcm, options="", abstol=ABSTOLS[0]):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     stdcells = STDCELLS.format(environment("PDK_ROOT"))
     vectors = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vrefsource) i(vcmsource)"
@@ -72,6 +81,7 @@ def deck(controller, stop, data, vdd, vref, vcm, options=""):
 .include "{stdcells}"
 .include "{ROOT}/circuits/shale_split.sp"
 .include "{controller}"
+.option abstol={abstol:g}
 {options}
 
 * supplies and references through the bench's source resistance
@@ -131,9 +141,9 @@ def finish(run, folder):
               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
               or "simulation(s) aborted" in line]
     if process.returncode != 0 or failed:
-        sys.exit(f"adc_dc: ngspice failed on {name} ({failed[:2] or process.returncode}); see {folder / name}.log")
+        return f"adc_dc: ngspice failed on {name} ({failed[:2] or process.returncode}); see {folder / name}.log"
     print(f"adc_dc: {name} at {os.environ.get('SIGNOFF_CORNER', '?')} took {seconds:.0f} s", file=sys.stderr)
-    return seconds
+    return None
 
 
 def load(path):
@@ -170,20 +180,46 @@ def main():
     link.symlink_to(ROOT / "build/cosim/sar_ctrl.vvp")
 
     if arguments.slice:
-        seconds = finish(start("slice", deck(transistor, arguments.slice, folder / "slice.dat", vdd, vref, vcm), folder), folder)
-        print(f"slice_seconds = {seconds:.1f}")
+        started = time.monotonic()
+        failure = finish(start("slice", deck(transistor, arguments.slice, folder / "slice.dat", vdd, vref, vcm, GATE_OPTIONS), folder), folder)
+        if failure:
+            sys.exit(failure)
+        print(f"slice_seconds = {time.monotonic() - started:.1f}")
         return
 
     # the power deck runs the controller on transistors, so it is by far the longer and starts first
     power = arguments.power == "yes"
     if power:
         power_stop = CHANGE_ORIGIN + SLOT + 2 * SLOT - 5 * PERIOD
-        # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
-        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, ".option trtol=1"), folder)
+        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, GATE_OPTIONS), folder)
     controller = transistor if arguments.controller == "transistor" else cosim
     stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
-    finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
+    for reruns, abstol in enumerate(ABSTOLS):
+        name = f"conversions_{reruns}" if reruns else "conversions"
+        text = deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm, abstol=abstol)
+        failure = finish(start(name, text, folder), folder)
+        if not (failure and "timestep too small" in failure.lower()):
+            break
+        print(f"{failure}; stopped early at abstol {abstol:g}", file=sys.stderr)
+    if not failure:
+        failure = measure_conversions(folder, vdd)
+        print(f"reruns = {reruns}")
 
+    # the power deck is waited for and measured even when the conversions failed
+    if power:
+        power_failure = finish(power_run, folder)
+        if not power_failure:
+            try:
+                print(f"power_uw = {mean_power(load(folder / 'power.dat'), vdd, vref, vcm) * 1e6:.4f}")
+            except MeasureError as error:
+                power_failure = f"adc_dc: {error}"
+        failure = failure or power_failure
+    if failure:
+        sys.exit(failure)
+
+
+def measure_conversions(folder, vdd):
+    """Prints the conversion figures, or returns what stopped them."""
     try:
         waves = load(folder / "conversions.dat")
         found = conversions(waves, vdd)
@@ -209,15 +245,8 @@ def main():
             print(f"{node}_min_v = {trace.min():.4f}")
             print(f"{node}_max_v = {trace.max():.4f}")
     except MeasureError as error:
-        sys.exit(f"adc_dc: {error}")
-
-    if power:
-        finish(power_run, folder)
-        try:
-            waves = load(folder / "power.dat")
-            print(f"power_uw = {mean_power(waves, vdd, vref, vcm) * 1e6:.4f}")
-        except MeasureError as error:
-            sys.exit(f"adc_dc: {error}")
+        return f"adc_dc: {error}"
+    return None
 
 
 if __name__ == "__main__":

@@ -12,6 +12,12 @@ HALF_LSB = 0.977e-3
 # while the default trtol of 7 moves it by 0.25 mV
 TIME_STEP = "10n"
 TRTOL = 2
+# abstol is 10 pA because inp and inn carry only the pair's gate leakage of about 6 pA
+ABSTOL = 1e-11
+# ngspice stops some runs with "timestep too small" at a fast edge inside the comparator, and a
+# run stopped at one abstol completes at another. The same deck then runs again at these, and
+# on the seeds that completed at more than one the offsets agreed to the last printed digit
+RETRY_ABSTOLS = (1e-9, 1e-10)
 
 # The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
 # evaluation to read the decision and set the next input. The comparator decides within about
@@ -48,7 +54,7 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd):
+def deck_text(header, netlist, vdd, abstol=ABSTOL):
     bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
     complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
     lines = [
@@ -56,7 +62,7 @@ def deck_text(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
-        f".option trtol={TRTOL}",
+        f".option trtol={TRTOL} abstol={abstol:g}",
         "",
         "* supplies",
         "vsup vdd 0 {vdd}",
@@ -94,8 +100,8 @@ def deck_text(header, netlist, vdd):
     lines += [
         "",
         "* controller inputs",
-        "* an inv_1 input stands in for the flop's d input, which it exceeds in gate area;",
-        "* two dfrbp_1 cells would double the device count and the run time",
+        "* an inv_1 input stands in for the d input of the controller's dfrbpq_1 flop, which has less",
+        "* gate area. two dfrbpq_1 cells nearly doubled the run time",
         "xloadp loadp outp vdd 0 sg13g2_inv_1",
         "xloadn loadn outn vdd 0 sg13g2_inv_1",
         "",
@@ -294,11 +300,12 @@ def analysis_temps(text):
 def parse_log(text):
     if "DONE" not in text.split():
         raise BenchError("ngspice stopped before the end of the control block")
+    # an aborted transient leaves stale decisions behind, so the simulator's own error is named first
+    if re.search(r"^\s*Error|failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
+        raise BenchError("ngspice reported an error")
     for marker in ("UNRESOLVED", "BOUND"):
         if re.search(rf"^{marker}\b", text, re.MULTILINE):
             raise BenchError(f"comparator decision failed ({marker.lower()})")
-    if re.search(r"^\s*Error|failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
-        raise BenchError("ngspice reported an error")
     results = {}
     for line in text.splitlines():
         if not line.startswith("RESULT"):
@@ -346,15 +353,18 @@ def figures(results):
 
 
 def held_figures(results, temps, trim_temp, hold_temp):
-    # ngspice prints the temperature of every analysis, which shows that the word was
+    # ngspice prints the temperature at every start and resume, which shows that the word was
     # really found at one temperature and measured at the other
-    if not temps or any(abs(temp - trim_temp) > 1e-6 for temp in temps[:-1]) or abs(temps[-1] - hold_temp) > 1e-6:
+    switch = next((index for index, temp in enumerate(temps) if abs(temp - trim_temp) > 1e-6), len(temps))
+    if switch == 0 or switch == len(temps) or any(abs(temp - hold_temp) > 1e-6 for temp in temps[switch:]):
         raise BenchError(f"analysis temperatures {temps} do not match {trim_temp} and {hold_temp}")
     word, trimmed, held = need(results, "trim_word", "offset_trimmed", "offset_held")
     return {
         "trim_word": checked_word(word),
         "offset_trimmed_mv": abs(trimmed) * 1e3,
         "offset_held_mv": abs(held) * 1e3,
+        # signed: how far the offset moved with the word held, from one temperature to the other
+        "offset_drift_mv": (held - trimmed) * 1e3,
     }
 
 
@@ -371,6 +381,21 @@ def run_deck(directory, name, text):
     return text
 
 
+def stopped_early(text):
+    return re.search(r"[Tt]imestep too small", text) is not None
+
+
+def run_with_retries(directory, name, header, netlist, vdd, control, parse):
+    """Runs the deck, and again at each retry abstol while ngspice stops it with timestep too small.
+    Returns the parsed figures and the number of reruns."""
+    for reruns, abstol in enumerate((ABSTOL,) + RETRY_ABSTOLS):
+        log = run_deck(directory, f"{name}_{reruns}" if reruns else name,
+                       deck_text(header, netlist, vdd, abstol) + control)
+        if not stopped_early(log) or reruns == len(RETRY_ABSTOLS):
+            return parse(log), reruns
+    raise AssertionError("unreachable")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--hold-from", type=float, metavar="CELSIUS",
@@ -383,14 +408,16 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         directory.mkdir(parents=True, exist_ok=True)
-        deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd)
+        header, netlist = os.path.abspath(header), os.path.abspath(netlist)
         if options.hold_from is None:
-            log = run_deck(directory, "comparator_trim", deck + control_text(vdd))
-            values = figures(parse_log(log))
+            values, reruns = run_with_retries(directory, "comparator_trim", header, netlist, vdd,
+                                              control_text(vdd), lambda log: figures(parse_log(log)))
         else:
             control = control_text(vdd, trim_temp=options.hold_from, hold_temp=temp)
-            log = run_deck(directory, "comparator_hold", deck + control)
-            values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp)
+            values, reruns = run_with_retries(
+                directory, "comparator_hold", header, netlist, vdd, control,
+                lambda log: held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp))
+        values["reruns"] = reruns
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"comparator_trim: {error}", file=sys.stderr)
         return 1

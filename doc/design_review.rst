@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, against the specification alone, by working concrete cases through it. A second reading of the plan later added three cases (R2-1 to R2-3). Every accepted finding changed the design, and each is covered by the test or run named beside it.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. Each finding below changed the design, except R2-2, whose part is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1

@@ -81,10 +81,17 @@ HOLD = {"trim_word": 30, "offset_trimmed": 0.1e-3, "offset_held": -0.7e-3}
 
 def test_held_figures():
     values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0)
-    assert values == {"trim_word": 30, "offset_trimmed_mv": pytest.approx(0.1), "offset_held_mv": pytest.approx(0.7)}
+    assert values == {"trim_word": 30, "offset_trimmed_mv": pytest.approx(0.1), "offset_held_mv": pytest.approx(0.7),
+                      "offset_drift_mv": pytest.approx(-0.8)}
 
 
-@pytest.mark.parametrize("temps", [[], [27.0, 85.0], [-20.0, 27.0], [85.0, -20.0]])
+def test_held_figures_across_resumes():
+    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0] * 14 + [85.0] * 12, -20.0, 85.0)
+    assert values["offset_held_mv"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("temps", [[], [27.0, 85.0], [-20.0, 27.0], [85.0, -20.0], [-20.0, -20.0],
+                                   [-20.0, 85.0, -20.0], [-20.0, 85.0, 27.0]])
 def test_held_temperature_mismatch_fails(temps):
     with pytest.raises(bench.BenchError):
         bench.held_figures(bench.parse_log(log_with(HOLD)), temps, -20.0, 85.0)
@@ -139,3 +146,42 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) != 0
     assert " = " not in capsys.readouterr().out
+
+
+STOPPED = log_with(KNOWN, tail="doAnalyses: TRAN:  Timestep too small; time = 9.5e-08\nDONE\n")
+
+
+def fake_runs(monkeypatch, logs):
+    decks = []
+
+    def run_deck(directory, name, text):
+        decks.append(text)
+        return logs[len(decks) - 1]
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    return decks
+
+
+def parse(log):
+    return bench.figures(bench.parse_log(log))
+
+
+def test_stopped_run_is_repeated_at_the_next_abstol(monkeypatch):
+    decks = fake_runs(monkeypatch, [STOPPED, log_with(KNOWN)])
+    values, reruns = bench.run_with_retries(Path("."), "comparator_trim", "h", "n", 1.2, "", parse)
+    assert reruns == 1
+    assert values["offset_trimmed_mv"] == pytest.approx(0.25)
+    assert "abstol=1e-11" in decks[0] and "abstol=1e-09" in decks[1]
+
+
+def test_run_stopped_at_every_abstol_fails(monkeypatch):
+    decks = fake_runs(monkeypatch, [STOPPED] * 3)
+    with pytest.raises(bench.BenchError):
+        bench.run_with_retries(Path("."), "comparator_trim", "h", "n", 1.2, "", parse)
+    assert len(decks) == 3
+
+
+def test_other_failures_are_not_repeated(monkeypatch):
+    decks = fake_runs(monkeypatch, [log_with(KNOWN, tail="BOUND t31\nDONE\n")])
+    with pytest.raises(bench.BenchError):
+        bench.run_with_retries(Path("."), "comparator_trim", "h", "n", 1.2, "", parse)
+    assert len(decks) == 1

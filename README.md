@@ -1,0 +1,83 @@
+# shale-split
+
+Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for a wearable biopotential chip. It converts a differential input of ±1.0 V around vcm = 0.5 V from a 1.2 V supply, with vref = 1.0 V. A bridge-split capacitive DAC with Vcm-based switching samples the input on its bottom plates, a PMOS-input dynamic comparator resolves one bit per cycle of the 600 kHz clock, and a SystemVerilog controller runs both the twelve-cycle conversion and the comparator's offset trim at power-up.
+
+```
+ vinp ──1k──┬── sample_switch x6 ──┐                      ┌── top_switch x2 ── vcm
+            │                      │  sar_cdac (p side)   │
+            │          bit_driver ─┤  MSB 16 8 4 2 1 s ───┼── topp ──┐
+            │          x10         │  bridge              │          │ inn
+            │                      │  LSB 8 4 2 1 t ──────┴── lsbp   │
+            │                                                       comparator ── comp ──┐
+ vinn ──1k── same on the n side ──────────────────────────── topn ──┘ inp   │ ia  ib     │
+                                                                      trim_array x2      │
+ clk, rst_n ──► sar_ctrl (synthesised sg13g2 cells) ◄───────────────────────────────────┘
+                  │ up, dn, mid, samp_en, top_en, comp_clk, trim ──► kit buffers ──► switches and drivers
+                  └──► code[9:0], done, cal_done
+```
+
+## Results
+
+Every figure below comes from schematic transistors (sg13_lv devices and cap_cmim, with estimated wire loads on the array), not from a drawn layout. The real-number model is not built yet, so no figure comes from it. Each was made on 2026-12-24 by the run named beside it; `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+| --- | --- | --- | --- | --- | --- |
+| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc, conversions deck (slow_cold completed at its second abstol) |
+| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | adc_dc |
+| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.069 to 0.922 V | 0.067 to 0.927 V | 0.070 to 0.919 V | adc_dc |
+| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.056 to 0.965 V | 0.056 to 0.958 V | 0.055 to 0.963 V | adc_dc |
+| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open | | | adc_dc power deck, `make adc-dc` only (see signoff/pending) |
+| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | 0.258 mV | 0.336 mV | comparator_trim |
+| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV | 2.23 mV | comparator_trim |
+| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV | 0.384 to 0.388 mV | comparator_trim |
+| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.56 to 8.60 mV | 12.09 to 12.21 mV | comparator_trim |
+| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV | 0.242 to 0.398 mV | comparator_trim |
+| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.288 to 0.311 pJ | 0.508 to 0.542 pJ | comparator_trim |
+| Comparator decision time | | 50 to 56 ns | 107 to 121 ns | 27 to 32 ns | comparator_trim |
+| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed, 0.836 mV cooled | | | `make trim-drift`, tt process at 1.2 V |
+
+The slow_cold comparator_trim figures come from the sweep with reruns (up to one a sample), the tt and fast_hot figures from sweeps in which no run stopped early. The trim word follows temperature by at most 7.7 uV per degree over the 20 samples (doc/notes/trim-drift.md), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
+
+## Blocks
+
+| Cell | File | Content |
+| --- | --- | --- |
+| sar_cdac | circuits/sar_cdac.sp (typed out by tools/write_sar_cdac.py) | both sides of the split array: MSB segment of 16, 8, 4, 2, 1 units and a sampling unit, LSB segment of 8, 4, 2, 1 units and a termination unit, bridge of (16 Cu + Cp_lsb) / 15, unit 4 um x 4 um cap_cmim, estimated wire loads |
+| sample_switch | circuits/sample_switch.sp | transmission gate from vinp or vinn to an MSB-segment bottom plate, 12 instances |
+| bit_driver | circuits/bit_driver.sp | three-level driver of one bottom plate (vref, vcm or ground, or open while the plate tracks), 20 instances |
+| top_switch | circuits/top_switch.sp | switch from a top node to vcm, 4 instances |
+| comparator | circuits/comparator.sp | PMOS-input integrating preamp with a clocked tail, latch and SR output latch, no static current |
+| trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
+| sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells | conversion and power-up trim search |
+
+circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
+
+The top switch is an NMOS on the top node in series with a PMOS on the vcm side rather than a transmission gate. A transmission gate leaked 3.07 mV of droop over the ten floating cycles at fast_hot against a budget of 0.49 mV, and the series pair leaks 0.37 mV (benches/unit/top_switch.sp, see doc/notes/top-switch-leakage.md).
+
+## Timing
+
+A conversion takes twelve cycles of the 600 kHz clock. The top switches open at the falling edge of the second cycle, which is the sampling instant. The comparator decides in the second half of cycles 3 to 12, and the code register loads at the rising edge that starts the next conversion, when done is high for one cycle. After reset is released, calibration takes 60 cycles: two for the reset synchronizer, two for the top nodes to settle, one discarded comparison, nine decisions for each of the six trim bits, of which the majority is kept, and one cycle in which the word is held. cal_done rises at the end of that cycle, and the first conversion starts on the same edge. done rises only after a whole conversion that began after cal_done.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| vref, vcm | analog in | 1.0 V and 0.5 V references |
+| vinp, vinn | analog in | differential input, ±1.0 V full scale around vcm |
+| clk | in | 600 kHz clock |
+| rst_n | in | asynchronous active-low reset, released through a two-flop synchronizer; calibration starts on release. Pulse it to recalibrate after the die temperature has moved by more than 50 C since the last calibration |
+| code[9:0] | out | offset-binary code, clip(floor((vinp - vinn) / LSB) + 512, 0, 1023) with LSB = 1.953 mV |
+| done | out | high for one cycle when code is new |
+| cal_done | out | high from the end of calibration until the next reset |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
+
+From a fresh clone:
+
+| Command | What it runs |
+| --- | --- |
+| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration, eight DC conversions and the power deck) |
+| `make test` | the tests: the controller's testbench on RTL and gates, the measurement tests, and `signoff run signoff/shale_split.toml` |
+
+`.ci/run` installs the Python packages and runs `make test`, then prints signoff/pending and its own run time.
