@@ -22,14 +22,16 @@ EDGE = 5e-9
 RESET_RELEASE = 1.7e-6
 STEP = "10n"
 
-# ngspice stops some whole-circuit transients with "timestep too small" a few tens of nanoseconds
-# after a comparator decision, and which abstol lets a run complete differs from corner to corner
-# (doc/notes/comparator-decisions.md). The conversions deck runs at the first abstol, and a run that
-# stops that way runs again at the next; the bench prints how many reruns it took. Every abstol
-# here is far below the microamperes that the figures are made of.
-ABSTOLS = (1e-10, 1e-12, 1e-9)
+# At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
+# voltage limiting, and ngspice then stops with "timestep too small". With the Sparse solver no
+# abstol let the conversions complete at all three corners; with KLU at 100 pA they did
+# (doc/notes/comparator-decisions.md).
+SOLVER_OPTIONS = ".option abstol=1e-10 klu"
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
 GATE_OPTIONS = ".option trtol=1"
+# with the controller on transistors ngspice found no initial time point when the supplies started at
+# their full level, so those decks ramp the supplies, references and inputs from zero, reset asserted
+RAMP = 200e-9
 
 # code centres, plus the two points that drive the lsb node hardest
 POINTS = [-0.9375, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
@@ -55,11 +57,18 @@ def change_times():
     return [CHANGE_ORIGIN + index * SLOT for index in range(1, len(POINTS))]
 
 
-def input_wave(vcm, sign):
-    points = [(0.0, POINTS[0])]
+def input_wave(vcm, sign, ramp):
+    levels = [(0.0, vcm + sign * POINTS[0] / 2)]
     for change, before, after in zip(change_times(), POINTS, POINTS[1:]):
-        points += [(change - EDGE, before), (change, after)]
-    return " ".join(f"{moment:.6e} {vcm + sign * vid / 2:.6f}" for moment, vid in points)
+        levels += [(change - EDGE, vcm + sign * before / 2), (change, vcm + sign * after / 2)]
+    if ramp:
+        levels[0] = (ramp, levels[0][1])
+        levels.insert(0, (0.0, 0.0))
+    return " ".join(f"{moment:.6e} {level:.6f}" for moment, level in levels)
+
+
+def source(level, ramp):
+    return f"pwl(0 0 {ramp:.6e} {level})" if ramp else f"{level}"
 
 
 def input_at(moment):
@@ -70,7 +79,7 @@ def input_at(moment):
     return value
 
 
-def deck(controller, stop, data, vdd, vref, vcm, options="", abstol=ABSTOLS[0]):
+def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     stdcells = STDCELLS.format(environment("PDK_ROOT"))
     vectors = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vrefsource) i(vcmsource)"
@@ -81,21 +90,21 @@ def deck(controller, stop, data, vdd, vref, vcm, options="", abstol=ABSTOLS[0]):
 .include "{stdcells}"
 .include "{ROOT}/circuits/shale_split.sp"
 .include "{controller}"
-.option abstol={abstol:g}
+{SOLVER_OPTIONS}
 {options}
 
 * supplies and references through the bench's source resistance
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {source(vdd, ramp)}
 vground vss 0 0
-vrefsource vref_source 0 {vref}
+vrefsource vref_source 0 {source(vref, ramp)}
 rref vref_source vref 1k
-vcmsource vcm_source 0 {vcm}
+vcmsource vcm_source 0 {source(vcm, ramp)}
 rcm vcm_source vcm 1k
 
 * differential input, 1 kOhm a side
-vinpsource vinp_source 0 pwl({input_wave(vcm, +1)})
+vinpsource vinp_source 0 pwl({input_wave(vcm, +1, ramp)})
 rinp vinp_source vinp 1k
-vinnsource vinn_source 0 pwl({input_wave(vcm, -1)})
+vinnsource vinn_source 0 pwl({input_wave(vcm, -1, ramp)})
 rinn vinn_source vinn 1k
 
 * clock and reset with real edges
@@ -181,7 +190,8 @@ def main():
 
     if arguments.slice:
         started = time.monotonic()
-        failure = finish(start("slice", deck(transistor, arguments.slice, folder / "slice.dat", vdd, vref, vcm, GATE_OPTIONS), folder), folder)
+        failure = finish(start("slice", deck(transistor, arguments.slice, folder / "slice.dat", vdd, vref, vcm,
+                                             GATE_OPTIONS, RAMP), folder), folder)
         if failure:
             sys.exit(failure)
         print(f"slice_seconds = {time.monotonic() - started:.1f}")
@@ -191,19 +201,13 @@ def main():
     power = arguments.power == "yes"
     if power:
         power_stop = CHANGE_ORIGIN + SLOT + 2 * SLOT - 5 * PERIOD
-        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm, GATE_OPTIONS), folder)
+        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm,
+                                        GATE_OPTIONS, RAMP), folder)
     controller = transistor if arguments.controller == "transistor" else cosim
     stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
-    for reruns, abstol in enumerate(ABSTOLS):
-        name = f"conversions_{reruns}" if reruns else "conversions"
-        text = deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm, abstol=abstol)
-        failure = finish(start(name, text, folder), folder)
-        if not (failure and "timestep too small" in failure.lower()):
-            break
-        print(f"{failure}; stopped early at abstol {abstol:g}", file=sys.stderr)
+    failure = finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
     if not failure:
         failure = measure_conversions(folder, vdd)
-        print(f"reruns = {reruns}")
 
     # the power deck is waited for and measured even when the conversions failed
     if power:

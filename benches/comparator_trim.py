@@ -14,10 +14,9 @@ TIME_STEP = "10n"
 TRTOL = 2
 # abstol is 10 pA because inp and inn carry only the pair's gate leakage of about 6 pA
 ABSTOL = 1e-11
-# ngspice stops some runs with "timestep too small" at a fast edge inside the comparator, and a
-# run stopped at one abstol completes at another. The same deck then runs again at these, and
-# on the seeds that completed at more than one the offsets agreed to the last printed digit
-RETRY_ABSTOLS = (1e-9, 1e-10)
+# At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
+# voltage limiting, and ngspice then stops with "timestep too small". At slow_cold 3 of the 20
+# samples stop so with the default Sparse solver and 6 with KLU (doc/notes/comparator-decisions.md).
 
 # The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
 # evaluation to read the decision and set the next input. The comparator decides within about
@@ -54,7 +53,7 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd, abstol=ABSTOL):
+def deck_text(header, netlist, vdd):
     bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
     complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
     lines = [
@@ -62,7 +61,7 @@ def deck_text(header, netlist, vdd, abstol=ABSTOL):
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
-        f".option trtol={TRTOL} abstol={abstol:g}",
+        f".option trtol={TRTOL} abstol={ABSTOL:g}",
         "",
         "* supplies",
         "vsup vdd 0 {vdd}",
@@ -381,21 +380,6 @@ def run_deck(directory, name, text):
     return text
 
 
-def stopped_early(text):
-    return re.search(r"[Tt]imestep too small", text) is not None
-
-
-def run_with_retries(directory, name, header, netlist, vdd, control, parse):
-    """Runs the deck, and again at each retry abstol while ngspice stops it with timestep too small.
-    Returns the parsed figures and the number of reruns."""
-    for reruns, abstol in enumerate((ABSTOL,) + RETRY_ABSTOLS):
-        log = run_deck(directory, f"{name}_{reruns}" if reruns else name,
-                       deck_text(header, netlist, vdd, abstol) + control)
-        if not stopped_early(log) or reruns == len(RETRY_ABSTOLS):
-            return parse(log), reruns
-    raise AssertionError("unreachable")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--hold-from", type=float, metavar="CELSIUS",
@@ -408,16 +392,14 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         directory.mkdir(parents=True, exist_ok=True)
-        header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+        deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd)
         if options.hold_from is None:
-            values, reruns = run_with_retries(directory, "comparator_trim", header, netlist, vdd,
-                                              control_text(vdd), lambda log: figures(parse_log(log)))
+            log = run_deck(directory, "comparator_trim", deck + control_text(vdd))
+            values = figures(parse_log(log))
         else:
             control = control_text(vdd, trim_temp=options.hold_from, hold_temp=temp)
-            values, reruns = run_with_retries(
-                directory, "comparator_hold", header, netlist, vdd, control,
-                lambda log: held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp))
-        values["reruns"] = reruns
+            log = run_deck(directory, "comparator_hold", deck + control)
+            values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp)
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"comparator_trim: {error}", file=sys.stderr)
         return 1

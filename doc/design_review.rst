@@ -36,7 +36,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The controller on transistors makes a 280 us transient take 20 to 40 minutes a corner, and power must still come from adc_dc.
      - serious
      - A 10 us slice is timed first. The DC points run with the controller's gates in Icarus through d_cosim and the kit cells that drive the analog blocks on transistors. A second deck in adc_dc measures power at tt with the controller on transistors.
-     - doc/notes/simulation-time.md records the slice and corner times with the runs that made them. .ci/run prints its total time.
+     - The note "Simulation time of the whole circuit" in doc/notes records the slice and corner times with the runs that made them. .ci/run prints its total time.
    * - DR-6
      - At slow_cold a gate passing 0.5 V has no overdrive, so the sampling and vcm switches conduct in weak inversion.
      - minor
@@ -46,7 +46,7 @@ The design review of the plan worked concrete cases through it against the speci
      - One noisy decision on trim bits 5 to 3 at a multiple of 8 can leave about 1.1 mV of offset, which the later majority votes can't undo.
      - serious
      - Every trim bit takes the majority of nine decisions. Calibration takes 60 cycles against the limit of 64.
-     - tests/sar_ctrl_tb.sv checks the 60-cycle sequence and the vote on every bit. adc_dc prints ``cal_cycles`` at every corner.
+     - tests/sar_ctrl_tb.sv flips four of the nine decisions on trim bit 5 (the first among them) and on bits 3 and 1 and checks that the word is kept, flips five and checks that it is not, and counts 60 cycles. No transient shows noise, so no simulation on transistors covers this case. adc_dc prints ``cal_cycles`` at every corner.
    * - R2-2
      - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
      - serious
@@ -55,5 +55,5 @@ The design review of the plan worked concrete cases through it against the speci
    * - R2-3
      - The trim correction follows kT/q while the offset it cancels does not, so a part trimmed cold and then warmed can drift past 0.977 mV without a reset.
      - serious
-     - The trim is held across temperature in a comparator_trim run, and the datasheet states the temperature change after which rst_n must be pulsed to recalibrate.
-     - ``make trim-drift`` and doc/notes/trim-drift.md.
+     - comparator_trim can hold the word found at one temperature and measure at another. Over the 20 mismatch samples at tt (19 when cooled, where ngspice stopped one sample early) the held offset moved by at most 0.81 mV over 105 C and stayed within 0.836 mV, so the README's port table asks for an rst_n pulse after the die temperature has moved by more than 50 C since the last calibration.
+     - ``make trim-drift`` and the note "Trim word held across temperature" in doc/notes.

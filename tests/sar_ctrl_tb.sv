@@ -155,8 +155,13 @@ module sar_ctrl_tb;
     cal_fires = 0;
   end
 
+  // t lies at an edge or up to EDGE_TOL after it
+  function automatic bit near(input realtime t, input realtime edge_time);
+    return t - edge_time <= EDGE_TOL && t >= edge_time;
+  endfunction
+
   function automatic bit at(input realtime edge_time);
-    return ($realtime - edge_time) <= EDGE_TOL && ($realtime - edge_time) >= 0.0;
+    return near($realtime, edge_time);
   endfunction
 
   always @(posedge cal_done) begin
@@ -187,10 +192,10 @@ module sar_ctrl_tb;
     t = $realtime;
     v = top_en;
     #0.001;
-    if (v === 1'b1 && !(t - last_rise <= EDGE_TOL && t >= last_rise) && !(t - last_reset <= EDGE_TOL && t >= last_reset))
+    if (v === 1'b1 && !near(t, last_rise) && !near(t, last_reset))
       fail("top_en rose off a rising clock edge");
     if (v === 1'b0) begin
-      if (!(t - last_fall <= EDGE_TOL && t >= last_fall)) fail("top_en fell off a falling clock edge");
+      if (!near(t, last_fall)) fail("top_en fell off a falling clock edge");
       if (cycle != 1) fail($sformatf("top_en fell in cycle %0d", cycle));
     end
   end
@@ -199,7 +204,7 @@ module sar_ctrl_tb;
     realtime t;
     t = $realtime;
     #0.001;
-    if (!(t - last_rise <= EDGE_TOL && t >= last_rise) && !(t - last_reset <= EDGE_TOL && t >= last_reset))
+    if (!near(t, last_rise) && !near(t, last_reset))
       fail("samp_en moved off a rising clock edge");
   end
 
@@ -209,8 +214,8 @@ module sar_ctrl_tb;
     t = $realtime;
     v = comp_clk;
     #0.001;
-    if (v === 1'b1 && !(t - last_fall <= EDGE_TOL && t >= last_fall)) fail("comp_clk rose off a falling clock edge");
-    if (v === 1'b0 && !(t - last_rise <= EDGE_TOL && t >= last_rise) && !(t - last_reset <= EDGE_TOL && t >= last_reset))
+    if (v === 1'b1 && !near(t, last_fall)) fail("comp_clk rose off a falling clock edge");
+    if (v === 1'b0 && !near(t, last_rise) && !near(t, last_reset))
       fail("comp_clk fell off a rising clock edge");
   end
 
@@ -220,7 +225,7 @@ module sar_ctrl_tb;
     #1;
     done_count++;
     if (done_rise < cal_rise + 12 * PERIOD - EDGE_TOL) fail("done before cal_done plus one whole conversion");
-    if (!(done_rise - last_rise <= EDGE_TOL && done_rise >= last_rise)) fail("done rose off a rising clock edge");
+    if (!near(done_rise, last_rise)) fail("done rose off a rising clock edge");
     if (expected_codes.size() == 0) fail("done without a sampled input");
     else begin
       expected = expected_codes.pop_front();
@@ -400,9 +405,12 @@ module sar_ctrl_tb;
     calibrate(2.3, 3, 9'b100001011, -2);
     calibrate(2.3, 3, 9'b011110010, 2);
     calibrate(-6.6, 1, 9'b000001111, 2);
+
+    // four wrong decisions on the trim msb, the first among them
+    calibrate(0.35, 5, 9'b110100001, -1);
     wait_codes(2);
 
-    if (cal_count != 10) fail($sformatf("%0d calibrations finished, expected 10", cal_count));
+    if (cal_count != 11) fail($sformatf("%0d calibrations finished, expected 11", cal_count));
     failures += reset_unknown_outputs;
     $display("codes = %0d", done_count);
     $display("calibrations = %0d", cal_count);

@@ -18,25 +18,25 @@ Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for
 
 ## Results
 
-Every figure below comes from schematic transistors (sg13_lv devices and cap_cmim, with estimated wire loads on the array), not from a drawn layout. The real-number model is not built yet, so no figure comes from it. Each was made on 2026-12-24 by the run named beside it; `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
+Every figure below comes from schematic transistors (sg13_lv devices and cap_cmim, with estimated wire loads on the array), not from a drawn layout. The real-number model is not built yet, so no figure comes from it. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`, and each figure names its run and date. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc, conversions deck (slow_cold completed at its second abstol) |
-| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | adc_dc |
-| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.069 to 0.922 V | 0.067 to 0.927 V | 0.070 to 0.919 V | adc_dc |
-| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.056 to 0.965 V | 0.056 to 0.958 V | 0.055 to 0.963 V | adc_dc |
-| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open | | | adc_dc power deck, `make adc-dc` only (see signoff/pending) |
-| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | 0.258 mV | 0.336 mV | comparator_trim |
-| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV | 2.23 mV | comparator_trim |
-| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV | 0.384 to 0.388 mV | comparator_trim |
-| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.56 to 8.60 mV | 12.09 to 12.21 mV | comparator_trim |
-| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV | 0.242 to 0.398 mV | comparator_trim |
-| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.288 to 0.311 pJ | 0.508 to 0.542 pJ | comparator_trim |
-| Comparator decision time | | 50 to 56 ns | 107 to 121 ns | 27 to 32 ns | comparator_trim |
-| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed, 0.836 mV cooled | | | `make trim-drift`, tt process at 1.2 V |
+| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc conversions deck, `signoff sim ... --corner C`, 2026-12-25 |
+| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | adc_dc, same runs |
+| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.069 to 0.922 V | 0.067 to 0.927 V | 0.070 to 0.919 V | adc_dc, same runs |
+| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.056 to 0.965 V | 0.056 to 0.958 V | 0.055 to 0.963 V | adc_dc, same runs |
+| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open: no figure yet with the present comparator | | | adc_dc power deck, `signoff sim ... adc_dc --corner tt -D power=yes`, 2026-12-25 |
+| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | open: 0.258 mV over 17 of 20 samples | 0.336 mV | comparator_trim: tt in `signoff run` of 2026-12-24, slow_cold and fast_hot by `signoff sim ... --corner C --samples 20` on 2026-12-25 |
+| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | comparator_trim, same runs |
+| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | comparator_trim, same runs |
+| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | comparator_trim, same runs |
+| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV (17 of 20) | 0.242 to 0.398 mV | comparator_trim, same runs |
+| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.293 to 0.311 pJ (17 of 20) | 0.508 to 0.542 pJ | comparator_trim, same runs |
+| Comparator decision time | | 50 to 56 ns | 111 to 121 ns (17 of 20) | 27 to 32 ns | comparator_trim, same runs |
+| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed (20 of 20), 0.836 mV cooled (19 of 20: sample 19 stopped early) | | | `make trim-drift`, tt process at 1.2 V, 2026-12-25 |
 
-The slow_cold comparator_trim figures come from the sweep with reruns (up to one a sample), the tt and fast_hot figures from sweeps in which no run stopped early. The trim word follows temperature by at most 7.7 uV per degree over the 20 samples (doc/notes/trim-drift.md), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
+At slow_cold ngspice stops 3 of the 20 comparator_trim samples (8, 13 and 15) with "timestep too small" after a Newton run-away in the OSDI device models. Five solver settings were run and none completed all 20 (note "Comparator decisions in ngspice" in doc/notes), so offset_trimmed at slow_cold stays open in signoff/pending with the figure of the 17 samples that completed. The trim word follows temperature by at most 7.7 uV per degree over the samples of `make trim-drift` (note "Trim word held across temperature" in doc/notes), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
 
 ## Blocks
 
@@ -52,7 +52,7 @@ The slow_cold comparator_trim figures come from the sweep with reruns (up to one
 
 circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
 
-The top switch is an NMOS on the top node in series with a PMOS on the vcm side rather than a transmission gate. A transmission gate leaked 3.07 mV of droop over the ten floating cycles at fast_hot against a budget of 0.49 mV, and the series pair leaks 0.37 mV (benches/unit/top_switch.sp, see doc/notes/top-switch-leakage.md).
+The top switch is an NMOS on the top node in series with a PMOS on the vcm side rather than a transmission gate. A transmission gate leaked 3.07 mV of droop over the ten floating cycles at fast_hot against a budget of 0.49 mV, and the series pair leaks 0.37 mV (benches/unit/top_switch.sp, see the note "Top switch leakage at fast_hot" in doc/notes).
 
 ## Timing
 

@@ -22,12 +22,14 @@ The operating point left the SR latch at about 0.6 V, and its crowbar current in
 
 At fast_hot seed 1 and tt seed 2 the latch nodes stayed near 0.58 V for the whole evaluate phase while ia and ib ran to vdd, so the SR latch kept the previous decision. Gear integration with steps much longer than the latch's regeneration time constant damps the unstable mode, and a latch that starts to regenerate gradually as ia and ib rise gets exactly such steps. The bench now checks that the latch nodes resolved and agree with the output, and fails otherwise. A dynamic detector was added that switches the latch foot on with a sharp edge once ia or ib passes its threshold, so ngspice takes short steps when regeneration starts. Its first version held a node low against its precharge and drew 100 uA in reset, which a clocked NMOS in series with the snap device removed.
 
-## Timestep too small during regeneration
+## Timestep too small at fast edges
 
-Some runs stop with "timestep too small" near a fast internal edge (the detector trip or the clock fall). In the sweep with the first detector, 16 of 60 comparator_trim runs stopped this way, and the whole-circuit transient at fast_hot with the first comparator stopped 26 ns after a decision on a 1 mV input. Changes of abstol, vntol, gmin, rshunt, itl4, maxord, and a keeper only moved the failure.
+Some runs stopped with "timestep too small" at a fast edge. In the sweep with the first detector, 16 of 60 comparator_trim runs stopped this way, and the whole-circuit transient at fast_hot with the first comparator stopped 26 ns after a decision on a 1 mV input. Changes of abstol, vntol, gmin, rshunt, itl4, maxord, method=trap, a 2 ns step ceiling and a keeper only moved the failure to another time or sample.
 
-The latch nodes, sa, sb and the latch foot are now held at vdd or ground in reset instead of floating, and the detector's armed node has a weak keeper. With these, comparator_trim completed 20 of 20 runs at tt and at fast_hot and 17 of 20 at slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner CORNER`, 2026-12-24). Each of the three stopped runs named node inp, and the step had fallen to 1.25e-20 s. At that step the 0.85 pF on inp has a companion conductance of about 1e8 S, so no finite current can move it, and the failed convergence must come from a device evaluation rather than a stiff node. The cause has not been found.
+The latch nodes, sa, sb and the latch foot are now held at vdd or ground in reset instead of floating, and the detector's armed node has a weak keeper. With these, comparator_trim at abstol 10 pA completed 20 of 20 runs at tt and at fast_hot and 17 of 20 at slow_cold (samples 8, 13 and 15 stopped).
 
-The three stopped samples (8, 13, 15) each completed at an abstol of 1 nA, and samples 8 and 13 also at 100 pA. Sample 1, which completed at 10 pA, stopped at 1 nA, and method=trap or a 2 ns step ceiling also stopped. Samples 8 and 13 completed at both 100 pA and 1 nA, and every printed offset agreed to the last digit, the energy and the decision times within 0.2 %. comparator_trim therefore runs a stopped deck again at 1 nA and then at 100 pA, and prints how many reruns it took (`reruns`). A sample that stops at all three fails. The next slow_cold sweep completed 20 of 20, with at most one rerun a sample.
+The cause was traced in slow_cold sample 8, which stops at 9.88187 us on the fall of the bench clock while the comparator is idle. A library preloaded into ngspice reported every PSP103 evaluation with out-of-range terminal voltages. At the first attempt after the last accepted point (a 1.94 ns step), the first Newton iteration put the clock buffer's internal node at 2.14 V, the second put clk at -5.4 V, and later iterations reached gate voltages of about 1e7 V, where the model returns NaN. The PSP103 models are OSDI modules without voltage limiting, so nothing stops such a run-away. ngspice then retries with shorter steps down to 1.25e-20 s, but with the Sparse 1.3 solver every retry starts from a solution that is NaN, so none can succeed. The node named in the message (inp) is only the first free node of the matrix. Sample 13 fails the same way, and neither itl4 nor the induced gate noise of the model changes it.
 
-The whole circuit at tt with the present comparator stopped the same way 27 ns after a comparator decision at 225.027 us with ngspice's default abstol of 1 pA, and at 28.4 us with 1 nA, and completed at 100 pA with a code error of 1 LSB and 60 calibration cycles. At 1 pA, slow_cold completed with 0 LSB and fast_hot with 1 LSB. adc_dc runs every deck at 100 pA, far below the microamperes that its figures are made of.
+With KLU (`.option klu`) samples 8, 13 and 15 completed at 10 pA, with the same offsets to the last printed digit as at 1 nA, but the whole sweep at slow_cold (2026-12-25) then stopped in 6 of 20 samples (6, 7, 11, 12, 16 and 20) while fast_hot completed 20 of 20 with the Sparse figures. Three more settings were run over the 20 slow_cold samples: Sparse with a 1 ns step ceiling stopped in 2 (13 and 14), KLU with a 1 ns step ceiling in 1 (sample 4), and Sparse with trtol=1 in 7. Which samples stop changes with every setting, as a numerical run-away would, and no setting completed all 20. comparator_trim keeps the default Sparse solver at trtol=2 and 10 pA, which completes 20 of 20 at tt and fast_hot and 17 of 20 at slow_cold. The slow_cold offset_trimmed row stays open in signoff/pending with the figures of the 17 samples (trimmed at most 0.258 mV, untrimmed at most 2.37 mV); offset_untrimmed is a stretch row and gates nothing.
+
+The whole circuit stops in the same way. With Sparse at the default abstol of 1 pA the conversions stopped at tt 27 ns after a comparator decision at 225.027 us, and completed at slow_cold (0 LSB) and fast_hot (1 LSB). At 100 pA they completed at tt (1 LSB) and fast_hot (1 LSB) and stopped at slow_cold at 213.438 us. With KLU at 1 nA they stopped at tt at 70.05 us. With KLU at 100 pA they completed at all three corners (2026-12-25: tt 1 LSB, slow_cold 0 LSB, fast_hot 1 LSB, 60 calibration cycles at each), so adc_dc runs with KLU at 100 pA. This is one deck a corner, and a change of circuit can move a run-away onto it again; the comparator sweep above shows that no setting is safe for every run.
