@@ -25,7 +25,7 @@ STEP = "10n"
 # At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
 # voltage limiting, and ngspice then stops with "timestep too small". With the Sparse solver no
 # abstol let the conversions complete at all three corners; with KLU at 100 pA they did
-# (doc/notes/comparator-decisions.md).
+# (note "Comparator decisions in ngspice" in doc/notes).
 SOLVER_OPTIONS = ".option abstol=1e-10 klu"
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
 GATE_OPTIONS = ".option trtol=1"

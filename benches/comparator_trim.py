@@ -16,7 +16,7 @@ TRTOL = 2
 ABSTOL = 1e-11
 # At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
 # voltage limiting, and ngspice then stops with "timestep too small". At slow_cold 3 of the 20
-# samples stop so with the default Sparse solver and 6 with KLU (doc/notes/comparator-decisions.md).
+# samples stop so with the default Sparse solver and 6 with KLU (note "Comparator decisions in ngspice" in doc/notes).
 
 # The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
 # evaluation to read the decision and set the next input. The comparator decides within about

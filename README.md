@@ -22,12 +22,12 @@ Every figure below comes from schematic transistors (sg13_lv devices and cap_cmi
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc conversions deck, `signoff sim ... --corner C`, 2026-12-25 |
+| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc conversions deck, `signoff sim ... --corner C` and `signoff run` on a clean clone, 2026-12-25, the same figures in both |
 | Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | adc_dc, same runs |
 | Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.069 to 0.922 V | 0.067 to 0.927 V | 0.070 to 0.919 V | adc_dc, same runs |
 | LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.056 to 0.965 V | 0.056 to 0.958 V | 0.055 to 0.963 V | adc_dc, same runs |
-| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open: no figure yet with the present comparator | | | adc_dc power deck, `signoff sim ... adc_dc --corner tt -D power=yes`, 2026-12-25 |
-| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | open: 0.258 mV over 17 of 20 samples | 0.336 mV | comparator_trim: tt in `signoff run` of 2026-12-24, slow_cold and fast_hot by `signoff sim ... --corner C --samples 20` on 2026-12-25 |
+| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open: no figure; the run stopped unfinished at the bench's limit of 150 minutes | | | adc_dc power deck, `signoff sim ... adc_dc --corner tt -D power=yes` (the command of `make adc-dc-power`), 2026-12-25 |
+| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | open: 0.258 mV over 17 of 20 samples | 0.336 mV | comparator_trim in `signoff run` on a clean clone, 2026-12-25 (slow_cold and fast_hot also by `signoff sim ... --corner C --samples 20` on the same day, with the same figures) |
 | Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | comparator_trim, same runs |
 | Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | comparator_trim, same runs |
 | Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | comparator_trim, same runs |
@@ -77,7 +77,9 @@ From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
-| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration, eight DC conversions and the power deck) |
+| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration and eight DC conversions), about 20 minutes |
 | `make test` | the tests: the controller's testbench on RTL and gates, the measurement tests, and `signoff run signoff/shale_split.toml` |
 
 `.ci/run` installs the Python packages and runs `make test`, then prints signoff/pending and its own run time.
+
+`make adc-dc-power` adds the power deck, which runs the controller on transistors over reset, calibration and two conversions. Its run of 2026-12-25 at tt had not finished when the bench's limit of 150 minutes stopped it, so no power figure exists yet (see Results).

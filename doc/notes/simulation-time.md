@@ -11,6 +11,13 @@ The synthesised controller holds 316 kit cells with 3506 MOSFETs (`make synth`).
 | adc_dc conversions deck at fast_hot, present comparator, abstol 1 pA | d_cosim | 272.5 us | 1087 s |
 | adc_dc conversions deck at slow_cold, present comparator, KLU at 100 pA, 2026-12-25 | d_cosim | 272.5 us | 1090 s |
 
-At 42 s a microsecond, the 272.5 us of reset, calibration and eight conversions would take more than three hours at one corner with the controller on transistors, against 15 minutes. So adc_dc runs the controller's gates in Icarus through d_cosim for the DC points, while the kit buffers that drive the analog blocks stay on transistors. The power deck keeps the controller on transistors over reset, calibration and two conversions (144 us), which takes close to two hours. CI therefore leaves it out (the variable power of signoff/shale_split.toml is "no"), and `make adc-dc` runs it.
+At 42 s a microsecond, the 272.5 us of reset, calibration and eight conversions would take more than three hours at one corner with the controller on transistors, against 15 minutes. So adc_dc runs the controller's gates in Icarus through d_cosim for the DC points, while the kit buffers that drive the analog blocks stay on transistors. The power deck keeps the controller on transistors over reset, calibration and two conversions (144 us). At the 42 s a microsecond of the first slice that would have taken close to two hours, but with the present comparator and the settings that let the whole circuit run (KLU at an abstol of 100 pA, trtol 1 for the gates, supplies ramped from zero), it is far slower:
+
+| Run, tt, 2026-12-25 | Controller | Simulated | Wall time |
+| --- | --- | --- | --- |
+| adc_dc power deck, `signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes -j 2` | transistors | 144 us asked | stopped unfinished by the bench's limit of 150 minutes |
+| `benches/adc_dc.py --slice 5e-6`, same deck settings | transistors | 5 us asked | not finished after 31 minutes, when it was stopped: more than 370 s a microsecond, so 144 us would take more than 14 hours if the rest ran at the same pace (the first 5 us hold the power-up from zero, which may be the slow part) |
+
+So no power figure exists yet. CI leaves the power deck out (the variable power of signoff/shale_split.toml is "no"), `make adc-dc` runs the conversions only, and `make adc-dc-power` runs the power deck as well. The power row stays open in signoff/pending. Not tried yet: which of the three settings makes the deck slow, and a power deck that needs no calibration on transistors, such as the controller alone on transistors driven by the comparator decisions of the conversions deck, with the analog supply currents taken from that deck.
 
 Each time above was measured once on this machine's 8 cores with other simulations running beside it, so it is a guide and not a bound.

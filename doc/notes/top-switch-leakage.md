@@ -4,6 +4,6 @@ The top nodes float for ten cycles (16.7 us) and their differential droop must s
 
 Cause: with the node at 0 V the off NMOS has zero gate-source voltage, and sg13_lv NMOS leaks about 1 nA/um there at ff and 85 C. Stacking cut this only two to four times. A longer channel made it worse, because the long sg13_lv NMOS has the lower threshold (8.2 nA/um at 0.5 um against 0.98 nA/um at 0.13 um), so every switch keeps the minimum length.
 
-Fix: the top switch is an NMOS on the top node in series with a PMOS on the vcm side. When it is open, the node between them floats to where both devices are off with reverse gate drive. The PMOS sits in its own n-well tied to vcm, so it has no body effect and still passes vcm at slow_cold. Droop at fast_hot fell to 0.374 mV (0.240 mV at ff, 85 C, 1.08 V). This departs from a transmission gate in form, and design_review.rst records it.
+Fix: the top switch is an NMOS on the top node in series with a PMOS on the vcm side. When it is open, the node between them floats to where both devices are off with reverse gate drive. The PMOS sits in its own n-well tied to vcm, so it has no body effect and still passes vcm at slow_cold. Droop at fast_hot fell to 0.374 mV (0.240 mV at ff, 85 C, 1.08 V). This departs from a transmission gate in form, and the design review table ("Design review" in doc) records it.
 
 Two further trials failed. A half-size dummy against charge injection cut injection to -0.23 mV, but its gate leakage with the gate at vdd raised droop to 3.3 mV. A PMOS of 1.5 um leaked 10 pA/um through its gate into the node (0.45 mV), while 1.0 um settled too slowly at slow_cold (2.17 us), so the PMOS is 1.2 um.

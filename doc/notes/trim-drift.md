@@ -11,7 +11,7 @@ The trim correction comes from capacitors on the integration nodes, and how much
 | trimmed at -20 C, measured at 85 C | 20 of 20 | 0.008 to 0.289 mV | 0.008 to 0.523 mV | -0.266 to +0.813 mV |
 | trimmed at 85 C, measured at -20 C | 19 of 20 | 0.023 to 0.445 mV | 0.023 to 0.836 mV | -0.609 to +0.266 mV |
 
-Miss: in the second direction ngspice stopped sample 19 at 2.38 us, during the trim search at 85 C, with "timestep too small", the Newton run-away in the OSDI device models that doc/notes/comparator-decisions.md describes. That sample has no figure in this run. The 2026-12-24 run of the same samples, with reruns at a second abstol, had given the same ranges as above.
+Miss: in the second direction ngspice stopped sample 19 at 2.38 us, during the trim search at 85 C, with "timestep too small", the Newton run-away in the OSDI device models that the note "Comparator decisions in ngspice" describes. That sample has no figure in this run. The 2026-12-24 run of the same samples, with reruns at a second abstol, had given the same ranges as above.
 
 The largest drift, 0.813 mV over 105 C, is 7.7 uV per degree, and it came from the sample with the largest untrimmed offset (sample 4). Every sample that completed stayed within the 0.977 mV limit with the word held over the whole range, the worst at 0.836 mV, a margin of only 0.14 mV for parts beyond these samples.
 
