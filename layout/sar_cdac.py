@@ -16,7 +16,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayo
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 TEXT = 25
 
@@ -29,6 +29,8 @@ BAR = 0.4
 CENTRE_SLOT = 11.0
 BRIDGE_PAD_GAP = 1.7
 BRIDGE_PAD = 1.9
+FINGER_W = 0.6
+FINGER_L = 4.0
 
 TRACK_W = 0.4
 TRACK_PITCH = 1.0
@@ -39,17 +41,31 @@ TOP_TRUNK_GAP = 3.0
 
 COLUMNS = 19
 CENTRE = 9
-ROWS = 8
+ROWS = 11
 
-# rows 1 to 6 are active, rows 0 and 7 and columns 0 and 18 are dummies;
-# p and n are point mirrors, and each lsb row sits beside the msb row of its own side
-ROW_NODES = {1: "topn", 2: "topp", 3: "lsbp", 4: "lsbn", 5: "topn", 6: "topp"}
+# columns 0 and 18 and rows 0, 3, 5, 7 and 10 are dummies, so that no lsb row lies beside
+# an msb row or the other side's lsb row; p and n are point mirrors
+ROW_NODES = {1: "topn", 2: "topp", 4: "lsbp", 6: "lsbn", 8: "topn", 9: "topp"}
+DUMMY_ROWS = (0, 3, 5, 7, 10)
+
+# centre column: each bridge's top plate runs through a gap in the dummy row to a landing pad in
+# the msb row of its side; the centre dummies of the outer msb rows are tied to the ring
+BRIDGES = {4: 2, 6: 8}
+PASSES = (3, 7)
+
+# dummies beside msb units carry the row's top node, so that every msb unit sees the same
+# neighbours; they are listed in the schematic. The other dummies have both plates on vss.
+MSB_DUMMIES = [(row, column) for row in (1, 2, 8, 9) for column in (0, COLUMNS - 1)] + [(1, CENTRE), (9, CENTRE)]
+LSB_END_TIES = {4: 3, 6: 7}
 
 # msb rows: mirror pairs of bit 8, 7 and 6, then bit 5 and the single unit at the middle
 MSB_ROW = ["8", "7", "8", "6", "8", "7", "8", "5",
            "x", "8", "7", "8", "6", "8", "7", "8"]
 LSB_ROW = ["3", "2", "3", "1", "3", "2", "3", "0",
            "t", "3", "2", "3", "1", "3", "2", "3"]
+
+
+BUSES = [f"b{side}{bit}" for side in "pn" for bit in "87654s3210"] + ["vcm"]
 
 
 def slot_left(column):
@@ -72,9 +88,9 @@ def placement():
     for row, node in ROW_NODES.items():
         side = node[-1]
         if node.startswith("top"):
-            single = "4" if row in (1, 2) else "s"
+            single = "4" if row in (2, 8) else "s"
             bits = [single if b == "x" else b for b in MSB_ROW]
-            if row in (5, 6):
+            if row in (8, 9):
                 bits = bits[::-1]
         else:
             bits = LSB_ROW if side == "p" else LSB_ROW[::-1]
@@ -129,22 +145,21 @@ def draw(bridge_w):
     # units and dummies; the centre column is left-aligned so that the bridges can grow to the right
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if column == CENTRE and row in (3, 4):
-                continue
             x = slot_left(column) + (PITCH - UNIT_UM) / 2
             y = row_bottom(row) + (PITCH - UNIT_UM) / 2
-            if column == CENTRE and row in (2, 5):
+            if column == CENTRE and row in BRIDGES:
+                d.cmim(bridge_w, UNIT_UM, x, y)
+                mim[row, column] = (x, y, "bridge")
+            elif column == CENTRE and row in BRIDGES.values():
                 mim[row, column] = (x, y, "landing")
-                continue
-            d.cmim(UNIT_UM, UNIT_UM, x, y)
-            mim[row, column] = (x, y, "unit" if (row, column) in units else "dummy")
+            elif not (column == CENTRE and row in PASSES):
+                d.cmim(UNIT_UM, UNIT_UM, x, y)
+                kind = "unit" if (row, column) in units else "edge" if (row, column) in MSB_DUMMIES else "dummy"
+                mim[row, column] = (x, y, kind)
 
-    # bridges at the centre, each bottom plate widened on the right for its lsb-node via stack
-    for row in (3, 4):
-        x = slot_left(CENTRE) + (PITCH - UNIT_UM) / 2
-        y = row_bottom(row) + (PITCH - UNIT_UM) / 2
-        d.cmim(bridge_w, UNIT_UM, x, y)
-        mim[row, CENTRE] = (x, y, "bridge")
+    # each bridge's bottom plate widened on the right for its lsb-node via stack
+    for row in BRIDGES:
+        x, y, _ = mim[row, CENTRE]
         cy = row_bottom(row) + PITCH / 2
         pad = x + bridge_w + BRIDGE_PAD_GAP
         d.rect(METAL5, x + bridge_w, y - 0.6, pad + BRIDGE_PAD + 0.3, y + UNIT_UM + 0.6)
@@ -154,10 +169,31 @@ def draw(bridge_w):
             d.rect(TOPVIA1, px - 0.21, vy, px + 0.21, vy + 0.42)
         d.rect(TOPVIA2, px - 0.45, cy - 0.45, px + 0.45, cy + 0.45)
 
+    # metal5 fingers beside each bridge: a top-node finger under the stub between two fingers of
+    # the bridge's bottom plate. Their wiring capacitance lies beside the mim bridge and balances
+    # the lsb node's own wiring, so that the segment's weight does not move with the mim corners.
+    keepouts = []
+    for row, toward in BRIDGES.items():
+        x, y, _ = mim[row, CENTRE]
+        bx = round((x + bridge_w / 2) / 0.005) * 0.005
+        sign = -1 if toward < row else 1
+        edge = y - 0.6 if toward < row else y + UNIT_UM + 0.6
+        far = edge + sign * (FINGER_L + 0.3)
+        low, high = sorted((edge, edge + sign * FINGER_L))
+        for left in (bx - 0.8 - FINGER_W, bx + 0.8):
+            d.rect(METAL5, left, low, left + FINGER_W, high)
+        y1, y2 = sorted((edge + sign * 0.3, far))
+        d.rect(METAL5, bx - 0.5, y1, bx + 0.5, y2)
+        for vy in (y1 + 0.4, y2 - 0.82):
+            d.rect(TOPVIA1, bx - 0.21, vy, bx + 0.21, vy + 0.42)
+        keepouts.append(box(bx - 1.1 - FINGER_W, y1 - 0.3, bx + 1.1 + FINGER_W, y2 + 0.3))
+
     # metal5 vss mesh around every plate that is not vss
     width = slot_left(COLUMNS - 1) + PITCH
     height = ROWS * PITCH
     mesh = db.Region(box(0, 0, width, height))
+    for keepout in keepouts:
+        mesh -= db.Region(keepout)
     for (row, column), (x, y, kind) in mim.items():
         if kind in ("unit", "bridge"):
             w = bridge_w + BRIDGE_PAD_GAP + BRIDGE_PAD - 0.3 if kind == "bridge" else UNIT_UM
@@ -165,47 +201,56 @@ def draw(bridge_w):
     d.top.shapes(d.layer(METAL5)).insert(mesh)
     d.label(METAL5, "vss", PITCH / 2, PITCH / 2)
 
-    # dummy top plates to vss: a topmetal1 ring through the dummy pads, stubs from the centre dummies
+    # dummy top plates to vss: topmetal1 along the dummy rows and columns, gaps left for the bridges
     middle = (PITCH - TOP_W) / 2
-    for row in (0, ROWS - 1):
-        d.rect(TOPMETAL1, PITCH / 2, row_bottom(row) + middle, width - PITCH / 2, row_bottom(row) + middle + TOP_W)
-    for column in (0, COLUMNS - 1):
-        cx = slot_left(column) + PITCH / 2
-        d.rect(TOPMETAL1, cx - TOP_W / 2, middle, cx + TOP_W / 2, height - middle)
-    centre_x = slot_left(CENTRE) + PITCH / 2
-    for row, toward in ((1, 0), (6, 7)):
-        y1, y2 = sorted((row_bottom(row) + PITCH / 2, row_bottom(toward) + PITCH / 2))
-        d.rect(TOPMETAL1, centre_x - TOP_W / 2, y1, centre_x + TOP_W / 2, y2)
-    for cx, cy in ((PITCH / 2, PITCH / 2), (width - PITCH / 2, height - PITCH / 2)):
-        # topvia1 between the pads of a corner dummy, over solid mesh
-        x0 = slot_left(1) if cx < width / 2 else slot_left(COLUMNS - 1)
-        d.rect(TOPVIA1, x0 - 0.21, cy - 0.21, x0 + 0.21, cy + 0.21)
+    for row in DUMMY_ROWS:
+        y = row_bottom(row) + middle
+        if row in PASSES:
+            d.rect(TOPMETAL1, PITCH / 2, y, slot_left(CENTRE) - 1.21, y + TOP_W)
+            d.rect(TOPMETAL1, slot_left(CENTRE + 1) + 1.21, y, width - PITCH / 2, y + TOP_W)
+        else:
+            d.rect(TOPMETAL1, PITCH / 2, y, width - PITCH / 2, y + TOP_W)
+    for row, toward in LSB_END_TIES.items():
+        for column in (0, COLUMNS - 1):
+            cx = mim[row, column][0] + UNIT_UM / 2
+            y1, y2 = sorted((row_bottom(row) + PITCH / 2, row_bottom(toward) + PITCH / 2))
+            d.rect(TOPMETAL1, cx - TOP_W / 2, y1, cx + TOP_W / 2, y2)
+    for row in DUMMY_ROWS:
+        # topvia1 between the first two and the last two dummies, over solid mesh
+        cy = row_bottom(row) + PITCH / 2
+        for x0 in (slot_left(1), slot_left(COLUMNS - 1)):
+            d.rect(TOPVIA1, x0 - 0.21, cy - 0.21, x0 + 0.21, cy + 0.21)
 
-    # bridge top plates to the landing pads of the msb rows beside them
-    for row, toward in ((3, 2), (4, 5)):
+    # bridge top plates to the landing pads of the msb rows of their sides
+    for row, toward in BRIDGES.items():
         x, y, _ = mim[toward, CENTRE]
         d.rect(TOPMETAL1, *top_pad(x, y))
         y1, y2 = sorted((row_bottom(row) + PITCH / 2, row_bottom(toward) + PITCH / 2))
         bx = round((mim[row, CENTRE][0] + bridge_w / 2) / 0.005) * 0.005
         d.rect(TOPMETAL1, bx - TOP_W / 2, y1, bx + TOP_W / 2, y2)
 
-    # topmetal2 strip along every active row, one topvia2 on each pad of its own node
-    right = width + 2 * TOP_TRUNK_GAP + 2 * TOP_W
+    # topmetal2 strip along every active row, one topvia2 on each pad of its own node; the msb
+    # rows leave on the right, the lsb rows on the left over their own buses, so that no lsb
+    # strip crosses an msb trunk
     trunk_x = {"topp": width + TOP_TRUNK_GAP, "topn": width + 2 * TOP_TRUNK_GAP + TOP_W}
+    lsb_exit = -(len(BUSES) + 1) * TRUNK_PITCH - 1.0 - TOP_TRUNK_GAP
     for row, node in ROW_NODES.items():
         cy = row_bottom(row) + PITCH / 2
-        end = trunk_x[node] + TOP_W if node in trunk_x else right + TOP_TRUNK_GAP
-        d.rect(TOPMETAL2, slot_left(1) + PITCH / 2 - TOP_W / 2, cy - TOP_W / 2, end, cy + TOP_W / 2)
-        for column in range(1, COLUMNS - 1):
+        if node in trunk_x:
+            start, end = PITCH / 2 - TOP_W / 2, trunk_x[node] + TOP_W
+        else:
+            start, end = lsb_exit, slot_left(COLUMNS - 2) + PITCH / 2 + TOP_W / 2
+        d.rect(TOPMETAL2, start, cy - TOP_W / 2, end, cy + TOP_W / 2)
+        for column in range(COLUMNS):
             x, y, kind = mim[row, column]
-            if kind in ("unit", "landing"):
+            if kind in ("unit", "landing", "edge"):
                 px = x + UNIT_UM / 2
                 d.rect(TOPVIA2, px - 0.45, cy - 0.45, px + 0.45, cy + 0.45)
         if node in trunk_x:
             px = trunk_x[node] + TOP_W / 2
             d.rect(TOPVIA2, px - 0.45, cy - 0.45, px + 0.45, cy + 0.45)
         else:
-            d.label(TOPMETAL2, node, end - 1.0, cy)
+            d.label(TOPMETAL2, node, start + 1.0, cy)
 
     # topmetal1 trunks joining the two msb rows of each side
     for node, x in trunk_x.items():
@@ -215,14 +260,14 @@ def draw(bridge_w):
         d.rect(TOPMETAL1, x, y1, x + TOP_W, y2)
         d.label(TOPMETAL1, node, x + TOP_W / 2, y1 + 1.0)
 
-    # metal4 tracks under every row, one per bottom-plate net, with a via4 pair at each plate
+    # metal3 tracks under every row, one per bottom-plate net, below a metal4 vss sheet that
+    # keeps them from the top nodes; each plate reaches its track through a hole in the sheet
     nets_by_row = {}
     for (row, column), (node, net) in sorted(units.items()):
         nets_by_row.setdefault(row, [])
         if net not in nets_by_row[row]:
             nets_by_row[row].append(net)
-    trunks = [f"b{side}{bit}" for side in "pn" for bit in "87654s3210"] + ["vcm"]
-    trunk_left = {net: -(k + 1) * TRUNK_PITCH - 1.0 for k, net in enumerate(trunks)}
+    trunk_left = {net: -(k + 1) * TRUNK_PITCH - 1.0 for k, net in enumerate(BUSES)}
     track_y = {}
     for row, nets in nets_by_row.items():
         base = row_bottom(row) + (PITCH - UNIT_UM) / 2
@@ -230,19 +275,28 @@ def draw(bridge_w):
             track_y[row, net] = base + k * TRACK_PITCH - TRACK_W / 2
             last = max(slot_left(c) + PITCH for (r, c), (_, n) in units.items() if r == row and n == net)
             y = track_y[row, net]
-            d.rect(METAL4, trunk_left[net], y, last - PITCH / 2, y + TRACK_W)
-            d.via_stack(VIA3, trunk_left[net] + (TRUNK_W - 0.19) / 2, y + (TRACK_W - 0.19) / 2, 0.19)
+            d.rect(METAL3, trunk_left[net], y, last - PITCH / 2, y + TRACK_W)
+            d.rect(VIA2, trunk_left[net] + 0.155, y + 0.105, trunk_left[net] + 0.345, y + 0.295)
+    sheet = db.Region(box(0, 0, width, height))
     for (row, column), (node, net) in units.items():
         x, _, _ = mim[row, column]
-        y = track_y[row, net]
-        # in the plate's ring, left of the mim
-        d.via_stack(VIA4, x - 0.45, y + (TRACK_W - 0.19) / 2, 0.19)
+        vx, vy = x - 0.35, track_y[row, net] + TRACK_W / 2
+        d.rect(METAL4, vx - 0.25, vy - 0.25, vx + 0.25, vy + 0.25)
+        for via in (VIA3, VIA4):
+            d.rect(via, vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+        sheet -= db.Region(box(vx - 0.95, vy - 0.95, vx + 0.95, vy + 0.95))
+    d.top.shapes(d.layer(METAL4)).insert(sheet)
+    for row in DUMMY_ROWS:
+        cy = row_bottom(row) + PITCH / 2
+        for column in range(1, COLUMNS):
+            x0 = slot_left(column)
+            d.rect(VIA4, x0 - 0.095, cy - 1.0, x0 + 0.095, cy - 0.81)
 
-    # metal3 trunks on the left, each labelled at the array's lower edge
+    # metal2 trunks on the left, each labelled at the array's lower edge
     for net, x in trunk_left.items():
         ys = [y for (r, n), y in track_y.items() if n == net]
-        d.rect(METAL3, x, -2.0, x + TRUNK_W, max(ys) + TRACK_W)
-        d.label(METAL3, net, x + TRUNK_W / 2, -1.5)
+        d.rect(METAL2, x, -2.0, x + TRUNK_W, max(ys) + TRACK_W)
+        d.label(METAL2, net, x + TRUNK_W / 2, -1.5)
 
     return d
 
