@@ -6,9 +6,9 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc adc-dc-power trim-drift synth test-rtl test-gate cosim clean
+.PHONY: all test adc-dc adc-dc-power trim-drift synth test-rtl test-gate cosim layout clean
 
-all: synth cosim
+all: synth cosim layout
 
 synth: build/synth/sar_ctrl.sp
 
@@ -46,16 +46,28 @@ build/cosim/sar_ctrl.vvp: build/synth/sar_ctrl.v
 		build/cosim/timescale.v build/synth/sar_ctrl.v $(CELL_MODELS) 2> build/cosim/iverilog.log \
 		|| { cat build/cosim/iverilog.log; exit 1; }
 
+# the split array, drawn from the kit's cap_cmim PCells; the schematic typed out beside it is
+# compared with the committed one by signoff/sar_cdac.toml
+layout: build/layout/sar_cdac.gds build/layout/sar_cdac.sp
+
+build/layout/sar_cdac.gds: layout/sar_cdac.py tools/write_sar_cdac.py
+	mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/sar_cdac.py $@
+
+build/layout/sar_cdac.sp: tools/write_sar_cdac.py
+	mkdir -p build/layout
+	$(PYTHON) tools/write_sar_cdac.py $@
+
 clean:
 	rm -rf build
 
 # the main job: the whole converter at the typical corner, reset, calibration and eight DC conversions
-adc-dc: synth cosim
+adc-dc: synth cosim layout
 	signoff sim signoff/shale_split.toml adc_dc --corner tt
 
 # the same with the power deck, which runs the controller on transistors; on 2026-12-25 it had not
 # finished within the bench's 150 minutes (note "Simulation time of the whole circuit" in doc/notes)
-adc-dc-power: synth cosim
+adc-dc-power: synth cosim layout
 	signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes
 
 # trim word held across the temperature range, the rows' 20 mismatch samples at the typical process
@@ -65,6 +77,7 @@ trim-drift:
 	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
 		-D hold=--hold-from=85 --out build/trim-drift/cooled
 
-test: synth cosim test-rtl test-gate
+test: synth cosim layout test-rtl test-gate
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/shale_split.toml
+	status=0; signoff run signoff/sar_cdac.toml || status=1; \
+		signoff run signoff/shale_split.toml || status=1; exit $$status

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write circuits/sar_cdac.sp, the bridge-split capacitor array of both sides, as drawn by layout/sar_cdac.py."""
 
+import sys
 from pathlib import Path
 
 UNIT_UM = 4.0
@@ -49,7 +50,7 @@ def main():
     side("p", lines)
     side("n", lines)
     lines.append(".ends sar_cdac")
-    out = Path(__file__).resolve().parent.parent / "circuits" / "sar_cdac.sp"
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "circuits" / "sar_cdac.sp"
     out.write_text("\n".join(lines) + "\n")
 
 
