@@ -22,8 +22,6 @@ TEXT = 25
 
 # slot pitch: 5.2 um plate, 0.3 um gaps and a 0.4 um vss bar of metal5 between slots
 PITCH = 6.2
-PLATE_MARGIN = 0.5
-BAR = 0.4
 # the bridge column is wider, so the bridge can grow without moving the units; its
 # lsb-node pad keeps the topmetal1 spacing of 1.64 um from the bridge's own top pad
 CENTRE_SLOT = 11.0
@@ -49,12 +47,13 @@ ROW_NODES = {1: "topn", 2: "topp", 4: "lsbp", 6: "lsbn", 8: "topn", 9: "topp"}
 DUMMY_ROWS = (0, 3, 5, 7, 10)
 
 # centre column: each bridge's top plate runs through a gap in the dummy row to a landing pad in
-# the msb row of its side; the centre dummies of the outer msb rows are tied to the ring
+# the msb row of its side
 BRIDGES = {4: 2, 6: 8}
 PASSES = (3, 7)
 
 # dummies beside msb units carry the row's top node, so that every msb unit sees the same
-# neighbours; they are listed in the schematic. The other dummies have both plates on vss.
+# neighbours; they are listed in the schematic. The other dummies have both plates on vss,
+# those at the ends of the lsb rows through a stub to the dummy row beside them.
 MSB_DUMMIES = [(row, column) for row in (1, 2, 8, 9) for column in (0, COLUMNS - 1)] + [(1, CENTRE), (9, CENTRE)]
 LSB_END_TIES = {4: 3, 6: 7}
 
@@ -64,17 +63,12 @@ MSB_ROW = ["8", "7", "8", "6", "8", "7", "8", "5",
 LSB_ROW = ["3", "2", "3", "1", "3", "2", "3", "0",
            "t", "3", "2", "3", "1", "3", "2", "3"]
 
-
 BUSES = [f"b{side}{bit}" for side in "pn" for bit in "87654s3210"] + ["vcm"]
 
 
 def slot_left(column):
     left = column * PITCH
     return left + (CENTRE_SLOT - PITCH) if column > CENTRE else left
-
-
-def slot_width(column):
-    return CENTRE_SLOT if column == CENTRE else PITCH
 
 
 def row_bottom(row):
@@ -126,10 +120,6 @@ class Drawing:
             self.cells[key] = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
         trans = db.Trans(db.Point(round(x * 1000), round(y * 1000)))
         self.top.insert(db.CellInstArray(self.cells[key].cell_index(), trans))
-
-    def via_stack(self, via, x, y, size, count=1, pitch=0.0):
-        for k in range(count):
-            self.rect(via, x + k * pitch, y, x + k * pitch + size, y + size)
 
 
 def top_pad(x, y):
@@ -201,7 +191,7 @@ def draw(bridge_w):
     d.top.shapes(d.layer(METAL5)).insert(mesh)
     d.label(METAL5, "vss", PITCH / 2, PITCH / 2)
 
-    # dummy top plates to vss: topmetal1 along the dummy rows and columns, gaps left for the bridges
+    # dummy top plates to vss: topmetal1 along the dummy rows, gaps left for the bridge stubs
     middle = (PITCH - TOP_W) / 2
     for row in DUMMY_ROWS:
         y = row_bottom(row) + middle
@@ -286,6 +276,7 @@ def draw(bridge_w):
             d.rect(via, vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
         sheet -= db.Region(box(vx - 0.95, vy - 0.95, vx + 0.95, vy + 0.95))
     d.top.shapes(d.layer(METAL4)).insert(sheet)
+    # sheet to mesh, in the dummy rows
     for row in DUMMY_ROWS:
         cy = row_bottom(row) + PITCH / 2
         for column in range(1, COLUMNS):
