@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. Each finding below changed the design, except R2-2, whose part is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plan for the drawn array, found R3-1 to R3-10, and the rows of those worked so far follow. Each finding below changed the design. The model's part of R2-2 is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +50,15 @@ The design review of the plan worked concrete cases through it against the speci
    * - R2-2
      - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
      - serious
-     - Not built yet. The drawn array must be extracted in CI before the models configuration runs, adc_dc and the model must take their weights from that extraction, and both must fail when it is missing.
-     - Listed as open in signoff/pending (sar_cdac-extracted-weights).
+     - The array is drawn by layout/sar_cdac.py. signoff/shale_split.toml gives sar_cdac its layout with capacitance-only extraction, so every bench of the models configuration simulates the extracted array, and adc_dc gives no value when the layout is missing. ``make test`` draws the array before either sign-off run. The real-number model is not built yet and must take its weights from the same extraction.
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner tt`` of 2026-12-25 on the extracted array: code_error_lsb = 1 (+0.9375 V read as 991 against 992, the code transition of R3-4; the other seven points exact) and cal_cycles = 60. Row weight_error of signoff/sar_cdac.toml (R3-6). The model's part is open in signoff/pending (sar_cdac-extracted-weights).
    * - R2-3
      - The trim correction follows kT/q while the offset it cancels does not, so a part trimmed cold and then warmed can drift past 0.977 mV without a reset.
      - serious
      - comparator_trim can hold the word found at one temperature and measure at another. Over the 20 mismatch samples at tt (19 when cooled, where ngspice stopped one sample early) the held offset moved by at most 0.81 mV over 105 C and stayed within 0.836 mV, so the README's port table asks for an rst_n pulse after the die temperature has moved by more than 50 C since the last calibration.
      - ``make trim-drift`` and the note "Trim word held across temperature" in doc/notes.
+   * - R3-6
+     - The bridge formula lumps every extra capacitance of the LSB node into Cp_lsb. Coupling from the LSB node to the MSB node lies beside the bridge (the right value is (16 Cu + Cp) / 15 - Cc), and coupling from an LSB plate to the MSB node bypasses it at about 0.65 LSB a fF, which no bridge value removes.
+     - serious
+     - The array is drawn with dummy rows around the LSB rows, a Metal4 vss sheet over the bus tracks and no LSB route across an MSB trunk, so no LSB plate couples to an MSB node by more than 0.03 fF in the extraction. The bridge was set from the extracted weights, from 4.405 um to 4.235 um wide (27.1 fF to 26.1 fF), and Metal5 fingers beside each bridge balance the LSB node's wiring against the MIM corners. The largest weight error fell from 0.51 LSB to 0.041 LSB (notes "Drawn split array" and "Bridge size from the extracted array" in doc/notes).
+     - Row weight_error of signoff/sar_cdac.toml, from benches/sar_cdac_weights.py on the extracted array, 0.1 LSB at every corner: 0.032, 0.028 and 0.041 LSB at tt, slow_cold and fast_hot in ``signoff run signoff/sar_cdac.toml -j 1`` of 2026-12-25. The planted fault sar_cdac_unshielded_tracks (the sheet left out) raises it to between 0.18 and 0.23 LSB and is caught by that run's fault check.
