@@ -12,7 +12,7 @@ The synthesised controller holds 316 kit cells with 3506 MOSFETs (`make synth`).
 | adc_dc conversions deck at slow_cold, present comparator, KLU at 100 pA, 2026-12-25 | d_cosim | 272.5 us | 1090 s |
 | adc_dc conversions deck at tt, extracted array, `signoff sim signoff/shale_split.toml adc_dc --corner tt`, 2026-12-25 | d_cosim | 272.5 us | 2326 s |
 
-The extracted array (about 300 coupling capacitors, and five dummy units on each MSB node) doubled the time of the conversions deck at tt against the schematic array, from 1137 s to 2326 s. It was measured once, with other simulations running on the machine, and the cause is not yet known.
+With the extracted array (about 300 coupling capacitors, and five dummy units on each MSB node) the conversions deck at tt took 2326 s against 1137 s before. The first 30 us of that deck, run side by side with ngspice on 2026-12-25, took 249 s with the extracted array and 220 s with the present schematic array, so the extraction costs about 13 % and most of the rest came from the machine's load at the time.
 
 At 42 s a microsecond, the 272.5 us of reset, calibration and eight conversions would take more than three hours at one corner with the controller on transistors, against 15 minutes. So adc_dc runs the controller's gates in Icarus through d_cosim for the DC points, while the kit buffers that drive the analog blocks stay on transistors. The power deck keeps the controller on transistors over reset, calibration and two conversions (144 us). At the 42 s a microsecond of the first slice that would have taken close to two hours, but with the present comparator and the settings that let the whole circuit run (KLU at an abstol of 100 pA, trtol 1 for the gates, supplies ramped from zero), it is far slower:
 
