@@ -125,7 +125,8 @@ def figures(gains):
         errors, scale = binary_errors(weights)
         for bit, error in errors.items():
             values[f"error_{side}_{bit}_lsb"] = error
-        values[f"weight_{side}_4_lsb"] = weights["4"] * scale
+        for bit in BITS:
+            values[f"weight_{side}_{bit}_lsb"] = weights[bit] * scale
         values[f"segment_{side}_lsb"] = (weights["3"] + weights["2"] + weights["1"] + 2 * weights["0"]) * scale
         largest = max(abs(error) for error in errors.values())
         values[f"weight_error_{side}_lsb"] = largest

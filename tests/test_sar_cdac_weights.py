@@ -62,6 +62,8 @@ def test_figures_of_an_ideal_log():
     values = bench.figures(bench.parse_log(log_with(ideal_gains())))
     assert values["weight_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert values["segment_p_lsb"] == pytest.approx(16)
+    assert values["weight_n_8_lsb"] == pytest.approx(256)
+    assert values["weight_diff_0_lsb"] == pytest.approx(1)
     assert values["weight_error_diff_lsb"] == pytest.approx(0, abs=1e-9)
 
 

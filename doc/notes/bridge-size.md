@@ -6,7 +6,7 @@ The bridge was first sized as Cb = (16 Cu + Cp_lsb) / 15 with an estimated Cp_ls
 
 benches/sar_cdac_weights.py simulates the extracted netlist at each corner, with the four top switches of circuits/top_switch.sp open on the top and LSB nodes, as in the converter. An AC run at 100 kHz drives one bottom-plate bus with 1 V while every other bus is held at vcm, and reads the real part of v(topp) and v(topn). Twenty runs cover the ten buses of each side.
 
-The weights of bits 8 to 0 are scaled so that the whole array is 512 LSB (bits 8 to 0 and one more bit-0 step for the termination unit). Bit k is then due 2^k LSB, and the LSB segment (bits 3, 2 and 1 and twice bit 0) is due 16 LSB, one MSB unit. The scaling removes the gain error. The figure weight_error_lsb is the largest difference over bits 8 to 0 and the segment, on either side, and the row weight_error of signoff/sar_cdac.toml holds it to 0.1 LSB at every corner. The bench also prints the differential weights (a bit pair moved apart, as in a conversion) as weight_error_diff_lsb, which no row judges.
+The weights of bits 8 to 0 are scaled so that the whole array is 512 LSB (bits 8 to 0 and one more bit-0 step for the termination unit). Bit k is then due 2^k LSB, and the LSB segment (bits 3, 2 and 1 and twice bit 0) is due 16 LSB, one MSB unit. The scaling removes the gain error. The figure weight_error_lsb is the largest difference over bits 8 to 0 and the segment, on either side, and the row weight_error of signoff/sar_cdac.toml holds it to 0.1 LSB at every corner. The bench also prints every scaled weight (weight_p_8_lsb and so on) for the real-number model (R3-10), and the same figures for the differential weights, with a bit pair moved apart as in a conversion (weight_diff_8_lsb, weight_error_diff_lsb). No row judges these.
 
 ## Sizing
 
