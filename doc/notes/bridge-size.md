@@ -26,6 +26,6 @@ Weights of the p side with the 4.235 um bridge at tt, in LSB after scaling (`sig
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Error | -0.032 | 0.011 | 0.019 | 0.004 | -0.011 | -0.016 | -0.005 | -0.001 | 0.016 | 0.009 |
 
-The n side stays within 0.025 LSB at tt and the differential weights within 0.035 LSB. The largest error at every corner is on bit 8, whose sixteen units each carry 0.37 fF of wiring to their top node against 0.40 to 0.42 fF for the smaller bits.
+The n side stays within 0.025 LSB at tt and the differential weights within 0.036 LSB. At tt and fast_hot the largest error is on bit 8, whose sixteen units carry 0.372 fF each of wiring to their top node against 0.377 to 0.382 fF for bits 7 to 5 (0.357 fF for bit 4 and 0.385 fF for the sampling unit). At slow_cold it is on the segment of the n side.
 
 After any change to the array's drawing or to the top switch, the bridge is set again the same way. The bench's short tests (tests/test_sar_cdac_weights.py) check the scaling on known weights and that a missing, garbled or unfinished output fails.
