@@ -16,7 +16,7 @@ Units sit on a 6.2 um grid of 19 columns and 11 rows. Column 9 is 11 um wide and
 | 5 | dummies, between the two LSB rows |
 | 6 | lsbn, as row 4, bridge n at the centre |
 
-Row 9 holds the pattern of row 2 in reverse column order, and row 8 that of row 1, so every MSB bit of a side with more than one unit has its centroid on the centre column. Each LSB row is symmetric about the centre column. The n side is the point mirror of the p side. The MSB rows of a side sit half a row off the array's centre, and the single units of bit 4 and the sampling unit have no centroid of their own.
+Row 9 holds the pattern of row 2 in reverse column order, and row 8 that of row 1, so every MSB bit of a side with more than one unit has its centroid on the centre column. In each LSB row, bits 3 to 1 sit in pairs about the centre column, with bit 0 and the termination unit beside it. The units of the n side mirror those of the p side through the array's centre, while the bridges' pads and the trunks are not mirrored. The MSB rows of a side sit half a row off the array's centre, and the single units of bit 4 and the sampling unit have no centroid of their own.
 
 The columns 0 and 18 and the rows 0 and 10 form the dummy ring. Dummies beside MSB units (the row ends of rows 1, 2, 8 and 9, and the centre of rows 1 and 9) carry the row's top node with the bottom plate on vss, so every MSB unit sees the same neighbours. Five such dummies on each side are listed in the schematic (xcpd and xcnd). Every other dummy has both plates on vss, and LVS drops it.
 
