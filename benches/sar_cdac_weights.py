@@ -42,7 +42,7 @@ xswtn topn vcm 0 vdd 0 top_switch
 xswlp lsbp vcm 0 vdd 0 top_switch
 xswln lsbn vcm 0 vdd 0 top_switch
 
-* dc paths for the floating nodes, 1e-5 of their admittance at {FREQUENCY:g} Hz
+* dc paths for the floating nodes, under 1e-5 of their admittance at {FREQUENCY:g} Hz
 rdctp topp vcm 1e12
 rdctn topn vcm 1e12
 rdclp lsbp vcm 1e12
