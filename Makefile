@@ -6,7 +6,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc adc-dc-power trim-drift synth test-rtl test-gate cosim layout clean
+.PHONY: all test adc-dc adc-dc-power trim-drift synth test-rtl test-gate cosim layout layout-rules clean
 
 all: synth cosim layout
 
@@ -58,6 +58,10 @@ build/layout/sar_cdac.sp: tools/write_sar_cdac.py
 	mkdir -p build/layout
 	$(PYTHON) tools/write_sar_cdac.py $@
 
+# latch-up tie distance (LU.b) and wide-metal spacing, measured on the drawn array
+layout-rules: build/layout/sar_cdac.gds
+	$(PYTHON) tools/layout_rules.py $< --cell sar_cdac
+
 clean:
 	rm -rf build
 
@@ -77,7 +81,7 @@ trim-drift:
 	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
 		-D hold=--hold-from=85 --out build/trim-drift/cooled
 
-test: synth cosim layout test-rtl test-gate
+test: synth cosim layout layout-rules test-rtl test-gate
 	$(PYTHON) -m pytest -q tests
 	status=0; signoff run signoff/sar_cdac.toml || status=1; \
 		signoff run signoff/shale_split.toml || status=1; exit $$status
