@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -14,9 +15,20 @@ TIME_STEP = "10n"
 TRTOL = 2
 # abstol is 10 pA because inp and inn carry only the pair's gate leakage of about 6 pA
 ABSTOL = 1e-11
+
+
+Setting = namedtuple("Setting", "name options ceiling")
+
+
 # At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
-# voltage limiting, and ngspice then stops with "timestep too small". At slow_cold 3 of the 20
-# samples stop so with the default Sparse solver and 6 with KLU (note "Comparator decisions in ngspice" in doc/notes).
+# voltage limiting, and ngspice then stops with "timestep too small". Which samples stop changes
+# with the solver, so a run that stops so, and only such a run, is repeated with the next setting
+# (note "Comparator decisions in ngspice" in doc/notes).
+SETTINGS = (
+    Setting("sparse", f".option trtol={TRTOL} abstol={ABSTOL:g}", ""),
+    Setting("klu", f".option trtol={TRTOL} abstol={ABSTOL:g} klu", ""),
+    Setting("klu_ceiling", f".option trtol={TRTOL} abstol={ABSTOL:g} klu", "1n"),
+)
 
 # The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
 # evaluation to read the decision and set the next input. The comparator decides within about
@@ -53,7 +65,7 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd):
+def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
     bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
     complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
     lines = [
@@ -61,7 +73,7 @@ def deck_text(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
-        f".option trtol={TRTOL} abstol={ABSTOL:g}",
+        setting.options,
         "",
         "* supplies",
         "vsup vdd 0 {vdd}",
@@ -217,7 +229,7 @@ def trim_search():
     return lines
 
 
-def search_start(temp=None):
+def search_start(temp=None, ceiling=""):
     lines = [f"option temp = {temp}"] if temp is not None else []
     return lines + [
         clock_pulse(SEARCH_HIGH, SEARCH_PERIOD),
@@ -225,7 +237,7 @@ def search_start(temp=None):
         f"let readout = {SEARCH_DELAY + EDGE + SEARCH_HIGH - READ_BEFORE_FALL}",
         "save v(outp) v(outn) v(xcomp.lp) v(xcomp.ln)",
         "stop when time > $&readout",
-        f"tran {TIME_STEP} 1",
+        tran(1, ceiling),
     ]
 
 
@@ -235,7 +247,11 @@ def search_end(*kept):
     return lines + ["destroy $run"]
 
 
-def timed_cycles():
+def tran(stop, ceiling):
+    return f"tran {TIME_STEP} {stop} 0 {ceiling}" if ceiling else f"tran {TIME_STEP} {stop}"
+
+
+def timed_cycles(ceiling=""):
     # one cycle at +0.5 lsb from the trimmed offset, then one at -0.5 lsb on the system clock;
     # the second cycle, reset phase included, gives the energy of a decision that toggles the outputs
     first_readout = SEARCH_DELAY + EDGE + SYSTEM_HIGH - READ_BEFORE_FALL
@@ -249,7 +265,7 @@ def timed_cycles():
     ] + set_input("plus") + [
         "save v(clk) v(xcomp.setp) v(xcomp.setn) vcomp#branch",
         f"stop when time > {first_readout}",
-        f"tran {TIME_STEP} {second_fall + 20e-9}",
+        tran(second_fall + 20e-9, ceiling),
     ] + set_input("minus") + [
         "delete all",
         "resume",
@@ -267,7 +283,7 @@ def timed_cycles():
     ]
 
 
-def control_text(vdd, trim_temp=None, hold_temp=None):
+def control_text(vdd, trim_temp=None, hold_temp=None, ceiling=""):
     lines = [
         ".control",
         "set noaskquit",
@@ -275,11 +291,11 @@ def control_text(vdd, trim_temp=None, hold_temp=None):
         "let halfsupply = supply / 2",
     ]
     if trim_temp is not None:
-        lines += search_start(trim_temp) + trim_search()
+        lines += search_start(trim_temp, ceiling) + trim_search()
         lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS) + search_end("found")
-        lines += search_start(hold_temp) + offset_search("held", "found") + search_end()
+        lines += search_start(hold_temp, ceiling) + offset_search("held", "found") + search_end()
     else:
-        lines += search_start() + offset_search("t31", 31)
+        lines += search_start(ceiling=ceiling) + offset_search("t31", 31)
         lines += trim_search()
         lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS)
         lines += offset_search("t32", 32, "offset_t31", NEAR_SPAN, NEAR_HALVINGS)
@@ -287,7 +303,7 @@ def control_text(vdd, trim_temp=None, hold_temp=None):
         lines += offset_search("t0", 0, "offset_t31 - stride", END_SPAN, END_HALVINGS)
         lines += ["let stride = (offset_t31 - offset_t0) * 32 / 31"]
         lines += offset_search("t63", 63, "offset_t31 + stride", NEAR_SPAN * 2, NEAR_HALVINGS + 1)
-        lines += search_end("found", "offset_trimmed") + timed_cycles()
+        lines += search_end("found", "offset_trimmed") + timed_cycles(ceiling)
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -367,6 +383,10 @@ def held_figures(results, temps, trim_temp, hold_temp):
     }
 
 
+def numerical_stop(text):
+    return re.search(r"[Tt]imestep too small", text) is not None
+
+
 def run_deck(directory, name, text):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
@@ -375,16 +395,30 @@ def run_deck(directory, name, text):
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
                                  stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
+    if process.returncode != 0 and not numerical_stop(text):
         raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
     return text
+
+
+def run_settings(directory, name, deck_for, settings):
+    """Log of the first setting that ngspice does not stop numerically, and its place in SETTINGS."""
+    for setting in settings:
+        text = run_deck(directory, f"{name}_{setting.name}", deck_for(setting))
+        if not numerical_stop(text):
+            return SETTINGS.index(setting) + 1, setting, text
+        print(f"comparator_trim: setting {setting.name} stopped with timestep too small, "
+              f"see {directory / name}_{setting.name}.log", file=sys.stderr)
+    raise BenchError("every solver setting stopped with timestep too small")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--hold-from", type=float, metavar="CELSIUS",
                         help="trim at this temperature, then measure at the corner's own with the word held")
+    parser.add_argument("--setting", choices=[setting.name for setting in SETTINGS],
+                        help="run this solver setting alone, with no rerun")
     options = parser.parse_args(argv)
+    settings = [setting for setting in SETTINGS if options.setting in (None, setting.name)]
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -392,19 +426,25 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         directory.mkdir(parents=True, exist_ok=True)
-        deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd)
+        header, netlist = os.path.abspath(header), os.path.abspath(netlist)
         if options.hold_from is None:
-            log = run_deck(directory, "comparator_trim", deck + control_text(vdd))
+            def deck_for(setting):
+                return deck_text(header, netlist, vdd, setting) + control_text(vdd, ceiling=setting.ceiling)
+            place, setting, log = run_settings(directory, "comparator_trim", deck_for, settings)
             values = figures(parse_log(log))
         else:
-            control = control_text(vdd, trim_temp=options.hold_from, hold_temp=temp)
-            log = run_deck(directory, "comparator_hold", deck + control)
+            def deck_for(setting):
+                control = control_text(vdd, options.hold_from, temp, setting.ceiling)
+                return deck_text(header, netlist, vdd, setting) + control
+            place, setting, log = run_settings(directory, "comparator_hold", deck_for, settings)
             values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp)
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"comparator_trim: {error}", file=sys.stderr)
         return 1
+    print(f"comparator_trim: figures from setting {setting.name}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"solver_setting = {place}")
     return 0
 
 
