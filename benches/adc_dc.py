@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from adc_measure import (LSB, MeasureError, cal_cycles, conversions, crossings, ideal_code,  # noqa: E402
-                         mean_power, worst_error)
+                         mean_power, worst_point)
 
 PERIOD = 1.0 / 600e3
 EDGE = 5e-9
@@ -23,19 +23,24 @@ RESET_RELEASE = 1.7e-6
 STEP = "10n"
 
 # At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
-# voltage limiting, and ngspice then stops with "timestep too small". With the Sparse solver no
-# abstol let the conversions complete at all three corners; with KLU at 100 pA they did
-# (note "Comparator decisions in ngspice" in doc/notes).
-SOLVER_OPTIONS = ".option abstol=1e-10 klu"
+# voltage limiting, and ngspice then stops with "timestep too small". The conversions deck that
+# stops so, and only that, is run again with the next setting (note "Comparator decisions in
+# ngspice" in doc/notes).
+SOLVER_SETTINGS = [
+    ("klu", ".option abstol=1e-10 klu"),
+    ("sparse", ".option abstol=1e-10"),
+    ("sparse_1pa", ".option abstol=1e-12"),
+]
+SOLVER_OPTIONS = SOLVER_SETTINGS[0][1]
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
 GATE_OPTIONS = ".option trtol=1"
 # with the controller on transistors ngspice found no initial time point when the supplies started at
 # their full level, so those decks ramp the supplies, references and inputs from zero, reset asserted
 RAMP = 200e-9
 
-# code centres, plus the two points that drive the lsb node hardest
-POINTS = [-0.9375, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
-          (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, 0.9375]
+# code centres; the outer pair, codes 31 and 992 at 0.9385 V, drives the lsb node hardest
+POINTS = [(-481 + 0.5) * LSB, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
+          (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, (480 + 0.5) * LSB]
 
 # inputs change in the middle of the conversion before the one that samples them
 CHANGE_ORIGIN = 92.5e-6
@@ -79,7 +84,7 @@ def input_at(moment):
     return value
 
 
-def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0):
+def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0, solver=SOLVER_OPTIONS):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     stdcells = STDCELLS.format(environment("PDK_ROOT"))
     vectors = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vrefsource) i(vcmsource)"
@@ -90,7 +95,7 @@ def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0):
 .include "{stdcells}"
 .include "{ROOT}/circuits/shale_split.sp"
 .include "{controller}"
-{SOLVER_OPTIONS}
+{solver}
 {options}
 
 * supplies and references through the bench's source resistance
@@ -155,6 +160,26 @@ def finish(run, folder):
     return None
 
 
+def stopped_numerically(folder, name):
+    return "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
+
+
+def convert(controller, stop, folder, vdd, vref, vcm):
+    """Runs the conversions deck with each solver setting in turn until one is not stopped numerically."""
+    for place, (setting, options) in enumerate(SOLVER_SETTINGS, 1):
+        name = f"conversions_{setting}"
+        text = deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm, solver=options)
+        failure = finish(start(name, text, folder), folder)
+        if failure and stopped_numerically(folder, name):
+            print(f"adc_dc: setting {setting} stopped with timestep too small, see {folder / name}.log", file=sys.stderr)
+            continue
+        if not failure:
+            print(f"adc_dc: conversions from setting {setting}", file=sys.stderr)
+            print(f"solver_setting = {place}")
+        return failure
+    return "adc_dc: every solver setting stopped the conversions with timestep too small"
+
+
 def load(path):
     if not path.is_file():
         raise MeasureError(f"{path} was not written")
@@ -205,7 +230,7 @@ def main():
                                         GATE_OPTIONS, RAMP), folder)
     controller = transistor if arguments.controller == "transistor" else cosim
     stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
-    failure = finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
+    failure = convert(controller, stop, folder, vdd, vref, vcm)
     if not failure:
         failure = measure_conversions(folder, vdd)
 
@@ -227,21 +252,22 @@ def measure_conversions(folder, vdd):
     try:
         waves = load(folder / "conversions.dat")
         found = conversions(waves, vdd)
-        codes, errors = [], []
+        codes = []
         changes = change_times()
         for sample, code in found:
             # a conversion whose tracking window holds an input step is not one of the eight points
             if any(sample - 3 * PERIOD < change <= sample for change in changes):
                 continue
-            vid = input_at(sample)
-            codes.append((vid, code))
-            errors.append(abs(code - ideal_code(vid)))
+            codes.append((input_at(sample), code))
         seen = sorted({vid for vid, _ in codes})
         if len(seen) != len(POINTS):
             raise MeasureError(f"{len(seen)} of {len(POINTS)} inputs converted cleanly; the schedule misses the controller's timing")
         for vid, code in codes:
             print(f"adc_dc: vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
-        print(f"code_error_lsb = {worst_error(errors)}")
+        vid, code, error = worst_point(codes)
+        print(f"adc_dc: worst point vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
+        print(f"code_error_lsb = {error}")
+        print(f"worst_input_v = {vid:.6f}")
         print(f"cal_cycles = {cal_cycles(waves, vdd)}")
         settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
         for node in ("topp", "topn", "lsbp", "lsbn"):

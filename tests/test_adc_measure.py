@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from adc_measure import LSB, PERIOD, MeasureError, cal_cycles, conversions, crossings, ideal_code, mean_power, worst_error  # noqa: E402
+from adc_measure import (LSB, PERIOD, MeasureError, cal_cycles, conversions, crossings, ideal_code,  # noqa: E402
+                         mean_power, worst_error, worst_point)
 
 VDD = 1.2
 STEP = 2e-9
@@ -75,6 +76,31 @@ def test_worst_error_in_both_orders():
     assert worst_error([2, 0, 1]) == 2
     with pytest.raises(MeasureError):
         worst_error([])
+
+
+FULL_SCALE = 480.5 * LSB
+
+
+@pytest.mark.parametrize("codes", [[(-FULL_SCALE, 31), (0.5 * LSB, 512), (FULL_SCALE, 990)],
+                                   [(FULL_SCALE, 990), (0.5 * LSB, 512), (-FULL_SCALE, 31)]])
+def test_worst_point_in_both_orders(codes):
+    assert worst_point(codes) == (FULL_SCALE, 990, 2)
+
+
+def test_worst_point_below_its_code():
+    assert worst_point([(FULL_SCALE, 992), (-FULL_SCALE, 32)]) == (-FULL_SCALE, 32, 1)
+
+
+@pytest.mark.parametrize("bad", [(0.5 * LSB,), (0.5 * LSB, None), ("x", 512), (float("nan"), 512),
+                                 (0.5 * LSB, 512.5), (0.5 * LSB, 1024), (0.5 * LSB, -1), (0.5 * LSB, True)])
+def test_worst_point_of_garbled_input_fails(bad):
+    with pytest.raises(MeasureError):
+        worst_point([(FULL_SCALE, 992), bad])
+
+
+def test_worst_point_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst_point([])
 
 
 def test_missing_strobe_fails():

@@ -147,3 +147,47 @@ def test_missing_environment_fails(monkeypatch, capsys):
     assert bench.main([]) != 0
     assert " = " not in capsys.readouterr().out
 
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 9.88187e-06\n"
+
+
+def scripted(monkeypatch, logs):
+    ran = []
+
+    def run_deck(directory, name, text):
+        ran.append(name)
+        return logs[len(ran) - 1]
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    return ran
+
+
+def test_numerical_stop_takes_the_next_setting(monkeypatch, tmp_path):
+    ran = scripted(monkeypatch, [log_with(KNOWN, tail=STOPPED + "DONE\n"), log_with(KNOWN)])
+    place, setting, text = bench.run_settings(tmp_path, "comparator_trim", lambda setting: "", bench.SETTINGS)
+    assert (place, setting.name) == (2, "klu")
+    assert ran == ["comparator_trim_sparse", "comparator_trim_klu"]
+    assert bench.figures(bench.parse_log(text))["trim_word"] == 34
+
+
+def test_other_failures_take_no_rerun(monkeypatch, tmp_path):
+    ran = scripted(monkeypatch, [log_with(KNOWN, tail="UNRESOLVED latch\nDONE\n"), log_with(KNOWN)])
+    place, setting, text = bench.run_settings(tmp_path, "comparator_trim", lambda setting: "", bench.SETTINGS)
+    assert place == 1 and len(ran) == 1
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(text)
+
+
+def test_every_setting_stopped_fails(monkeypatch, tmp_path):
+    ran = scripted(monkeypatch, [log_with(KNOWN, tail=STOPPED)] * len(bench.SETTINGS))
+    with pytest.raises(bench.BenchError):
+        bench.run_settings(tmp_path, "comparator_trim", lambda setting: "", bench.SETTINGS)
+    assert len(ran) == len(bench.SETTINGS)
+
+
+def test_each_setting_has_its_own_deck():
+    decks = {bench.deck_text("h", "n", 1.2, setting) + bench.control_text(1.2, ceiling=setting.ceiling)
+             for setting in bench.SETTINGS}
+    assert len(decks) == len(bench.SETTINGS)
+    assert bench.deck_text("h", "n", 1.2) == bench.deck_text("h", "n", 1.2, bench.SETTINGS[0])

@@ -1,6 +1,7 @@
 """Measurements on shale-split transients: codes, calibration length and power."""
 
 import math
+import numbers
 
 import numpy
 
@@ -57,6 +58,22 @@ def worst_error(errors):
     if not errors:
         raise MeasureError("no conversion to judge")
     return max(errors)
+
+
+def worst_point(codes):
+    """(input, code, error) of the conversion farthest from its ideal code; the first such on a tie."""
+    checked = []
+    for pair in codes:
+        try:
+            vid, code = pair
+            vid = float(vid)
+        except (TypeError, ValueError):
+            raise MeasureError(f"unreadable conversion {pair!r}") from None
+        if not math.isfinite(vid) or isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= 1023:
+            raise MeasureError(f"unreadable conversion {pair!r}")
+        checked.append((vid, code, abs(code - ideal_code(vid))))
+    worst_error([error for _, _, error in checked])
+    return max(checked, key=lambda entry: entry[2])
 
 
 def cal_cycles(waves, vdd):
