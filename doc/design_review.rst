@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. Each finding below changed the design, except R2-2, whose part is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A review of the first build added R3-1 to R3-10, of which the table holds those already dealt with. Each finding below changed the design, except R2-2, whose part is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,13 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - comparator_trim can hold the word found at one temperature and measure at another. Over the 20 mismatch samples at tt (19 when cooled, where ngspice stopped one sample early) the held offset moved by at most 0.81 mV over 105 C and stayed within 0.836 mV, so the README's port table asks for an rst_n pulse after the die temperature has moved by more than 50 C since the last calibration.
      - ``make trim-drift`` and the note "Trim word held across temperature" in doc/notes.
+   * - R3-3
+     - Numerical stops decided results. ngspice stopped samples 8, 13 and 15 of comparator_trim at slow_cold with "timestep too small" after a Newton run-away in the OSDI PSP103 models at a clock edge, and adc_dc with other DC inputs stopped in the same way at tt.
+     - serious
+     - A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next of three solver settings. Every other failure still fails. comparator_trim and adc_dc print ``solver_setting`` beside their figures.
+     - comparator_trim over 20 samples at tt, slow_cold and fast_hot, and the settings compared over the 20 samples at tt, in the note "Comparator decisions in ngspice" in doc/notes. tests/test_comparator_trim.py and tests/test_adc_dc.py check which failures are rerun.
+   * - R3-4
+     - The DC points +0.9375 V and -0.9375 V lie exactly on a code transition (480 LSB), so a few microvolts read as 1 LSB. The tt figure of dc_error_typical was +0.9375 V read as 991 instead of 992.
+     - minor
+     - Every DC point lies at the centre of its code. The outer pair sits at +0.93848 V and -0.93848 V (codes 992 and 31), where it still drives the LSB node hardest (DR-1). adc_dc prints ``worst_input_v``, the point with the largest error.
+     - adc_dc at tt on 2026-12-25 (``signoff sim signoff/shale_split.toml adc_dc --corner tt``) converted all eight points to their ideal codes (0 LSB). tests/test_adc_measure.py checks the choice of the worst point.

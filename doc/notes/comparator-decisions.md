@@ -30,6 +30,21 @@ The latch nodes, sa, sb and the latch foot are now held at vdd or ground in rese
 
 The cause was traced in slow_cold sample 8, which stops at 9.88187 us on the fall of the bench clock while the comparator is idle. A library preloaded into ngspice reported every PSP103 evaluation with out-of-range terminal voltages. At the first attempt after the last accepted point (a 1.94 ns step), the first Newton iteration put the clock buffer's internal node at 2.14 V, the second put clk at -5.4 V, and later iterations reached gate voltages of about 1e7 V, where the model returns NaN. The PSP103 models are OSDI modules without voltage limiting, so nothing stops such a run-away. ngspice then retries with shorter steps down to 1.25e-20 s, but with the Sparse 1.3 solver every retry starts from a solution that is NaN, so none can succeed. The node named in the message (inp) is only the first free node of the matrix. Sample 13 fails the same way, and neither itl4 nor the induced gate noise of the model changes it.
 
-With KLU (`.option klu`) samples 8, 13 and 15 completed at 10 pA, with the same offsets to the last printed digit as at 1 nA, but the whole sweep at slow_cold (2026-12-25) then stopped in 6 of 20 samples (6, 7, 11, 12, 16 and 20) while fast_hot completed 20 of 20 with the Sparse figures. Three more settings were run over the 20 slow_cold samples: Sparse with a 1 ns step ceiling stopped in 2 (13 and 14), KLU with a 1 ns step ceiling in 1 (sample 4), and Sparse with trtol=1 in 7. Which samples stop changes with every setting, as a numerical run-away would, and no setting completed all 20. comparator_trim keeps the default Sparse solver at trtol=2 and 10 pA, which completes 20 of 20 at tt and fast_hot and 17 of 20 at slow_cold. The slow_cold offset_trimmed row stays open in signoff/pending with the figures of the 17 samples (trimmed at most 0.258 mV, untrimmed at most 2.37 mV); offset_untrimmed is a stretch row and gates nothing.
+With KLU (`.option klu`) samples 8, 13 and 15 completed at 10 pA, with the same offsets to the last printed digit as at 1 nA, but the whole sweep at slow_cold (2026-12-25) then stopped in 6 of 20 samples (6, 7, 11, 12, 16 and 20) while fast_hot completed 20 of 20 with the Sparse figures. Three more settings were run over the 20 slow_cold samples: Sparse with a 1 ns step ceiling stopped in 2 (13 and 14), KLU with a 1 ns step ceiling in 1 (sample 4), and Sparse with trtol=1 in 7. Which samples stop changes with every setting, as a numerical run-away would, and no setting completed all 20. No sample stopped with both Sparse and KLU, however, so a stopped sample is now run again with the next setting (see below).
 
-The whole circuit stops in the same way. With Sparse at the default abstol of 1 pA the conversions stopped at tt 27 ns after a comparator decision at 225.027 us, and completed at slow_cold (0 LSB) and fast_hot (1 LSB). At 100 pA they completed at tt (1 LSB) and fast_hot (1 LSB) and stopped at slow_cold at 213.438 us. With KLU at 1 nA they stopped at tt at 70.05 us. With KLU at 100 pA they completed at all three corners (2026-12-25: tt 1 LSB, slow_cold 0 LSB, fast_hot 1 LSB, 60 calibration cycles at each), so adc_dc runs with KLU at 100 pA. This is one deck a corner, and a change of circuit can move a run-away onto it again; the comparator sweep above shows that no setting is safe for every run.
+The whole circuit stops in the same way. With Sparse at the default abstol of 1 pA the conversions stopped at tt 27 ns after a comparator decision at 225.027 us, and completed at slow_cold (0 LSB) and fast_hot (1 LSB). At 100 pA they completed at tt (1 LSB) and fast_hot (1 LSB) and stopped at slow_cold at 213.438 us. With KLU at 1 nA they stopped at tt at 70.05 us. With KLU at 100 pA they completed at all three corners (2026-12-25: tt 1 LSB, slow_cold 0 LSB, fast_hot 1 LSB, 60 calibration cycles at each), so adc_dc starts with KLU at 100 pA. A change of circuit or of the DC points can move a run-away onto any setting, so the conversions deck falls back in the same way as comparator_trim.
+
+## Reruns with the next solver setting
+
+A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next setting of a fixed list of three. Every other failure fails the run at once, with no rerun: an unresolved decision, a search at its bound, a missing or unreadable result, and any other ngspice error. The bench prints `solver_setting` (the place in the list) beside its figures, and its log names the setting that gave them and the log of each stopped attempt.
+
+| Setting | comparator_trim | adc_dc conversions deck |
+| --- | --- | --- |
+| 1 | Sparse, trtol 2, abstol 10 pA | KLU, abstol 100 pA |
+| 2 | KLU, trtol 2, abstol 10 pA | Sparse, abstol 100 pA |
+| 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 1 pA |
+
+The comparator's first two settings never stopped on the same sample in the slow_cold sweeps above. Each of the deck's later settings had completed the conversions at two of the three corners.
+
+At slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2`, 2026-12-25), samples 8, 13 and 15 stopped with setting 1, sample 8 again at 9.88187 us, and all three completed with setting 2. All 20 samples met offset_trimmed, the worst at 0.258 mV (sample 17).
+

@@ -10,6 +10,7 @@ The synthesised controller holds 316 kit cells with 3506 MOSFETs (`make synth`).
 | adc_dc conversions deck at slow_cold, present comparator, abstol 1 pA | d_cosim | 272.5 us | 1191 s |
 | adc_dc conversions deck at fast_hot, present comparator, abstol 1 pA | d_cosim | 272.5 us | 1087 s |
 | adc_dc conversions deck at slow_cold, present comparator, KLU at 100 pA, 2026-12-25 | d_cosim | 272.5 us | 1090 s |
+| adc_dc conversions deck at tt, DC points at code centres, KLU at 100 pA, 2026-12-25, with other simulations on every core | d_cosim | 272.5 us | 2275 s |
 
 At 42 s a microsecond, the 272.5 us of reset, calibration and eight conversions would take more than three hours at one corner with the controller on transistors, against 15 minutes. So adc_dc runs the controller's gates in Icarus through d_cosim for the DC points, while the kit buffers that drive the analog blocks stay on transistors. The power deck keeps the controller on transistors over reset, calibration and two conversions (144 us). At the 42 s a microsecond of the first slice that would have taken close to two hours, but with the present comparator and the settings that let the whole circuit run (KLU at an abstol of 100 pA, trtol 1 for the gates, supplies ramped from zero), it is far slower:
 
