@@ -22,6 +22,10 @@ The operating point left the SR latch at about 0.6 V, and its crowbar current in
 
 At fast_hot seed 1 and tt seed 2 the latch nodes stayed near 0.58 V for the whole evaluate phase while ia and ib ran to vdd, so the SR latch kept the previous decision. Gear integration with steps much longer than the latch's regeneration time constant damps the unstable mode, and a latch that starts to regenerate gradually as ia and ib rise gets exactly such steps. The bench now checks that the latch nodes resolved and agree with the output, and fails otherwise. A dynamic detector was added that switches the latch foot on with a sharp edge once ia or ib passes its threshold, so ngspice takes short steps when regeneration starts. Its first version held a node low against its precharge and drew 100 uA in reset, which a clocked NMOS in series with the snap device removed.
 
+## Decision unresolved near the offset
+
+At ss devices with bcs capacitors, -20 C and 1.08 V (the crossing in the note "Crossings of process, temperature, supply and passives"), sample 4 failed with an unresolved latch at the last halving of the offset search with trim word 0, where the input lay within about 0.016 mV of the offset. The searches then evaluated for 225 ns of a 300 ns clock and read the decision 15 ns before the clock fell. So close to the offset the latch regenerates from almost nothing and took longer than that. The searches now evaluate for the system's own 828 ns, and the sample completed (trimmed offset 0.180 mV, the same search results as before to one 0.016 mV bin). A run takes about 14 % longer (83 s against 73 s for that sample).
+
 ## Timestep too small at fast edges
 
 Some runs stopped with "timestep too small" at a fast edge. In the sweep with the first detector, 16 of 60 comparator_trim runs stopped this way, and the whole-circuit transient at fast_hot with the first comparator stopped 26 ns after a decision on a 1 mV input. Changes of abstol, vntol, gmin, rshunt, itl4, maxord, method=trap, a 2 ns step ceiling and a keeper only moved the failure to another time or sample.
