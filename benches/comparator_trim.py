@@ -30,16 +30,15 @@ SETTINGS = (
     Setting("klu_ceiling", f".option trtol={TRTOL} abstol={ABSTOL:g} klu", "1n"),
 )
 
-# The searches run in one continuous transient, stopped at the end of each evaluation to read the
-# decision and set the next input. Evaluation lasts as long as in the system, because the last
-# halvings leave the input a few microvolts from the offset, and at ss with bcs capacitors and
-# -20 C such a decision was still unresolved 210 ns after the clock edge. The reset phase is
-# shortened to 65 ns, which settles the inputs behind 1 kOhm and 0.85 pF to far below 0.02 mV.
+# The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
+# evaluation to read the decision and set the next input. The comparator decides within about
+# 80 ns at slow_cold, and a 60 ns reset settles the inputs behind 1 kOhm and 0.85 pF to far below
+# 0.02 mV, so the system's 1.667 us cycle is kept only for the energy and delay transient.
+SEARCH_PERIOD = 300e-9
+SEARCH_DELAY = 50e-9
+SEARCH_HIGH = 225e-9
 SYSTEM_PERIOD = 1666.67e-9
 SYSTEM_HIGH = 828.33e-9
-SEARCH_PERIOD = SYSTEM_HIGH + 75e-9
-SEARCH_DELAY = 50e-9
-SEARCH_HIGH = SYSTEM_HIGH
 EDGE = 5e-9
 READ_BEFORE_FALL = 15e-9
 
@@ -91,7 +90,7 @@ def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "ctopn inn vcm 0.85p",
         "",
         "* clock",
-        f"vclock clocksource 0 pulse(0 {{vdd}} {SEARCH_DELAY:g} {EDGE:g} {EDGE:g} {SEARCH_HIGH:g} {SEARCH_PERIOD:g})",
+        "vclock clocksource 0 pulse(0 {vdd} 50n 5n 5n 225n 300n)",
         "rclock clocksource clockin 1k",
         "xclock clk clockin vdd 0 sg13g2_buf_2",
         "",
