@@ -24,7 +24,9 @@ At fast_hot seed 1 and tt seed 2 the latch nodes stayed near 0.58 V for the whol
 
 ## Decision unresolved near the offset
 
-At ss devices with bcs capacitors, -20 C and 1.08 V (the crossing in the note "Crossings of process, temperature, supply and passives"), sample 4 failed with an unresolved latch at the last halving of the offset search with trim word 0, where the input lay within about 0.016 mV of the offset. The searches then evaluated for 225 ns of a 300 ns clock and read the decision 15 ns before the clock fell. So close to the offset the latch regenerates from almost nothing and took longer than that. The searches now evaluate for the system's own 828 ns, and the sample completed (trimmed offset 0.180 mV, the same search results as before to one 0.016 mV bin). A run takes about 14 % longer (83 s against 73 s for that sample).
+At ss devices with bcs capacitors, -20 C and 1.08 V (the crossing in the note "Crossings of process, temperature, supply and passives"), sample 4 failed with an unresolved latch at the last halving of the offset search with trim word 0, where the input lay within about 0.016 mV of the offset. The searches evaluate for 225 ns of a 300 ns clock and read the decision 15 ns before the clock falls. So close to the offset the latch regenerates from almost nothing and took longer than that. The system gives the comparator 828 ns.
+
+Attempt 1 gave the searches the system's 828 ns of evaluation with the same 65 ns reset. Sample 4 then completed (trimmed offset 0.180 mV, every search result equal to the short clock's within one 0.016 mV bin, 83 s against 73 s). Over the 20 slow_cold samples, however, setting 1 of the solver list (see below) stopped 9 samples numerically, and sample 14 stopped with all three settings (at 11.90 us, 24.37 us and 42.62 us, at the latch decision or the clock's fall). The bench went back to the 300 ns clock, and the case stays open in signoff/pending under crossings.
 
 ## Timestep too small at fast edges
 
