@@ -40,3 +40,27 @@ Runs of 2026-12-25. The budgets are those of the architecture: a plate settles t
 | top_switch `injection_p_mv` | | -0.76 | -1.05 | -1.27 | -0.92 |
 
 Every block stays within its budgets at every crossing. The sample switch's leakage across its open devices reaches 4.9 nA at ff and 85 C, but during a conversion its plate is held by its driver, so the leakage costs no charge on a floating node. The top switch's charge injection is nearly equal on both sides, so it is common mode.
+
+## Comparator and trim arrays
+
+Runs of 2026-12-25 with the bench's 300 ns search clock and its list of solver settings. Each crossing ran samples 1 to 5 and the nominal run, except slow and cold, which is the slow_cold corner over its 20 samples. The figures of ss with bcs passives come from the five runs that completed.
+
+| Figure | slow and cold | fast and hot, 1.08 V | ff, wcs | ss, bcs |
+| --- | --- | --- | --- | --- |
+| Runs completed | 20 of 20 | 6 of 6 | 6 of 6 | 5 of 6 |
+| `offset_trimmed_mv`, worst (limit 0.977) | 0.258 | 0.258 | 0.383 | 0.258 |
+| `offset_untrimmed_mv`, worst | 2.37 | 2.28 | 2.23 | 0.80 |
+| `trim_step_mv` | 0.272 to 0.273 | 0.377 to 0.383 | 0.401 to 0.407 | 0.261 |
+| `trim_range_mv` (row trim_range at slow_cold: at least 8) | 8.56 to 8.60 | 11.88 to 12.05 | 12.63 to 12.83 | 8.22 to 8.24 |
+| `carry_step_mv` | 0.242 to 0.305 | 0.180 to 0.352 | 0.195 to 0.398 | 0.242 to 0.258 |
+
+The commands were:
+
+    signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2
+    signoff sim signoff/shale_split.toml comparator_trim --corner fast_hot --at vdd=1.08 --samples 5 -j 1
+    signoff sim CROSSINGS comparator_trim --corner ff_wcs --samples 5 -j 3
+    signoff sim CROSSINGS comparator_trim --corner ss_bcs --samples 5 -j 1
+
+with CROSSINGS the outside configuration described above. One sample at fast and hot with 1.08 V and three at slow_cold took the second solver setting.
+
+Miss: at ss with bcs passives, sample 4 left a search decision unresolved 210 ns after the clock edge, with the input within about 0.016 mV of its offset (note "Comparator decisions in ngspice"). The case stays open in signoff/pending. At ff with wcs passives the trim step is 0.401 to 0.407 mV, just above the architecture's nominal step of 0.4 mV. The step budget serves the residual after the search, and there the largest carry step was 0.398 mV and the largest trimmed offset 0.383 mV.
