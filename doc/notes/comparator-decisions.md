@@ -50,7 +50,7 @@ A run that ngspice stops with "timestep too small", and only such a run, is repe
 | 2 | KLU, trtol 2, abstol 10 pA | Sparse, abstol 100 pA |
 | 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 1 pA |
 
-The comparator's first two settings never stopped on the same sample in the slow_cold sweeps above. Each of the deck's later settings had completed the conversions at two of the three corners.
+With the 300 ns search clock the comparator's first two settings never stopped on the same sample in the slow_cold sweeps of the section above. Each of the deck's later settings had completed the conversions at two of the three corners.
 
 At slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2`, 2026-12-25), samples 8, 13 and 15 stopped with setting 1, sample 8 again at 9.88187 us, and all three completed with setting 2. All 20 samples met offset_trimmed, the worst at 0.258 mV (sample 17). At tt and fast_hot (the same command with `--corner tt` and `--corner fast_hot`, 2026-12-25) all 20 samples completed with setting 1, the worst trimmed offsets 0.289 mV (tt sample 18) and 0.336 mV (fast_hot sample 2).
 
