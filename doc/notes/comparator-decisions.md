@@ -54,3 +54,15 @@ With the 300 ns search clock the comparator's first two settings never stopped o
 
 At slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2`, 2026-12-25), samples 8, 13 and 15 stopped with setting 1, sample 8 again at 9.88187 us, and all three completed with setting 2. All 20 samples met offset_trimmed, the worst at 0.258 mV (sample 17). At tt and fast_hot (the same command with `--corner tt` and `--corner fast_hot`, 2026-12-25) all 20 samples completed with setting 1, the worst trimmed offsets 0.289 mV (tt sample 18) and 0.336 mV (fast_hot sample 2).
 
+
+Each setting was also run alone over the 20 samples at tt (`signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 -j 2 -D hold=--setting=NAME`, 2026-12-25, with NAME klu and klu_ceiling; setting 1 is the run above, where every sample completed with it). Setting 3 stopped sample 16 with "timestep too small" at 13.48 us, so 19 samples completed with all three. On those 19:
+
+| Figure | Setting 2 against setting 1 | Setting 3 against setting 1 |
+| --- | --- | --- |
+| `offset_trimmed_mv`, `trim_word` | equal on every sample | equal on every sample |
+| `offset_untrimmed_mv`, `carry_step_mv` | equal on every sample | equal on 13, one search bin (0.0156 mV) apart on 6 |
+| `trim_range_mv`, `trim_step_mv` | equal on every sample | equal on 10, one bin apart at an end of the range on 9 (at most 0.016 mV and 0.0005 mV) |
+| `energy_pj` | within 0.0041 pJ (1.3 %) | within 0.0018 pJ |
+| `decision_ns` | within 0.028 ns | within 0.020 ns |
+
+The searches find each offset to one bin, and the step ceiling of setting 3 moves the last halving of some searches by one bin, as the time step did in the section "Offset that moved with the time step". The trimmed offset, the figure that a row judges over the samples, is the same with every setting.
