@@ -65,4 +65,4 @@ Each setting was also run alone over the 20 samples at tt (`signoff sim signoff/
 | `energy_pj` | within 0.0041 pJ (1.3 %) | within 0.0018 pJ |
 | `decision_ns` | within 0.028 ns | within 0.020 ns |
 
-The searches find each offset to one bin, and the step ceiling of setting 3 moves the last halving of some searches by one bin, as the time step did in the section "Offset that moved with the time step". The trimmed offset, the figure that a row judges over the samples, is the same with every setting.
+The searches find each offset to one bin, and the step ceiling of setting 3 moves the last halving of some searches by one bin, as the time step did in the section "Offset that moved with the time step". The trimmed offset, which offset_trimmed judges over the samples, is the same with every setting. The nominal rows trim_range and trim_carry can move by one bin under setting 3.
