@@ -61,7 +61,7 @@ The design review of the plan worked concrete cases through it against the speci
      - Numerical stops decided results. ngspice stopped samples 8, 13 and 15 of comparator_trim at slow_cold with "timestep too small" after a Newton run-away in the OSDI PSP103 models at a clock edge, and adc_dc with other DC inputs stopped in the same way at tt.
      - serious
      - A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next of three solver settings. Every other failure still fails. comparator_trim and adc_dc print ``solver_setting`` beside their figures.
-     - comparator_trim over 20 samples at tt, slow_cold and fast_hot, and the settings compared over the 20 samples at tt, in the note "Comparator decisions in ngspice" in doc/notes. tests/test_comparator_trim.py and tests/test_adc_dc.py check which failures are rerun.
+     - comparator_trim met offset_trimmed on 20 of 20 samples at tt, slow_cold and fast_hot (2026-12-25), three slow_cold samples on the second setting. Each setting run alone over the 20 samples at tt gave the same trimmed offsets wherever it completed. Both are recorded in the note "Comparator decisions in ngspice" in doc/notes. tests/test_comparator_trim.py and tests/test_adc_dc.py check which failures are rerun.
    * - R3-4
      - The DC points +0.9375 V and -0.9375 V lie exactly on a code transition (480 LSB), so a few microvolts read as 1 LSB. The tt figure of dc_error_typical was +0.9375 V read as 991 instead of 992.
      - minor
