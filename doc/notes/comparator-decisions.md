@@ -22,6 +22,12 @@ The operating point left the SR latch at about 0.6 V, and its crowbar current in
 
 At fast_hot seed 1 and tt seed 2 the latch nodes stayed near 0.58 V for the whole evaluate phase while ia and ib ran to vdd, so the SR latch kept the previous decision. Gear integration with steps much longer than the latch's regeneration time constant damps the unstable mode, and a latch that starts to regenerate gradually as ia and ib rise gets exactly such steps. The bench now checks that the latch nodes resolved and agree with the output, and fails otherwise. A dynamic detector was added that switches the latch foot on with a sharp edge once ia or ib passes its threshold, so ngspice takes short steps when regeneration starts. Its first version held a node low against its precharge and drew 100 uA in reset, which a clocked NMOS in series with the snap device removed.
 
+## Decision unresolved near the offset
+
+At ss devices with bcs capacitors, -20 C and 1.08 V (the crossing in the note "Crossings of process, temperature, supply and passives"), sample 4 failed with an unresolved latch at the last halving of the offset search with trim word 0, where the input lay within about 0.016 mV of the offset. The searches evaluate for 225 ns of a 300 ns clock and read the decision 15 ns before the clock falls. So close to the offset the latch regenerates from almost nothing and took longer than that. The system gives the comparator 828 ns.
+
+Attempt 1 gave the searches the system's 828 ns of evaluation with the same 65 ns reset. Sample 4 then completed (trimmed offset 0.180 mV, every search result equal to the short clock's within one 0.016 mV bin, 83 s against 73 s). Over the 20 slow_cold samples, however, setting 1 of the solver list (see below) stopped 9 samples numerically, and sample 14 stopped with all three settings (at 11.90 us, 24.37 us and 42.62 us, at the latch decision or the clock's fall). The bench went back to the 300 ns clock, and the case stays open in signoff/pending under crossings.
+
 ## Timestep too small at fast edges
 
 Some runs stopped with "timestep too small" at a fast edge. In the sweep with the first detector, 16 of 60 comparator_trim runs stopped this way, and the whole-circuit transient at fast_hot with the first comparator stopped 26 ns after a decision on a 1 mV input. Changes of abstol, vntol, gmin, rshunt, itl4, maxord, method=trap, a 2 ns step ceiling and a keeper only moved the failure to another time or sample.
@@ -30,6 +36,33 @@ The latch nodes, sa, sb and the latch foot are now held at vdd or ground in rese
 
 The cause was traced in slow_cold sample 8, which stops at 9.88187 us on the fall of the bench clock while the comparator is idle. A library preloaded into ngspice reported every PSP103 evaluation with out-of-range terminal voltages. At the first attempt after the last accepted point (a 1.94 ns step), the first Newton iteration put the clock buffer's internal node at 2.14 V, the second put clk at -5.4 V, and later iterations reached gate voltages of about 1e7 V, where the model returns NaN. The PSP103 models are OSDI modules without voltage limiting, so nothing stops such a run-away. ngspice then retries with shorter steps down to 1.25e-20 s, but with the Sparse 1.3 solver every retry starts from a solution that is NaN, so none can succeed. The node named in the message (inp) is only the first free node of the matrix. Sample 13 fails the same way, and neither itl4 nor the induced gate noise of the model changes it.
 
-With KLU (`.option klu`) samples 8, 13 and 15 completed at 10 pA, with the same offsets to the last printed digit as at 1 nA, but the whole sweep at slow_cold (2026-12-25) then stopped in 6 of 20 samples (6, 7, 11, 12, 16 and 20) while fast_hot completed 20 of 20 with the Sparse figures. Three more settings were run over the 20 slow_cold samples: Sparse with a 1 ns step ceiling stopped in 2 (13 and 14), KLU with a 1 ns step ceiling in 1 (sample 4), and Sparse with trtol=1 in 7. Which samples stop changes with every setting, as a numerical run-away would, and no setting completed all 20. comparator_trim keeps the default Sparse solver at trtol=2 and 10 pA, which completes 20 of 20 at tt and fast_hot and 17 of 20 at slow_cold. The slow_cold offset_trimmed row stays open in signoff/pending with the figures of the 17 samples (trimmed at most 0.258 mV, untrimmed at most 2.37 mV); offset_untrimmed is a stretch row and gates nothing.
+With KLU (`.option klu`) samples 8, 13 and 15 completed at 10 pA, with the same offsets to the last printed digit as at 1 nA, but the whole sweep at slow_cold (2026-12-25) then stopped in 6 of 20 samples (6, 7, 11, 12, 16 and 20) while fast_hot completed 20 of 20 with the Sparse figures. Three more settings were run over the 20 slow_cold samples: Sparse with a 1 ns step ceiling stopped in 2 (13 and 14), KLU with a 1 ns step ceiling in 1 (sample 4), and Sparse with trtol=1 in 7. Which samples stop changes with every setting, as a numerical run-away would, and no setting completed all 20. No sample stopped with both Sparse and KLU, however, so a stopped sample is now run again with the next setting (see below).
 
-The whole circuit stops in the same way. With Sparse at the default abstol of 1 pA the conversions stopped at tt 27 ns after a comparator decision at 225.027 us, and completed at slow_cold (0 LSB) and fast_hot (1 LSB). At 100 pA they completed at tt (1 LSB) and fast_hot (1 LSB) and stopped at slow_cold at 213.438 us. With KLU at 1 nA they stopped at tt at 70.05 us. With KLU at 100 pA they completed at all three corners (2026-12-25: tt 1 LSB, slow_cold 0 LSB, fast_hot 1 LSB, 60 calibration cycles at each), so adc_dc runs with KLU at 100 pA. This is one deck a corner, and a change of circuit can move a run-away onto it again; the comparator sweep above shows that no setting is safe for every run.
+The whole circuit stops in the same way. With Sparse at the default abstol of 1 pA the conversions stopped at tt 27 ns after a comparator decision at 225.027 us, and completed at slow_cold (0 LSB) and fast_hot (1 LSB). At 100 pA they completed at tt (1 LSB) and fast_hot (1 LSB) and stopped at slow_cold at 213.438 us. With KLU at 1 nA they stopped at tt at 70.05 us. With KLU at 100 pA they completed at all three corners (2026-12-25: tt 1 LSB, slow_cold 0 LSB, fast_hot 1 LSB, 60 calibration cycles at each), so adc_dc starts with KLU at 100 pA. A change of circuit or of the DC points can move a run-away onto any setting, so the conversions deck falls back in the same way as comparator_trim.
+
+## Reruns with the next solver setting
+
+A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next setting of a fixed list of three. Every other failure fails the run at once, with no rerun: an unresolved decision, a search at its bound, a missing or unreadable result, and any other ngspice error. The bench prints `solver_setting` (the place in the list) beside its figures, and its log names the setting that gave them and the log of each stopped attempt.
+
+| Setting | comparator_trim | adc_dc conversions deck |
+| --- | --- | --- |
+| 1 | Sparse, trtol 2, abstol 10 pA | KLU, abstol 100 pA |
+| 2 | KLU, trtol 2, abstol 10 pA | Sparse, abstol 100 pA |
+| 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 1 pA |
+
+With the 300 ns search clock the comparator's first two settings never stopped on the same sample in the slow_cold sweeps of the section above. Each of the deck's later settings had completed the conversions at two of the three corners.
+
+At slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2`, 2026-12-25), samples 8, 13 and 15 stopped with setting 1, sample 8 again at 9.88187 us, and all three completed with setting 2. All 20 samples met offset_trimmed, the worst at 0.258 mV (sample 17). At tt and fast_hot (the same command with `--corner tt` and `--corner fast_hot`, 2026-12-25) all 20 samples completed with setting 1, the worst trimmed offsets 0.289 mV (tt sample 18) and 0.336 mV (fast_hot sample 2).
+
+
+Each setting was also run alone over the 20 samples at tt (`signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 -j 2 -D hold=--setting=NAME`, 2026-12-25, with NAME klu and klu_ceiling; setting 1 is the run above, where every sample completed with it). Setting 3 stopped sample 16 with "timestep too small" at 13.48 us, so 19 samples completed with all three. On those 19:
+
+| Figure | Setting 2 against setting 1 | Setting 3 against setting 1 |
+| --- | --- | --- |
+| `offset_trimmed_mv`, `trim_word` | equal on every sample | equal on every sample |
+| `offset_untrimmed_mv`, `carry_step_mv` | equal on every sample | equal on 13, one search bin (0.0156 mV) apart on 6 |
+| `trim_range_mv`, `trim_step_mv` | equal on every sample | equal on 10, one bin apart at an end of the range on 9 (at most 0.016 mV and 0.0005 mV) |
+| `energy_pj` | within 0.0041 pJ (1.3 %) | within 0.0018 pJ |
+| `decision_ns` | within 0.028 ns | within 0.020 ns |
+
+The searches find each offset to one bin, and the step ceiling of setting 3 moves the last halving of some searches by one bin, as the time step did in the section "Offset that moved with the time step". The trimmed offset, which offset_trimmed judges over the samples, is the same with every setting. The nominal rows trim_range and trim_carry can move by one bin under setting 3.

@@ -11,6 +11,7 @@ The synthesised controller holds 316 kit cells with 3506 MOSFETs (`make synth`).
 | adc_dc conversions deck at fast_hot, present comparator, abstol 1 pA | d_cosim | 272.5 us | 1087 s |
 | adc_dc conversions deck at slow_cold, present comparator, KLU at 100 pA, 2026-12-25 | d_cosim | 272.5 us | 1090 s |
 | adc_dc conversions deck at tt, extracted array, `signoff sim signoff/shale_split.toml adc_dc --corner tt`, 2026-12-25 | d_cosim | 272.5 us | 2326 s |
+| adc_dc conversions deck at tt, schematic array, DC points at code centres, KLU at 100 pA, 2026-12-25, with other simulations on every core | d_cosim | 272.5 us | 2275 s |
 
 With the extracted array (about 300 coupling capacitors, and five dummy units on each MSB node) the conversions deck at tt took 2326 s against 1137 s before. The first 30 us of that deck, run side by side with ngspice on 2026-12-25, took 249 s with the extracted array and 220 s with the present schematic array, so the extraction costs about 13 % and most of the rest came from the machine's load at the time.
 

@@ -1,0 +1,66 @@
+# Crossings of process, temperature, supply and passives
+
+The specification's corners tie slow devices to cold, low supply and wcs passives (slow_cold), and fast devices to hot, high supply and bcs passives (fast_hot). Each block's shortest bench was also run once at four crossings that its ranges allow. These runs are made by hand and are not part of CI.
+
+| Crossing | Devices | Passives (res, cap, hbt) | Temperature | Supply |
+| --- | --- | --- | --- | --- |
+| slow and cold | ss | wcs | -20 C | 1.08 V |
+| fast and hot at low supply | ff | bcs | 85 C | 1.08 V |
+| fast devices, wcs passives | ff | wcs | 85 C | 1.32 V |
+| slow devices, bcs passives | ss | bcs | -20 C | 1.08 V |
+
+The last two keep the temperature and supply of the corner whose devices they share, so that only the passives cross.
+
+## Benches and how they were run
+
+The unit decks in benches/unit (bit_driver, sample_switch and top_switch) carry their corner in their `.lib`, `.temp` and `.param vdd` lines. For each crossing a copy was made with those lines changed and the includes made absolute, and ngspice ran it in batch mode with one thread and the kit's OSDI modules loaded from a `.spiceinit` in the folder named by SPICE_USERINIT_DIR. For the fast and hot crossing at low supply of top_switch, for example:
+
+    sed -e 's/mos_[a-z]*$/mos_ff/' -e 's/dio_[a-z]*$/dio_ff/' -e 's/\(res\|cap\|hbt\)_[a-z]*$/\1_bcs/' \
+        -e 's/^\.temp .*/.temp 85/' -e 's/^\.param vdd=.*/.param vdd=1.08/' \
+        -e "s#^\.include circuits/#.include $PWD/circuits/#" benches/unit/top_switch.sp > RUN/top_switch.sp
+    cd RUN && SPICE_USERINIT_DIR=INIT ngspice -b top_switch.sp
+
+Every run completed with no ngspice error.
+
+comparator_trim ran through signoff over samples 1 to 5 and its nominal run. The slow and cold crossing is the slow_cold corner itself, where all 20 samples ran. The fast and hot crossing at low supply is fast_hot with `--at vdd=1.08`. The two crossings of passives need corners that the project's configuration does not hold, so they ran from a configuration kept outside the project, which includes signoff/shale_split.toml and adds two corners, ss_bcs and ff_wcs, as in the table above.
+
+## Unit decks
+
+Runs of 2026-12-25. The budgets are those of the architecture: a plate settles to 0.2 mV within the 833 ns half cycle, the input within the 2.5 us of tracking, and the floating top nodes droop by less than 0.49 mV (0.25 LSB at the input).
+
+| Figure | Budget | slow and cold | fast and hot, 1.08 V | ff, wcs | ss, bcs |
+| --- | --- | --- | --- | --- | --- |
+| bit_driver `settle_ns` | 833 | 155.8 | 20.7 | 19.7 | 125.8 |
+| bit_driver `settle_error_uv` | | 0.005 | 3.80 | 2.39 | 0.005 |
+| sample_switch `settle_ns` | 2500 | 992.3 | 71.2 | 60.5 | 815.6 |
+| sample_switch `track_error_uv` | | 0.018 | 0.28 | 0.85 | 0.012 |
+| sample_switch `leak_fa` | | 668 | 4.93e6 | 3.61e6 | 668 |
+| top_switch `droop_mv` | 0.49 | 0.007 | 0.284 | 0.314 | 0.002 |
+| top_switch `settle_ns` | 2500 | 1802 | 125 | 100 | 1490 |
+| top_switch `injection_p_mv` | | -0.76 | -1.05 | -1.27 | -0.92 |
+
+Every block stays within its budgets at every crossing. The sample switch's leakage across its open devices reaches 4.9 nA at ff and 85 C, but during a conversion its plate is held by its driver, so the leakage costs no charge on a floating node. The top switch's charge injection is nearly equal on both sides, so it is common mode.
+
+## Comparator and trim arrays
+
+Runs of 2026-12-25 with the bench's 300 ns search clock and its list of solver settings. Each crossing ran samples 1 to 5 and the nominal run, except slow and cold, which is the slow_cold corner over its 20 samples. The figures of ss with bcs passives come from the five runs that completed.
+
+| Figure | slow and cold | fast and hot, 1.08 V | ff, wcs | ss, bcs |
+| --- | --- | --- | --- | --- |
+| Runs completed | 20 of 20 | 6 of 6 | 6 of 6 | 5 of 6 |
+| `offset_trimmed_mv`, worst (limit 0.977) | 0.258 | 0.258 | 0.383 | 0.258 |
+| `offset_untrimmed_mv`, worst | 2.37 | 2.28 | 2.23 | 0.80 |
+| `trim_step_mv` | 0.272 to 0.273 | 0.377 to 0.383 | 0.401 to 0.407 | 0.261 |
+| `trim_range_mv` (row trim_range at slow_cold: at least 8) | 8.56 to 8.60 | 11.88 to 12.05 | 12.63 to 12.83 | 8.22 to 8.24 |
+| `carry_step_mv` | 0.242 to 0.305 | 0.180 to 0.352 | 0.195 to 0.398 | 0.242 to 0.258 |
+
+The commands were:
+
+    signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2
+    signoff sim signoff/shale_split.toml comparator_trim --corner fast_hot --at vdd=1.08 --samples 5 -j 1
+    signoff sim CROSSINGS comparator_trim --corner ff_wcs --samples 5 -j 3
+    signoff sim CROSSINGS comparator_trim --corner ss_bcs --samples 5 -j 1
+
+with CROSSINGS the outside configuration described above. One sample at fast and hot with 1.08 V and three at slow_cold took the second solver setting.
+
+Miss: at ss with bcs passives, sample 4 left a search decision unresolved 210 ns after the clock edge, with the input within about 0.016 mV of its offset (note "Comparator decisions in ngspice"). The case stays open in signoff/pending. At ff with wcs passives the trim step is 0.401 to 0.407 mV, just above the architecture's nominal step of 0.4 mV. The step budget serves the residual after the search, and there the largest carry step was 0.398 mV and the largest trimmed offset 0.383 mV.
