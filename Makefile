@@ -16,10 +16,11 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv tools/synth.ys
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log tools/synth.ys
 
-build/synth/sar_ctrl.sp: build/synth/sar_ctrl.v tools/netlist_to_spice.py
-	$(PYTHON) tools/netlist_to_spice.py $< $@ \
-		--cells $(CELLS)/spice/sg13g2_stdcell.spice \
-		--liberty $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# yosys writes the json beside the verilog
+build/synth/sar_ctrl.json: build/synth/sar_ctrl.v ;
+
+build/synth/sar_ctrl.sp: build/synth/sar_ctrl.json tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< $@ --cells $(CELLS)/spice/sg13g2_stdcell.spice
 
 test-rtl: rtl/sar_ctrl.sv tests/sar_ctrl_tb.sv
 	mkdir -p build/rtl

@@ -1,189 +1,38 @@
 #!/usr/bin/env python3
-"""Write a Yosys gate netlist of kit standard cells as one SPICE subcircuit."""
+"""Write Yosys's JSON netlist of kit standard cells as one SPICE subcircuit."""
 
 import argparse
+import json
 import re
 import sys
 from collections import Counter
 from pathlib import Path
 
-PORTS = [
-    ("clk", 1), ("rst_n", 1), ("comp", 1), ("code", 10), ("done", 1), ("cal_done", 1),
-    ("top_en", 1), ("samp_en", 1), ("comp_clk", 1), ("up", 9), ("dn", 9), ("mid", 9),
-    ("mid_s", 1), ("trim", 6), ("trim_n", 6),
-]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+CONSTANTS = {"0": "vss", "1": "vdd"}
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
-
-TOKEN = re.compile(r"""
-    (?P<space>\s+)
-  | (?P<escaped>\\\S+)
-  | (?P<const>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+)
-  | (?P<number>\d+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<symbol>[()\[\]{},;.:=#])
-""", re.VERBOSE)
 
 
 class NetlistError(Exception):
     pass
 
 
-def tokenize(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    tokens = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise NetlistError(f"unknown construct near: {text[position:position + 40]!r}")
-        position = match.end()
-        kind = match.lastgroup
-        if kind == "space":
-            continue
-        value = match.group()
-        if kind == "escaped":
-            kind, value = "name", value[1:]
-        tokens.append((kind, value))
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self, offset=0):
-        if self.index + offset < len(self.tokens):
-            return self.tokens[self.index + offset]
-        return ("end", "")
-
-    def take(self, expected=None):
-        kind, value = self.peek()
-        if kind == "end":
-            raise NetlistError("netlist ends early")
-        if expected is not None and value != expected:
-            raise NetlistError(f"expected {expected!r}, found {value!r}")
-        self.index += 1
-        return kind, value
-
-    def name(self):
-        kind, value = self.take()
-        if kind != "name":
-            raise NetlistError(f"expected a name, found {value!r}")
-        return value
-
-    def number(self):
-        kind, value = self.take()
-        if kind != "number":
-            raise NetlistError(f"expected a number, found {value!r}")
-        return int(value)
-
-    def range(self):
-        if self.peek()[1] != "[":
-            return None
-        self.take("[")
-        high = self.number()
-        self.take(":")
-        low = self.number()
-        self.take("]")
-        return high, low
-
-    def net(self):
-        kind, value = self.peek()
-        if kind == "const":
-            raise NetlistError(f"constant {value} on a cell pin has no tie cell")
-        if value == "{":
-            raise NetlistError("concatenation on a cell pin is not supported")
-        name = self.name()
-        if self.peek()[1] == "[":
-            self.take("[")
-            bit = self.number()
-            if self.peek()[1] == ":":
-                raise NetlistError(f"part select of {name} on a cell pin is not supported")
-            self.take("]")
-            return (name, bit)
-        return (name, None)
-
-    def module(self):
-        self.take("module")
-        module = {"name": self.name(), "order": [], "decl": {}, "wires": {}, "cells": []}
-        self.take("(")
-        while self.peek()[1] != ")":
-            module["order"].append(self.name())
-            if self.peek()[1] == ",":
-                self.take(",")
-        self.take(")")
-        self.take(";")
-
-        while True:
-            kind, value = self.peek()
-            if value == "endmodule":
-                self.take()
-                return module
-            if value in ("input", "output", "inout"):
-                self.take()
-                width = self.range()
-                names = self.name_list()
-                for name in names:
-                    module["decl"][name] = (value, width)
-                    module["wires"][name] = width
-            elif value == "wire":
-                self.take()
-                width = self.range()
-                for name in self.name_list():
-                    module["wires"][name] = width
-            elif kind == "name" and value not in ("assign", "reg", "always", "initial", "parameter",
-                                                  "localparam", "supply0", "supply1", "generate"):
-                module["cells"].append(self.cell())
-            else:
-                raise NetlistError(f"unknown construct {value!r} in module {module['name']}")
-
-    def name_list(self):
-        names = [self.name()]
-        while self.peek()[1] == ",":
-            self.take(",")
-            names.append(self.name())
-        self.take(";")
-        return names
-
-    def cell(self):
-        cell_type = self.name()
-        if self.peek()[1] == "#":
-            raise NetlistError(f"parameters on {cell_type} are not supported")
-        instance = self.name()
-        self.take("(")
-        pins = {}
-        while self.peek()[1] != ")":
-            if self.peek()[1] != ".":
-                raise NetlistError(f"{instance}: only named pin connections are supported")
-            self.take(".")
-            pin = self.name()
-            self.take("(")
-            pins[pin] = None if self.peek()[1] == ")" else self.net()
-            self.take(")")
-            if self.peek()[1] == ",":
-                self.take(",")
-        self.take(")")
-        self.take(";")
-        return {"type": cell_type, "instance": instance, "pins": pins}
-
-
-def parse_verilog(text, top):
-    parser = Parser(tokenize(text))
-    modules = {}
-    while parser.peek()[0] != "end":
-        module = parser.module()
-        modules[module["name"]] = module
-    if top not in modules:
-        raise NetlistError(f"module {top} not found")
-    if len(modules) > 1:
-        raise NetlistError(f"hierarchy is not supported: {sorted(modules)}")
-    return modules[top]
+def read_json(path, top):
+    try:
+        design = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise NetlistError(f"can't read {path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path} is not JSON: {error}") from error
+    module = design.get("modules", {}).get(top) if isinstance(design, dict) else None
+    if not isinstance(module, dict) or not isinstance(module.get("ports"), dict) \
+            or not isinstance(module.get("cells"), dict):
+        raise NetlistError(f"{path} holds no module {top} with ports and cells")
+    return module
 
 
 def read_spice_cells(path):
+    """Port order and device counts of each kit cell."""
     cells = {}
     current = None
     for line in Path(path).read_text().splitlines():
@@ -200,163 +49,143 @@ def read_spice_cells(path):
             if words[0].startswith("+"):
                 raise NetlistError(f"continuation lines in kit cell {current} are not supported")
             models = [word for word in words[1:] if "=" not in word]
-            if words[0][0] in "xX" and models and MOS_MODEL.match(models[-1]):
-                cells[current]["mos"] += 1
-            elif words[0][0] in "mM":
+            if words[0][0] in "xXmM" and models and MOS_MODEL.match(models[-1]):
                 cells[current]["mos"] += 1
             else:
                 cells[current]["other"] += 1
     return cells
 
 
-def read_liberty_pins(path):
-    pins = {}
-    cell = None
-    pin = None
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", line)
-        if match:
-            cell = match.group(1)
-            pins[cell] = {}
+def clean(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+
+
+def port_nodes(module):
+    """SPICE node of each port bit, bus bits named by their index, msb first."""
+    nodes, order = {}, []
+    for name, port in module["ports"].items():
+        if port.get("direction") not in ("input", "output"):
+            raise NetlistError(f"port {name} is {port.get('direction')}, not input or output")
+        bits = port["bits"]
+        offset = module.get("netnames", {}).get(name, {}).get("offset", 0)
+        names = [name] if len(bits) == 1 else [f"{name}{offset + index}" for index in range(len(bits))]
+        for bit, node in reversed(list(zip(bits, names))):
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {node} is tied to the constant {bit}; it needs a buffer")
+            if bit in nodes:
+                raise NetlistError(f"ports {nodes[bit]} and {node} are one net; they need a buffer")
+            nodes[bit] = node
+            order.append(node)
+    return nodes, order
+
+
+def convert(module, kit_cells):
+    """Instance lines and the count of each cell used."""
+    nodes, order = port_nodes(module)
+    taken = set(order) | set(SUPPLIES.values())
+    for name, net in sorted(module.get("netnames", {}).items()):
+        if net.get("hide_name"):
             continue
-        match = re.match(r"\s*pin\s*\(\s*\"?([^\s\")]+)\"?\s*\)", line)
-        if match and cell:
-            pin = match.group(1)
-            continue
-        match = re.match(r"\s*direction\s*:\s*\"?(\w+)\"?", line)
-        if match and cell and pin:
-            pins[cell][pin] = match.group(1)
-            pin = None
-    return pins
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in nodes:
+                candidate = clean(name if len(net["bits"]) == 1 else f"{name}_{index}")
+                if candidate and candidate not in taken:
+                    nodes[bit] = candidate
+                    taken.add(candidate)
 
+    def node(bit):
+        if isinstance(bit, str):
+            if bit not in CONSTANTS:
+                raise NetlistError(f"constant {bit!r} on a cell pin")
+            return CONSTANTS[bit]
+        if bit not in nodes:
+            nodes[bit] = f"n{bit}"
+        return nodes[bit]
 
-def spice_name(name, bit, ports):
-    if name in ports:
-        return name if bit is None else f"{name}{bit}"
-    base = name if bit is None else f"{name}_{bit}"
-    return re.sub(r"[^A-Za-z0-9_]", "_", base)
+    drivers, loads = Counter(), Counter()
+    for name, port in module["ports"].items():
+        for bit in port["bits"]:
+            (drivers if port["direction"] == "input" else loads)[node(bit)] += 1
 
-
-def convert(module, kit_cells, liberty):
-    port_widths = dict(PORTS)
-    if module["order"] != [name for name, _ in PORTS]:
-        raise NetlistError(f"port order {module['order']} differs from the interface")
-    for name, width in PORTS:
-        direction, bits = module["decl"].get(name, (None, None))
-        expected_direction = "input" if name in ("clk", "rst_n", "comp") else "output"
-        span = 1 if bits is None else bits[0] - bits[1] + 1
-        if direction != expected_direction or span != width or (bits and bits[1] != 0):
-            raise NetlistError(f"port {name} is {direction} {bits}, expected {expected_direction} of {width}")
-
-    names = {}
-    taken = set(SUPPLIES.values())
-    for name, width in PORTS:
-        for bit in ([None] if width == 1 and module["wires"][name] is None else range(width)):
-            names[(name, bit)] = spice_name(name, bit, port_widths)
-            taken.add(names[(name, bit)])
-
-    def node(net):
-        if net not in names:
-            name, bit = net
-            if name not in module["wires"]:
-                raise NetlistError(f"net {name} is not declared")
-            candidate = spice_name(name, bit, port_widths)
-            base, suffix = candidate, 1
-            while candidate in taken:
-                candidate = f"{base}_{suffix}"
-                suffix += 1
-            names[net] = candidate
-            taken.add(candidate)
-        return names[net]
-
-    drivers = Counter()
-    loads = Counter()
-    for name, width in PORTS:
-        if module["decl"][name][0] == "input":
-            for bit in ([None] if module["wires"][name] is None else range(width)):
-                drivers[names[(name, bit)]] += 1
-        else:
-            for bit in ([None] if module["wires"][name] is None else range(width)):
-                loads[names[(name, bit)]] += 1
-
-    lines = []
-    used = Counter()
-    for cell in module["cells"]:
-        cell_type, instance = cell["type"], cell["instance"]
-        if cell_type not in kit_cells:
-            raise NetlistError(f"{instance}: cell {cell_type} is not in the kit SPICE")
-        if cell_type not in liberty:
-            raise NetlistError(f"{instance}: cell {cell_type} is not in the Liberty file")
-        directions = liberty[cell_type]
-        connections = []
-        for port in kit_cells[cell_type]["ports"]:
-            if port in SUPPLIES:
-                connections.append(SUPPLIES[port])
+    lines, used, instances = [], Counter(), set()
+    for index, (name, cell) in enumerate(module["cells"].items()):
+        kind = cell.get("type")
+        instance = f"x{index}" if cell.get("hide_name") else f"x{clean(name)}"
+        if instance in instances:
+            raise NetlistError(f"{name}: instance name {instance} is taken")
+        instances.add(instance)
+        if kind not in kit_cells:
+            raise NetlistError(f"{name}: cell {kind} is not in the kit SPICE")
+        connections = cell.get("connections", {})
+        directions = cell.get("port_directions", {})
+        extra = set(connections) - set(kit_cells[kind]["ports"])
+        if extra:
+            raise NetlistError(f"{name}: pins {sorted(extra)} are not ports of {kind} in the kit SPICE")
+        pins = []
+        for pin in kit_cells[kind]["ports"]:
+            if pin in SUPPLIES:
+                pins.append(SUPPLIES[pin])
                 continue
-            if port not in directions:
-                raise NetlistError(f"{instance}: pin {port} of {cell_type} has no direction in the Liberty file")
-            net = cell["pins"].get(port)
-            if net is None:
-                if directions[port] != "output":
-                    raise NetlistError(f"{instance}: input {port} of {cell_type} is unconnected")
-                connections.append(f"nc_{spice_name(instance, None, {})}_{port}")
+            direction = directions.get(pin)
+            if direction not in ("input", "output"):
+                raise NetlistError(f"{name}: pin {pin} of {kind} has no direction")
+            bits = connections.get(pin, [])
+            if len(bits) > 1:
+                raise NetlistError(f"{name}: pin {pin} of {kind} has {len(bits)} bits")
+            if not bits:
+                if direction == "input":
+                    raise NetlistError(f"{name}: input {pin} of {kind} is unconnected")
+                pins.append(f"nc_{instance[1:]}_{pin.lower()}")
                 continue
-            spice_node = node(net)
-            if directions[port] == "output":
+            spice_node = node(bits[0])
+            if direction == "output":
+                if spice_node in CONSTANTS.values():
+                    raise NetlistError(f"{name}: output {pin} of {kind} drives a supply")
                 drivers[spice_node] += 1
             else:
                 loads[spice_node] += 1
-            connections.append(spice_node)
-        extra = set(cell["pins"]) - set(kit_cells[cell_type]["ports"])
-        if extra:
-            raise NetlistError(f"{instance}: pins {sorted(extra)} are not ports of {cell_type} in the kit SPICE")
-        used[cell_type] += 1
-        lines.append(f"x{spice_name(instance, None, {})} {' '.join(connections)} {cell_type}")
+            pins.append(spice_node)
+        used[kind] += 1
+        lines.append(f"{instance} {' '.join(pins)} {kind}")
 
     for spice_node, count in drivers.items():
         if count > 1:
             raise NetlistError(f"net {spice_node} has {count} drivers")
     for spice_node in loads:
-        if drivers[spice_node] == 0:
+        if drivers[spice_node] == 0 and spice_node not in CONSTANTS.values():
             raise NetlistError(f"net {spice_node} is used but not driven")
-    return lines, used
+    return order, lines, used
+
+
+def subckt(top, order, lines, source):
+    ports = order + list(SUPPLIES.values())
+    text = [f"* generated by tools/netlist_to_spice.py from {source}, do not edit", ""]
+    for start in range(0, len(ports), 16):
+        text.append((f".subckt {top} " if start == 0 else "+ ") + " ".join(ports[start:start + 16]))
+    return "\n".join(text + lines + [".ends", ""])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog")
+    parser.add_argument("json")
     parser.add_argument("output")
     parser.add_argument("--top", default="sar_ctrl")
     parser.add_argument("--cells", required=True, help="kit standard-cell SPICE")
-    parser.add_argument("--liberty", required=True, help="kit Liberty file, for pin directions")
     args = parser.parse_args()
 
     try:
-        module = parse_verilog(Path(args.verilog).read_text(), args.top)
         kit_cells = read_spice_cells(args.cells)
-        lines, used = convert(module, kit_cells, read_liberty_pins(args.liberty))
+        order, lines, used = convert(read_json(args.json, args.top), kit_cells)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1
+    Path(args.output).write_text(subckt(args.top, order, lines, args.json))
 
-    ports = []
-    for name, width in PORTS:
-        ports += [name] if width == 1 else [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
-    ports += ["vdd", "vss"]
-
-    header = [f"* generated by tools/netlist_to_spice.py from {args.verilog}, do not edit", ""]
-    subckt = [f".subckt {args.top}"]
-    for start in range(0, len(ports), 16):
-        subckt.append(("" if start == 0 else "+") + " " + " ".join(ports[start:start + 16]))
-    body = [subckt[0] + subckt[1]] + subckt[2:] + lines + [".ends", ""]
-    Path(args.output).write_text("\n".join(header + body))
-
-    transistors = sum(kit_cells[cell]["mos"] * count for cell, count in used.items())
-    others = sum(kit_cells[cell]["other"] * count for cell, count in used.items())
     for cell, count in sorted(used.items()):
         print(f"  {cell:20s} {count:4d} x {kit_cells[cell]['mos']:2d}")
     print(f"cells = {sum(used.values())}")
-    print(f"transistors = {transistors}")
+    print(f"transistors = {sum(kit_cells[cell]['mos'] * count for cell, count in used.items())}")
+    others = sum(kit_cells[cell]["other"] * count for cell, count in used.items())
     if others:
         print(f"other_devices = {others}")
     return 0
