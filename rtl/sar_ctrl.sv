@@ -18,15 +18,9 @@ module sar_ctrl (
     output logic [5:0] trim_n
 );
 
-  typedef enum logic [2:0] {
-    SETTLE,
-    DISCARD,
-    SEARCH,
-    HOLD,
-    CONVERT
-  } mode_t;
-
-  localparam logic [8:0] LSB_MID = 9'b0_0000_1111;
+  // calibration steps in trim_bit, counted down: 6 settles and discards, 5 to 0 search, 7 holds
+  localparam logic [2:0] SETTLE = 3'd6;
+  localparam logic [2:0] HOLD = 3'd7;
 
   // reset synchronizer
   logic sync_first, run_n;
@@ -40,158 +34,107 @@ module sar_ctrl (
       run_n      <= sync_first;
     end
 
-  // state and registered outputs
-  mode_t      mode, mode_next;
-  logic [3:0] count, count_next;
-  logic [2:0] trim_bit, trim_bit_next;
-  logic [3:0] ones, ones_next;
-  logic [5:0] trim_next;
-  logic [9:0] code_next;
-  logic [8:0] up_next, dn_next, mid_next;
-  logic       mid_s_next, samp_en_next, top_hold, top_hold_next;
-  logic       comp_en, comp_en_next, done_next, cal_done_next;
-  logic       keep;
+  logic [3:0] count;
+  logic [2:0] trim_bit;
+  logic [2:0] ones;
+  logic       top_hold, comp_en;
 
-  assign keep = (ones + {3'b000, comp}) >= 4'd5;
+  // cycle counter, the only register clocked on every edge
+  logic last_vote, last_cycle, wrap;
+
+  assign last_vote  = !cal_done && trim_bit <= 3'd5 && count == 4'd8;
+  assign last_cycle = cal_done && count == 4'd11;
+  assign wrap = last_vote || last_cycle || (!cal_done && trim_bit == SETTLE && count == 4'd2) ||
+      (!cal_done && trim_bit == HOLD);
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) count <= 4'd0;
+    else count <= wrap ? 4'd0 : count + 4'd1;
+
+  // calibration state, clocked only while calibrating
+  logic step_bit, searching;
+
+  assign searching = !cal_done && trim_bit <= 3'd5;
+  assign step_bit  = last_vote || (!cal_done && trim_bit == SETTLE && count == 4'd2);
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) trim_bit <= SETTLE;
+    else if (step_bit) trim_bit <= trim_bit - 3'd1;
+
+  // votes counted up to the majority of five
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) ones <= 3'd0;
+    else if (searching) ones <= last_vote ? 3'd0 : (ones == 3'd5 ? ones : ones + {2'b00, comp});
+
+  // trim word: the bit under test is kept by the vote, the next one is tried
+  logic [5:0] trim_next;
 
   always_comb begin
-    mode_next     = mode;
-    count_next    = count;
-    trim_bit_next = trim_bit;
-    ones_next     = ones;
-    trim_next     = trim;
-    code_next     = code;
-    up_next       = up;
-    dn_next       = dn;
-    mid_next      = mid;
-    mid_s_next    = mid_s;
-    samp_en_next  = samp_en;
-    top_hold_next = top_hold;
-    comp_en_next  = comp_en;
-    done_next     = 1'b0;
-    cal_done_next = cal_done;
-
-    case (mode)
-      SETTLE:
-        if (count == 4'd1) begin
-          mode_next    = DISCARD;
-          count_next   = 4'd0;
-          comp_en_next = 1'b1;
-        end else begin
-          count_next = count + 4'd1;
-        end
-
-      // the decision read here only clears the comparator latch
-      DISCARD: begin
-        mode_next     = SEARCH;
-        trim_bit_next = 3'd5;
-        ones_next     = 4'd0;
-        trim_next[5]  = 1'b1;
-      end
-
-      SEARCH:
-        if (count == 4'd8) begin
-          trim_next[trim_bit] = keep;
-          count_next          = 4'd0;
-          ones_next           = 4'd0;
-          if (trim_bit == 3'd0) begin
-            mode_next    = HOLD;
-            comp_en_next = 1'b0;
-          end else begin
-            trim_bit_next            = trim_bit - 3'd1;
-            trim_next[trim_bit-3'd1] = 1'b1;
-          end
-        end else begin
-          count_next = count + 4'd1;
-          ones_next  = ones + {3'b000, comp};
-        end
-
-      HOLD: begin
-        mode_next     = CONVERT;
-        count_next    = 4'd0;
-        cal_done_next = 1'b1;
-        top_hold_next = 1'b1;
-        samp_en_next  = 1'b1;
-        mid_next      = LSB_MID;
-        mid_s_next    = 1'b0;
-      end
-
-      CONVERT: begin
-        count_next = (count == 4'd11) ? 4'd0 : count + 4'd1;
-
-        case (count_next)
-          // track
-          4'd0: begin
-            top_hold_next = 1'b1;
-            samp_en_next  = 1'b1;
-            up_next       = '0;
-            dn_next       = '0;
-            mid_next      = LSB_MID;
-            mid_s_next    = 1'b0;
-            comp_en_next  = 1'b0;
-          end
-          4'd1: top_hold_next = 1'b0;
-
-          // hold, first decision without switching
-          4'd2: begin
-            samp_en_next = 1'b0;
-            mid_next     = '1;
-            mid_s_next   = 1'b1;
-            comp_en_next = 1'b1;
-          end
-
-          // decision just made moves pair 11 - cycle
-          default: begin
-            up_next[4'd11-count_next]  = comp;
-            dn_next[4'd11-count_next]  = ~comp;
-            mid_next[4'd11-count_next] = 1'b0;
-          end
-        endcase
-
-        if (count == 4'd11) begin
-          code_next = {up, comp};
-          done_next = 1'b1;
-        end
-      end
-
-      default: mode_next = SETTLE;
-    endcase
+    trim_next = trim;
+    if (trim_bit <= 3'd5) trim_next[trim_bit] = (ones + {2'b00, comp}) >= 3'd5;
+    if (trim_bit != 3'd0 && trim_bit != HOLD) trim_next[trim_bit-3'd1] = 1'b1;
   end
 
   always_ff @(posedge clk or negedge run_n)
+    if (!run_n) trim <= '0;
+    else if (step_bit) trim <= trim_next;
+
+  assign trim_n = ~trim;
+
+  // end of calibration, switch and comparator controls, which move on a few edges of each conversion
+  logic start, move_controls;
+
+  assign start = last_cycle || (!cal_done && trim_bit == HOLD);
+  assign move_controls = start || (cal_done && (count == 4'd0 || count == 4'd1)) ||
+      (!cal_done && (trim_bit == SETTLE && count == 4'd1 || last_vote && trim_bit == 3'd0));
+
+  always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
-      mode     <= SETTLE;
-      count    <= 4'd0;
-      trim_bit <= 3'd5;
-      ones     <= 4'd0;
-      trim     <= '0;
-      code     <= '0;
-      up       <= '0;
-      dn       <= '0;
-      mid      <= '1;
-      mid_s    <= 1'b1;
-      samp_en  <= 1'b0;
+      cal_done <= 1'b0;
       top_hold <= 1'b1;
+      samp_en  <= 1'b0;
       comp_en  <= 1'b0;
       done     <= 1'b0;
-      cal_done <= 1'b0;
-    end else begin
-      mode     <= mode_next;
-      count    <= count_next;
-      trim_bit <= trim_bit_next;
-      ones     <= ones_next;
-      trim     <= trim_next;
-      code     <= code_next;
-      up       <= up_next;
-      dn       <= dn_next;
-      mid      <= mid_next;
-      mid_s    <= mid_s_next;
-      samp_en  <= samp_en_next;
-      top_hold <= top_hold_next;
-      comp_en  <= comp_en_next;
-      done     <= done_next;
-      cal_done <= cal_done_next;
+    end else if (move_controls) begin
+      cal_done <= cal_done || trim_bit == HOLD;
+      top_hold <= start || !cal_done;
+      samp_en  <= start || (cal_done && count == 4'd0);
+      comp_en  <= (cal_done && count == 4'd1) || (!cal_done && trim_bit == SETTLE);
+      done     <= last_cycle;
     end
+
+  // bit pairs in three groups, each clocked at its own decisions and at the start of tracking
+  logic [8:0] decide;
+
+  always_comb
+    for (int k = 0; k < 9; k++) decide[k] = cal_done && count == 4'(10 - k);
+
+  for (genvar group = 0; group < 3; group++) begin : pairs
+    logic load;
+
+    assign load = start || |decide[3*group+:3];
+
+    always_ff @(posedge clk or negedge run_n)
+      if (!run_n) begin
+        up[3*group+:3] <= '0;
+        dn[3*group+:3] <= '0;
+      end else if (load)
+        for (int k = 3 * group; k < 3 * group + 3; k++) begin
+          up[k] <= !start && (decide[k] ? comp : up[k]);
+          dn[k] <= !start && (decide[k] ? !comp : dn[k]);
+        end
+  end
+
+  // plates at vcm unless decided; the msb segment tracks instead
+  always_comb
+    for (int k = 0; k < 9; k++) mid[k] = !(up[k] || dn[k] || (k >= 4 && samp_en));
+
+  assign mid_s = !samp_en;
+
+  // code register, loaded once a conversion
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) code <= '0;
+    else if (last_cycle) code <= {up, comp};
 
   // sampling edge
   // top_late is clocked on the falling edge and covers t0 + T/2 to t1 + T/2, so the
@@ -200,14 +143,12 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) top_late <= 1'b0;
-    else top_late <= (mode == CONVERT) && (count == 4'd0);
+    else top_late <= cal_done && count == 4'd0;
 
   assign top_en = top_hold | top_late;
 
   // comparator clock
   // comp_en changes only on rising clk, while ~clk is already low, so the AND can't glitch
   assign comp_clk = comp_en & ~clk;
-
-  assign trim_n = ~trim;
 
 endmodule
