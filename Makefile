@@ -6,7 +6,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc adc-dc-power trim-drift synth test-rtl test-gate cosim clean
+.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim clean
 
 all: synth cosim
 
@@ -50,14 +50,20 @@ build/cosim/sar_ctrl.vvp: build/synth/sar_ctrl.v
 clean:
 	rm -rf build
 
-# the main job: the whole converter at the typical corner, reset, calibration and eight DC conversions
+# the main job: the whole converter at the typical corner, reset, calibration and eight DC conversions,
+# with the controller deck for power beside it
 adc-dc: synth cosim
 	signoff sim signoff/shale_split.toml adc_dc --corner tt
 
-# the same with the power deck, which runs the controller on transistors; on 2026-12-25 it had not
-# finished within the bench's 150 minutes (note "Simulation time of the whole circuit" in doc/notes)
-adc-dc-power: synth cosim
-	signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes
+# the two power decks against the whole circuit over five calibration cycles; signoff reports the
+# bench's rows as not measured, since only the check's figures are printed
+split-check: synth cosim
+	mkdir -p build/split-check
+	{ signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=split --out build/split-check/run || true; } \
+		| tee build/split-check/result.log
+	$(PYTHON) -c 'import re, sys; text = open("build/split-check/result.log").read(); \
+		found = re.search(r"split_difference_pct\D*?(-?[0-9.]+)", text); \
+		sys.exit(0 if found and abs(float(found.group(1))) <= 1.0 else "split check: no figure, or more than 1 % apart")'
 
 # trim word held across the temperature range, the rows' 20 mismatch samples at the typical process
 trim-drift:

@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 from adc_measure import (LSB, MeasureError, cal_cycles, conversions, crossings, ideal_code,  # noqa: E402
                          mean_power, worst_error)
 
+import adc_power  # noqa: E402
+
 PERIOD = 1.0 / 600e3
 EDGE = 5e-9
 RESET_RELEASE = 1.7e-6
@@ -169,7 +171,7 @@ def load(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--controller", choices=["cosim", "transistor"], default="cosim")
-    parser.add_argument("--power", choices=["yes", "no"], default="no")
+    parser.add_argument("--power", choices=["yes", "no", "split"], default="yes")
     parser.add_argument("--slice", type=float, default=0.0, help="only time a transient of this many seconds")
     arguments = parser.parse_args()
 
@@ -197,12 +199,30 @@ def main():
         print(f"slice_seconds = {time.monotonic() - started:.1f}")
         return
 
-    # the power deck runs the controller on transistors, so it is by far the longer and starts first
-    power = arguments.power == "yes"
+    # one-time check that the two power decks add up to the whole circuit (make split-check)
+    if arguments.power == "split":
+        try:
+            whole, parts, logic = adc_power.split_check(
+                folder, vdd, vref, vcm, transistor, cosim, environment("SIGNOFF_HEADER"),
+                STDCELLS.format(environment("PDK_ROOT")), deck, start, finish, load)
+        except MeasureError as error:
+            sys.exit(f"adc_dc: {error}")
+        print(f"split_whole_uw = {whole * 1e6:.4f}")
+        print(f"split_conversions_deck_uw = {parts * 1e6:.4f}")
+        print(f"split_controller_deck_uw = {logic * 1e6:.4f}")
+        print(f"split_difference_pct = {(parts + logic - whole) / whole * 100:.3f}")
+        return
+
+    # at tt the controller deck runs beside the conversions; it is the longer of the two and starts first
+    power = arguments.power == "yes" and environment("SIGNOFF_CORNER") == "tt"
     if power:
-        power_stop = CHANGE_ORIGIN + SLOT + 2 * SLOT - 5 * PERIOD
-        power_run = start("power", deck(transistor, power_stop, folder / "power.dat", vdd, vref, vcm,
-                                        GATE_OPTIONS, RAMP), folder)
+        inputs = [input_at(moment) for moment in adc_power.sampling_instants(adc_power.CONVERSIONS)]
+        try:
+            text = adc_power.controller_deck(environment("SIGNOFF_HEADER"), STDCELLS.format(environment("PDK_ROOT")),
+                                             transistor, folder / "controller.dat", vdd, inputs)
+        except MeasureError as error:
+            sys.exit(f"adc_dc: {error}")
+        power_run = start("controller", text, folder)
     controller = transistor if arguments.controller == "transistor" else cosim
     stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
     failure = finish(start("conversions", deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm), folder), folder)
@@ -214,7 +234,11 @@ def main():
         power_failure = finish(power_run, folder)
         if not power_failure:
             try:
-                print(f"power_uw = {mean_power(load(folder / 'power.dat'), vdd, vref, vcm) * 1e6:.4f}")
+                analog, logic = adc_power.power(load(folder / "conversions.dat"), load(folder / "controller.dat"),
+                                                vdd, vref, vcm, inputs, transistor)
+                print(f"adc_dc: analog blocks and buffers {analog * 1e6:.4f} uW, controller cells {logic * 1e6:.4f} uW",
+                      file=sys.stderr)
+                print(f"power_uw = {(analog + logic) * 1e6:.4f}")
             except MeasureError as error:
                 power_failure = f"adc_dc: {error}"
         failure = failure or power_failure
