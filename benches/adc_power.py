@@ -3,7 +3,7 @@
 The conversions deck holds every analog block and kit buffer on transistors with the controller's
 gates in d_cosim, so its supply and reference currents lack only the controller's own cells. The
 controller deck holds the synthesised controller alone on transistors, fed a comparator pattern
-known before the run, with the kit buffers around it on a supply of their own."""
+known before the run, with its outputs loaded as in the top level."""
 
 import re
 import sys
@@ -14,7 +14,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from adc_measure import LSB, PERIOD, MeasureError, crossings, ideal_code  # noqa: E402
+from adc_measure import PERIOD, MeasureError, crossings, ideal_code  # noqa: E402
 
 EDGE = 5e-9
 RESET_RELEASE = 1.7e-6
@@ -49,7 +49,8 @@ LEAD = 20e-9
 CEILING = "200n"
 CONTROLLER_OPTIONS = ""
 
-# the whole circuit of the split check starts from an operating point with reset asserted
+# the whole circuit of the split check starts from an operating point with reset asserted, since
+# with every node at zero and the supplies at full level ngspice found no first time point
 SPLIT_OPTIONS = ""
 
 
@@ -94,10 +95,6 @@ class Clock:
                 points.append((moment - LEAD, before))
             points += [(moment, before), (moment + self.edge, after)]
         return " ".join(f"{moment:.9e} {level:.4f}" for moment, level in points if moment < stop)
-
-
-def window():
-    return Clock().window()
 
 
 def sampling_instants(count):
@@ -343,7 +340,7 @@ def thinned(time, trace, step=1e-3):
 
 def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, deck, start, finish, load):
     """Whole circuit against the sum of the two decks over a few calibration cycles, in watts."""
-    clock = Clock(edge=EDGE)
+    clock = Clock()
     begin, end = clock.rising(SPLIT_EDGES[0]), clock.rising(SPLIT_EDGES[1])
     stop = end + PERIOD / 4
 
@@ -355,7 +352,10 @@ def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, dec
             raise MeasureError("the conversions deck has changed; the split check can't edit it")
         return text.replace(old, "rclk clk_source clk 1m").replace(" i(vsupply)", " v(xadc.comp) i(vsupply)")
 
-    whole = start("whole", direct(deck(transistor, stop, folder / "whole.dat", vdd, vref, vcm, SPLIT_OPTIONS)), folder)
+    text = direct(deck(transistor, stop, folder / "whole.dat", vdd, vref, vcm, SPLIT_OPTIONS))
+    if " uic\n" not in text:
+        raise MeasureError("the conversions deck has changed; the split check can't edit it")
+    whole = start("whole", text.replace(" uic\n", "\n"), folder)
     parts = start("parts", direct(deck(cosim, stop, folder / "parts.dat", vdd, vref, vcm)), folder)
     failure = finish(parts, folder)
     if failure:

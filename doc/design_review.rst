@@ -57,3 +57,18 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - comparator_trim can hold the word found at one temperature and measure at another. Over the 20 mismatch samples at tt (19 when cooled, where ngspice stopped one sample early) the held offset moved by at most 0.81 mV over 105 C and stayed within 0.836 mV, so the README's port table asks for an rst_n pulse after the die temperature has moved by more than 50 C since the last calibration.
      - ``make trim-drift`` and the note "Trim word held across temperature" in doc/notes.
+   * - R3-1
+     - The locked power row had no figure, because the whole circuit with the controller on transistors over reset, calibration and two conversions runs for hours.
+     - serious
+     - Power from two decks that run side by side at tt: the conversions deck for the analog blocks and kit buffers, and the synthesised controller alone on transistors, calibrating at 10 MHz and converting at the bench clock, with its output loads and input-pin charge counted as in the top level.
+     - adc_dc prints ``power_uw`` at tt in CI. ``make split-check`` compares the whole circuit with the sum of the two decks over five calibration cycles, and the note "Power of the converter" records it.
+   * - R3-2
+     - The controller drew about 1.9 uW against 1.6 uW planned, and its 3506 MOSFETs set the pace of every deck that held it on transistors.
+     - serious
+     - 52 flops instead of 68, mid and mid_s from gates, and seven kit clock gates on the register groups that hold, all in drive strength 1 cells (2720 MOSFETs).
+     - ``make test-rtl test-gate`` runs the DR-4 and R2-1 checks on RTL and gates. The note "Controller size and power" gives cells, transistors and power before and after.
+   * - R3-5
+     - tools/netlist_to_spice.py parsed Yosys's Verilog output in 366 lines of its own.
+     - minor
+     - The converter reads Yosys's JSON netlist, with the kit cells' port order from the kit SPICE.
+     - tests/test_netlist_to_spice.py: a known netlist, an unknown cell, a missing and a garbled JSON file.

@@ -77,9 +77,9 @@ From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
-| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration and eight DC conversions), about 20 minutes |
+| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration and eight DC conversions), with the controller deck for power beside it, about 35 minutes on two cores |
 | `make test` | the tests: the controller's testbench on RTL and gates, the measurement tests, and `signoff run signoff/shale_split.toml` |
 
 `.ci/run` installs the Python packages and runs `make test`, then prints signoff/pending and its own run time.
 
-`make adc-dc-power` adds the power deck, which runs the controller on transistors over reset, calibration and two conversions. Its run of 2026-12-25 at tt had not finished when the bench's limit of 150 minutes stopped it, so no power figure exists yet (see Results).
+`make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes).

@@ -18,6 +18,12 @@ At 42 s a microsecond, the 272.5 us of reset, calibration and eight conversions 
 | adc_dc power deck, `signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=yes -j 2` | transistors | 144 us asked | stopped unfinished by the bench's limit of 150 minutes |
 | `benches/adc_dc.py --slice 5e-6`, same deck settings | transistors | 5 us asked | not finished after 31 minutes, when it was stopped: more than 370 s a microsecond, so 144 us would take more than 14 hours if the rest ran at the same pace (the first 5 us hold the power-up from zero, which may be the slow part) |
 
-So no power figure exists yet. CI leaves the power deck out (the variable power of signoff/shale_split.toml is "no"), `make adc-dc` runs the conversions only, and `make adc-dc-power` runs the power deck as well. The power row stays open in signoff/pending. Not tried yet: which of the three settings makes the deck slow, and a power deck that needs no calibration on transistors, such as the controller alone on transistors driven by the comparator decisions of the conversions deck, with the analog supply currents taken from that deck.
+Power now comes from two decks that run side by side at tt, the conversions deck and the controller alone on transistors (note "Power of the converter"), and the whole circuit with the controller on transistors runs only in the one-time check of `make split-check`. With the smaller controller (2720 MOSFETs), an operating point with reset asserted in place of the ramp, and ngspice's default trtol, that whole circuit ran at about 18 s a microsecond:
+
+| Run, tt, 2026-12-25 | Controller | Simulated | Wall time |
+| --- | --- | --- | --- |
+| whole circuit from adc_dc's deck, operating point with reset asserted, trtol 7, KLU at 100 pA, clock source straight on the clock buffer | transistors | 3.4 us | 88 s, of which about 25 s read the netlist |
+| controller deck alone, 10 MHz calibration, kit buffers as loads on their own supply | transistors | 50.1 us | 2196 s |
+| conversions deck, as in adc_dc | d_cosim | 272.5 us | more than 1720 s, stopped unfinished to free a core |
 
 Each time above was measured once on this machine's 8 cores with other simulations running beside it, so it is a guide and not a bound.
