@@ -57,6 +57,16 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - comparator_trim can hold the word found at one temperature and measure at another. Over the 20 mismatch samples at tt (19 when cooled, where ngspice stopped one sample early) the held offset moved by at most 0.81 mV over 105 C and stayed within 0.836 mV, so the README's port table asks for an rst_n pulse after the die temperature has moved by more than 50 C since the last calibration.
      - ``make trim-drift`` and the note "Trim word held across temperature" in doc/notes.
+   * - R3-1
+     - The locked power row had no figure, because the whole circuit with the controller on transistors over reset, calibration and two conversions runs for hours.
+     - serious
+     - Power from two decks that run side by side at tt: the conversions deck for the analog blocks and kit buffers, and the synthesised controller alone on transistors, calibrating at 10 MHz and converting at the bench clock, with its output loads and input-pin charge counted as in the top level.
+     - adc_dc prints ``power_uw`` at tt in CI. ``make split-check`` compares the whole circuit with the sum of the two decks over five calibration cycles, and the note "Power of the converter" records it.
+   * - R3-2
+     - The controller drew about 1.9 uW against 1.6 uW planned, and its 3506 MOSFETs set the pace of every deck that held it on transistors.
+     - serious
+     - 52 flops instead of 68, mid and mid_s from gates, and seven kit clock gates on the register groups that hold, all in drive strength 1 cells (2720 MOSFETs).
+     - ``make test-rtl test-gate`` runs the DR-4 and R2-1 checks on RTL and gates. The note "Controller size and power" gives cells, transistors and power before and after.
    * - R3-3
      - Numerical stops decided results. ngspice stopped samples 8, 13 and 15 of comparator_trim at slow_cold with "timestep too small" after a Newton run-away in the OSDI PSP103 models at a clock edge, and adc_dc with other DC inputs stopped in the same way at tt.
      - serious
@@ -67,6 +77,11 @@ The design review of the plan worked concrete cases through it against the speci
      - minor
      - Every DC point lies at the centre of its code. The outer pair sits at +0.93848 V and -0.93848 V (codes 992 and 31), where it still drives the LSB node hardest (DR-1). adc_dc prints ``worst_input_v``, the point with the largest error.
      - adc_dc at tt on 2026-12-25 (``signoff sim signoff/shale_split.toml adc_dc --corner tt``) converted all eight points to their ideal codes (0 LSB). tests/test_adc_measure.py checks the choice of the worst point.
+   * - R3-5
+     - tools/netlist_to_spice.py parsed Yosys's Verilog output in 366 lines of its own.
+     - minor
+     - The converter reads Yosys's JSON netlist, with the kit cells' port order from the kit SPICE.
+     - tests/test_netlist_to_spice.py: a known netlist, an unknown cell, a missing and a garbled JSON file.
    * - R3-6
      - The bridge formula lumps every extra capacitance of the LSB node into Cp_lsb. Coupling from the LSB node to the MSB node lies beside the bridge (the right value is (16 Cu + Cp) / 15 - Cc), and coupling from an LSB plate to the MSB node bypasses it at about 0.65 LSB a fF, which no bridge value removes.
      - serious
