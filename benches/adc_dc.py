@@ -229,7 +229,8 @@ def main():
         try:
             whole, parts, logic = adc_power.split_check(
                 folder, vdd, vref, vcm, transistor, cosim, environment("SIGNOFF_HEADER"),
-                STDCELLS.format(environment("PDK_ROOT")), deck, start, finish, load)
+                STDCELLS.format(environment("PDK_ROOT")), deck, start, finish, load,
+                SOLVER_SETTINGS)
         except MeasureError as error:
             sys.exit(f"adc_dc: {error}")
         print(f"split_whole_uw = {whole * 1e6:.4f}")

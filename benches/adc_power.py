@@ -338,8 +338,11 @@ def thinned(time, trace, step=1e-3):
     return kept
 
 
-def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, deck, start, finish, load):
-    """Whole circuit against the sum of the two decks over a few calibration cycles, in watts."""
+def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, deck, start, finish, load, settings):
+    """Whole circuit against the sum of the two decks over a few calibration cycles, in watts.
+
+    The whole circuit runs with each solver setting of adc_dc in turn until ngspice does not stop it
+    with timestep too small; any other failure fails the check."""
     clock = Clock()
     begin, end = clock.rising(SPLIT_EDGES[0]), clock.rising(SPLIT_EDGES[1])
     stop = end + PERIOD / 4
@@ -352,10 +355,14 @@ def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, dec
             raise MeasureError("the conversions deck has changed; the split check can't edit it")
         return text.replace(old, "rclk clk_source clk 1m").replace(" i(vsupply)", " v(xadc.comp) i(vsupply)")
 
-    text = direct(deck(transistor, stop, folder / "whole.dat", vdd, vref, vcm, SPLIT_OPTIONS))
-    if " uic\n" not in text:
-        raise MeasureError("the conversions deck has changed; the split check can't edit it")
-    whole = start("whole", text.replace(" uic\n", "\n"), folder)
+    def whole_deck(options):
+        text = direct(deck(transistor, stop, folder / "whole.dat", vdd, vref, vcm, SPLIT_OPTIONS, solver=options))
+        if " uic\n" not in text:
+            raise MeasureError("the conversions deck has changed; the split check can't edit it")
+        return text.replace(" uic\n", "\n")
+
+    (setting, options), *later = settings
+    whole = start(f"whole_{setting}", whole_deck(options), folder)
     parts = start("parts", direct(deck(cosim, stop, folder / "parts.dat", vdd, vref, vcm)), folder)
     failure = finish(parts, folder)
     if failure:
@@ -365,9 +372,20 @@ def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, dec
     recorded = thinned(parts["time"], parts["v(xadc.comp)"])
     text = controller_deck(header, stdcells, transistor, folder / "controller.dat", vdd, [], stop=stop, clock=clock,
                            recorded=recorded)
-    failure = finish(start("controller", text, folder), folder) or finish(whole, folder)
+    failure = finish(start("controller", text, folder), folder)
+    if failure:
+        finish(whole, folder)
+        raise MeasureError(failure)
+    failure = finish(whole, folder)
+    while failure and "timestep too small" in (folder / f"whole_{setting}.log").read_text(errors="replace").lower():
+        if not later:
+            raise MeasureError(f"every solver setting stopped the whole circuit with timestep too small: {failure}")
+        print(f"split check: setting {setting} stopped the whole circuit with timestep too small", file=sys.stderr)
+        (setting, options), *later = later
+        failure = finish(start(f"whole_{setting}", whole_deck(options), folder), folder)
     if failure:
         raise MeasureError(failure)
+    print(f"split_solver_setting = {len(settings) - len(later)}")
     whole = load(folder / "whole.dat")
     for waves, done in ((whole, "done"), (parts, "done")):
         if crossings(waves["time"], waves[f"v({done})"], vdd / 2, rising=True).size:

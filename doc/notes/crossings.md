@@ -64,3 +64,16 @@ The commands were:
 with CROSSINGS the outside configuration described above. One sample at fast and hot with 1.08 V and three at slow_cold took the second solver setting.
 
 Miss: at ss with bcs passives, sample 4 left a search decision unresolved 210 ns after the clock edge, with the input within about 0.016 mV of its offset (note "Comparator decisions in ngspice"). The case stays open in signoff/pending. At ff with wcs passives the trim step is 0.401 to 0.407 mV, just above the architecture's nominal step of 0.4 mV. The step budget serves the residual after the search, and there the largest carry step was 0.398 mV and the largest trimmed offset 0.383 mV.
+
+## Split array
+
+benches/sar_cdac_weights.py holds the extracted array and its four top switches. At slow_cold and fast_hot its capacitors already sit at the wcs and bcs corners, so the crossings add only the MOS corner of the top switches against the opposite capacitor corner. Both ran on 2026-12-25 through signoff from a configuration kept outside the project, which includes signoff/sar_cdac.toml and adds the corners ss_bcs and ff_wcs of the table above:
+
+    signoff sim CROSSINGS_CDAC sar_cdac_weights --corner ss_bcs -j 1
+    signoff sim CROSSINGS_CDAC sar_cdac_weights --corner ff_wcs -j 1
+
+| Figure | Limit | ss, bcs | ff, wcs |
+| --- | --- | --- | --- |
+| `weight_error_lsb`, the row weight_error of signoff/sar_cdac.toml | 0.1 LSB | 0.041 | 0.028 |
+
+The array meets its row at both crossings.
