@@ -2,11 +2,11 @@
 """Whole-circuit DC bench of shale-split: reset, calibration and eight DC conversions."""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -27,13 +27,21 @@ STEP = "10n"
 # At a fast edge a Newton iteration can run away to NaN, because the OSDI device models have no
 # voltage limiting, and ngspice then stops with "timestep too small". The conversions deck that
 # stops so, and only that, is run again with the next setting (note "Comparator decisions in
-# ngspice" in doc/notes).
+# ngspice" in doc/notes). The third adds 0.1 fF from every node to ground, against 26 fF of bridge
+# and 0.4 pF or more on each top and LSB node.
 SOLVER_SETTINGS = [
+    ("klu_1pa", ".option abstol=1e-12 klu"),
     ("klu", ".option abstol=1e-10 klu"),
-    ("sparse", ".option abstol=1e-10"),
-    ("sparse_1pa", ".option abstol=1e-12"),
+    ("sparse_cshunt", ".option abstol=1e-10 cshunt=1e-16"),
 ]
 SOLVER_OPTIONS = SOLVER_SETTINGS[0][1]
+
+# Short steps while the comparator decides: a source of breakpoints every 2 ns from 10 ns to 170 ns
+# after each clock fall, which holds the decision at every corner (27 ns at fast_hot to 121 ns at
+# slow_cold), keeps ngspice's steps there at 2 ns or less. It drives only its own resistor. Without
+# it, steps of 4 to 10 ns led into the decisions where ngspice stopped the conversions decks.
+WINDOW = (10e-9, 170e-9)
+WINDOW_STEP = 2e-9
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
 GATE_OPTIONS = ".option trtol=1"
 # with the controller on transistors ngspice found no initial time point when the supplies started at
@@ -43,6 +51,11 @@ RAMP = 200e-9
 # code centres; the outer pair, codes 31 and 992 at 0.9385 V, drives the lsb node hardest
 POINTS = [(-481 + 0.5) * LSB, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
           (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, (480 + 0.5) * LSB]
+
+# The eight points run in two decks side by side, each with its own reset and calibration, so that
+# no deck simulates more than 192.5 us (note "Simulation time of the whole circuit" in doc/notes).
+# Each deck holds one point of the full-scale pair.
+HALVES = {"a": POINTS[0::2], "b": POINTS[1::2]}
 
 # inputs change in the middle of the conversion before the one that samples them
 CHANGE_ORIGIN = 92.5e-6
@@ -60,13 +73,18 @@ def environment(name):
     return value
 
 
-def change_times():
-    return [CHANGE_ORIGIN + index * SLOT for index in range(1, len(POINTS))]
+def change_times(points=POINTS):
+    return [CHANGE_ORIGIN + index * SLOT for index in range(1, len(points))]
 
 
-def input_wave(vcm, sign, ramp):
-    levels = [(0.0, vcm + sign * POINTS[0] / 2)]
-    for change, before, after in zip(change_times(), POINTS, POINTS[1:]):
+def stop_time(points):
+    """End of the deck: reset and calibration, then one slot for each point and one more."""
+    return CHANGE_ORIGIN + (len(points) + 1) * SLOT
+
+
+def input_wave(vcm, sign, ramp, points=POINTS):
+    levels = [(0.0, vcm + sign * points[0] / 2)]
+    for change, before, after in zip(change_times(points), points, points[1:]):
         levels += [(change - EDGE, vcm + sign * before / 2), (change, vcm + sign * after / 2)]
     if ramp:
         levels[0] = (ramp, levels[0][1])
@@ -78,15 +96,33 @@ def source(level, ramp):
     return f"pwl(0 0 {ramp:.6e} {level})" if ramp else f"{level}"
 
 
-def input_at(moment):
-    value = POINTS[0]
-    for change, vid in zip(change_times(), POINTS[1:]):
+def input_at(moment, points=POINTS):
+    value = points[0]
+    for change, vid in zip(change_times(points), points[1:]):
         if moment >= change:
             value = vid
     return value
 
 
-def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0, solver=SOLVER_OPTIONS):
+def window_breakpoints(stop):
+    """Breakpoint times in the decision window after each fall of the bench clock (at whole periods)."""
+    count = round((WINDOW[1] - WINDOW[0]) / WINDOW_STEP)
+    times = []
+    fall = 1
+    while fall * PERIOD < stop:
+        times += [moment for moment in (fall * PERIOD + WINDOW[0] + k * WINDOW_STEP for k in range(count + 1))
+                  if moment < stop]
+        fall += 1
+    return times
+
+
+def window_source(stop):
+    corners = [f"{moment:.6e} {1e-3 * (k % 2):g}" for k, moment in enumerate(window_breakpoints(stop))]
+    rows = ["+ " + " ".join(corners[k:k + 8]) for k in range(0, len(corners), 8)]
+    return "\n".join(["vwindow window 0 pwl(0 0", *rows, "+ )", "rwindow window 0 1meg"])
+
+
+def deck(controller, stop, data, vdd, vref, vcm, options="", ramp=0.0, solver=SOLVER_OPTIONS, points=POINTS):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     stdcells = STDCELLS.format(environment("PDK_ROOT"))
     vectors = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vrefsource) i(vcmsource)"
@@ -109,10 +145,13 @@ vcmsource vcm_source 0 {source(vcm, ramp)}
 rcm vcm_source vcm 1k
 
 * differential input, 1 kOhm a side
-vinpsource vinp_source 0 pwl({input_wave(vcm, +1, ramp)})
+vinpsource vinp_source 0 pwl({input_wave(vcm, +1, ramp, points)})
 rinp vinp_source vinp 1k
-vinnsource vinn_source 0 pwl({input_wave(vcm, -1, ramp)})
+vinnsource vinn_source 0 pwl({input_wave(vcm, -1, ramp, points)})
 rinn vinn_source vinn 1k
+
+* breakpoints while the comparator decides
+{window_source(stop)}
 
 * clock and reset with real edges
 vclksource clk_source 0 pulse(0 {vdd} {PERIOD / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
@@ -166,20 +205,29 @@ def stopped_numerically(folder, name):
     return "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
 
 
-def convert(controller, stop, folder, vdd, vref, vcm):
-    """Runs the conversions deck with each solver setting in turn until one is not stopped numerically."""
+def convert(controller, folder, vdd, vref, vcm, half):
+    """Runs one conversions deck with each solver setting in turn until one is not stopped numerically."""
+    points = HALVES[half]
     for place, (setting, options) in enumerate(SOLVER_SETTINGS, 1):
-        name = f"conversions_{setting}"
-        text = deck(controller, stop, folder / "conversions.dat", vdd, vref, vcm, solver=options)
+        name = f"conversions_{half}_{setting}"
+        text = deck(controller, stop_time(points), folder / f"conversions_{half}.dat", vdd, vref, vcm, solver=options,
+                    points=points)
         failure = finish(start(name, text, folder), folder)
         if failure and stopped_numerically(folder, name):
             print(f"adc_dc: setting {setting} stopped with timestep too small, see {folder / name}.log", file=sys.stderr)
             continue
         if not failure:
-            print(f"adc_dc: conversions from setting {setting}", file=sys.stderr)
-            print(f"solver_setting = {place}")
+            print(f"adc_dc: conversions {half} from setting {setting}", file=sys.stderr)
+            print(f"solver_setting_{half} = {place}")
         return failure
-    return "adc_dc: every solver setting stopped the conversions with timestep too small"
+    return f"adc_dc: every solver setting stopped the conversions {half} with timestep too small"
+
+
+def convert_all(controller, folder, vdd, vref, vcm):
+    """Runs the decks of both halves side by side; the first failure, or None."""
+    with ThreadPoolExecutor(len(HALVES)) as pool:
+        failures = list(pool.map(lambda half: convert(controller, folder, vdd, vref, vcm, half), HALVES))
+    return next((failure for failure in failures if failure), None)
 
 
 def load(path):
@@ -242,7 +290,8 @@ def main():
     # at tt the controller deck runs beside the conversions; it is the longer of the two and starts first
     power = arguments.power == "yes" and environment("SIGNOFF_CORNER") == "tt"
     if power:
-        inputs = [input_at(moment) for moment in adc_power.sampling_instants(adc_power.CONVERSIONS)]
+        # the controller deck converts the first two points of half a, whose analog power it completes
+        inputs = [input_at(moment, HALVES["a"]) for moment in adc_power.sampling_instants(adc_power.CONVERSIONS)]
         try:
             text = adc_power.controller_deck(environment("SIGNOFF_HEADER"), STDCELLS.format(environment("PDK_ROOT")),
                                              transistor, folder / "controller.dat", vdd, inputs)
@@ -250,8 +299,7 @@ def main():
             sys.exit(f"adc_dc: {error}")
         power_run = start("controller", text, folder)
     controller = transistor if arguments.controller == "transistor" else cosim
-    stop = CHANGE_ORIGIN + (len(POINTS) + 1) * SLOT
-    failure = convert(controller, stop, folder, vdd, vref, vcm)
+    failure = convert_all(controller, folder, vdd, vref, vcm)
     if not failure:
         failure = measure_conversions(folder, vdd)
 
@@ -260,7 +308,7 @@ def main():
         power_failure = finish(power_run, folder)
         if not power_failure:
             try:
-                analog, logic = adc_power.power(load(folder / "conversions.dat"), load(folder / "controller.dat"),
+                analog, logic = adc_power.power(load(folder / "conversions_a.dat"), load(folder / "controller.dat"),
                                                 vdd, vref, vcm, inputs, transistor)
                 print(f"adc_dc: analog blocks and buffers {analog * 1e6:.4f} uW, controller cells {logic * 1e6:.4f} uW",
                       file=sys.stderr)
@@ -272,37 +320,47 @@ def main():
         sys.exit(failure)
 
 
+def half_figures(waves, vdd, points):
+    """(input, code) of each clean conversion, calibration cycles, and the settled node ranges of one deck."""
+    codes = []
+    changes = change_times(points)
+    for sample, code in conversions(waves, vdd):
+        # a conversion whose tracking window holds an input step is not one of the deck's points
+        if any(sample - 3 * PERIOD < change <= sample for change in changes):
+            continue
+        codes.append((input_at(sample, points), code))
+    seen = {vid for vid, _ in codes}
+    if len(seen) != len(points):
+        raise MeasureError(f"{len(seen)} of {len(points)} inputs converted cleanly; the schedule misses the controller's timing")
+    settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
+    ranges = {node: (waves[f"v(xadc.{node})"][settled].min(), waves[f"v(xadc.{node})"][settled].max())
+              for node in ("topp", "topn", "lsbp", "lsbn")}
+    return codes, cal_cycles(waves, vdd), ranges
+
+
 def measure_conversions(folder, vdd):
-    """Prints the conversion figures, or returns what stopped them."""
+    """Prints the conversion figures of both decks, or returns what stopped them."""
     try:
-        waves = load(folder / "conversions.dat")
-        found = conversions(waves, vdd)
-        codes = []
-        changes = change_times()
-        for sample, code in found:
-            # a conversion whose tracking window holds an input step is not one of the eight points
-            if any(sample - 3 * PERIOD < change <= sample for change in changes):
-                continue
-            codes.append((input_at(sample), code))
-        seen = sorted({vid for vid, _ in codes})
-        if len(seen) != len(POINTS):
-            raise MeasureError(f"{len(seen)} of {len(POINTS)} inputs converted cleanly; the schedule misses the controller's timing")
+        codes, cycles, ranges = [], [], []
+        for half, points in HALVES.items():
+            found, counted, spans = half_figures(load(folder / f"conversions_{half}.dat"), vdd, points)
+            print(f"adc_dc: conversions {half} calibrated in {counted} cycles", file=sys.stderr)
+            codes += found
+            cycles.append(counted)
+            ranges.append(spans)
         for vid, code in codes:
             print(f"adc_dc: vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
         vid, code, error = worst_point(codes)
         print(f"adc_dc: worst point vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
         print(f"code_error_lsb = {error}")
         print(f"worst_input_v = {vid:.6f}")
-        print(f"cal_cycles = {cal_cycles(waves, vdd)}")
-        settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
+        print(f"cal_cycles = {max(cycles)}")
         for node in ("topp", "topn", "lsbp", "lsbn"):
-            trace = waves[f"v(xadc.{node})"][settled]
-            print(f"{node}_min_v = {trace.min():.4f}")
-            print(f"{node}_max_v = {trace.max():.4f}")
+            print(f"{node}_min_v = {min(spans[node][0] for spans in ranges):.4f}")
+            print(f"{node}_max_v = {max(spans[node][1] for spans in ranges):.4f}")
     except MeasureError as error:
         return f"adc_dc: {error}"
     return None
-
 
 if __name__ == "__main__":
     main()

@@ -51,7 +51,7 @@ The design review of the plan worked concrete cases through it against the speci
      - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
      - serious
      - The array is drawn by layout/sar_cdac.py. signoff/shale_split.toml gives sar_cdac its layout with capacitance-only extraction, so every bench of the models configuration simulates the extracted array, and adc_dc gives no value when the layout is missing. ``make test`` draws the array before either sign-off run. The real-number model is not built yet and must take its weights from the same extraction.
-     - ``signoff sim signoff/shale_split.toml adc_dc --corner tt`` of 2026-12-25 on the extracted array: code_error_lsb = 1 (+0.9375 V read as 991 against 992, the code transition of R3-4; the other seven points exact) and cal_cycles = 60. Row weight_error of signoff/sar_cdac.toml (R3-6). The model's part is open in signoff/pending (sar_cdac-extracted-weights).
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, on the extracted array: code_error_lsb = 0, 0 and 1 (at fast_hot -0.93848 V read as 32 against 31) and cal_cycles = 60 at each. Row weight_error of signoff/sar_cdac.toml (R3-6). The model's part is open in signoff/pending (sar_cdac-extracted-weights).
    * - R2-3
      - The trim correction follows kT/q while the offset it cancels does not, so a part trimmed cold and then warmed can drift past 0.977 mV without a reset.
      - serious
@@ -61,7 +61,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The locked power row had no figure, because the whole circuit with the controller on transistors over reset, calibration and two conversions runs for hours.
      - serious
      - Power from two decks that run side by side at tt: the conversions deck for the analog blocks and kit buffers, and the synthesised controller alone on transistors, calibrating at 10 MHz and converting at the bench clock, with its output loads and input-pin charge counted as in the top level.
-     - adc_dc prints ``power_uw`` at tt in CI. ``make split-check`` compares the whole circuit with the sum of the two decks over five calibration cycles, and the note "Power of the converter" records it.
+     - adc_dc prints ``power_uw`` at tt in CI: 0.8945 uW in ``signoff sim signoff/shale_split.toml adc_dc --corner tt`` of 2026-12-25, against 4 uW. ``make split-check`` compares the whole circuit with the sum of the two decks over five calibration cycles, and the note "Power of the converter" records it.
    * - R3-2
      - The controller drew about 1.9 uW against 1.6 uW planned, and its 3506 MOSFETs set the pace of every deck that held it on transistors.
      - serious
@@ -70,13 +70,13 @@ The design review of the plan worked concrete cases through it against the speci
    * - R3-3
      - Numerical stops decided results. ngspice stopped samples 8, 13 and 15 of comparator_trim at slow_cold with "timestep too small" after a Newton run-away in the OSDI PSP103 models at a clock edge, and adc_dc with other DC inputs stopped in the same way at tt.
      - serious
-     - A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next of three solver settings. Every other failure still fails. comparator_trim and adc_dc print ``solver_setting`` beside their figures.
-     - comparator_trim met offset_trimmed on 20 of 20 samples at tt, slow_cold and fast_hot (2026-12-25), three slow_cold samples on the second setting. Each setting run alone over the 20 samples at tt gave the same trimmed offsets wherever it completed. Both are recorded in the note "Comparator decisions in ngspice" in doc/notes. tests/test_comparator_trim.py and tests/test_adc_dc.py check which failures are rerun.
+     - A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next of three solver settings. Every other failure still fails. comparator_trim prints ``solver_setting`` beside its figures, and adc_dc ``solver_setting_a`` and ``solver_setting_b`` for its two conversions decks. The stops fall where the comparator decides, so the conversions decks carry a source of breakpoints every 2 ns from 10 ns to 170 ns after each clock fall, which keeps ngspice's steps short through every corner's decision.
+     - comparator_trim met offset_trimmed on 20 of 20 samples at tt, slow_cold and fast_hot (2026-12-25), three slow_cold samples on the second setting. Each setting run alone over the 20 samples at tt gave the same trimmed offsets wherever it completed. Four conversions decks that had stopped completed with the breakpoints, with the ideal codes, and ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, completed both decks on the first setting at every corner. All are recorded in the note "Comparator decisions in ngspice" in doc/notes. tests/test_comparator_trim.py and tests/test_adc_dc.py check which failures are rerun and where the breakpoints lie.
    * - R3-4
      - The DC points +0.9375 V and -0.9375 V lie exactly on a code transition (480 LSB), so a few microvolts read as 1 LSB. The tt figure of dc_error_typical was +0.9375 V read as 991 instead of 992.
      - minor
      - Every DC point lies at the centre of its code. The outer pair sits at +0.93848 V and -0.93848 V (codes 992 and 31), where it still drives the LSB node hardest (DR-1). adc_dc prints ``worst_input_v``, the point with the largest error.
-     - adc_dc at tt on 2026-12-25 (``signoff sim signoff/shale_split.toml adc_dc --corner tt``) converted all eight points to their ideal codes (0 LSB). tests/test_adc_measure.py checks the choice of the worst point.
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25: all eight points converted to their ideal codes at tt and slow_cold; at fast_hot the largest error is -0.93848 V read as 32 against 31 (1 LSB), printed as ``worst_input_v``. tests/test_adc_measure.py checks the choice of the worst point.
    * - R3-5
      - tools/netlist_to_spice.py parsed Yosys's Verilog output in 366 lines of its own.
      - minor
@@ -87,3 +87,8 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - The array is drawn with dummy rows around the LSB rows, a Metal4 vss sheet over the bus tracks and no LSB route across an MSB trunk, so no LSB plate couples to an MSB node by more than 0.03 fF in the extraction. The bridge was set from the extracted weights, from 4.405 um to 4.235 um wide (27.1 fF to 26.1 fF), and Metal5 fingers beside each bridge balance the LSB node's wiring against the MIM corners. The largest weight error fell from 0.51 LSB to 0.041 LSB (notes "Drawn split array" and "Bridge size from the extracted array" in doc/notes).
      - Row weight_error of signoff/sar_cdac.toml, from benches/sar_cdac_weights.py on the extracted array, 0.1 LSB at every corner: 0.032, 0.028 and 0.041 LSB at tt, slow_cold and fast_hot in ``signoff run signoff/sar_cdac.toml -j 1`` of 2026-12-25. The planted fault sar_cdac_unshielded_tracks (the sheet left out) raises it to between 0.18 and 0.23 LSB and is caught by that run's fault check.
+   * - R3-7
+     - The conversions deck with the extracted array took 2326 s at tt, so one run in CI took longer than 30 minutes.
+     - serious
+     - The eight DC points run in two decks side by side, each with its own reset and calibration and one of the full-scale pair, 192.5 us each against 272.5 us. At tt the controller deck for power runs beside them. .ci/run prints its total time.
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25: each conversions deck took 890 to 922 s and the controller deck 1054 s, with seven ngspice runs on the 8 cores, recorded in the note "Simulation time of the whole circuit". A deck that stops numerically runs again, and a bench that needs such a rerun late in a deck can take longer than 30 minutes (2377 s at tt before the breakpoints of R3-3). tests/test_adc_dc.py checks that the two decks hold every point once and that a failed deck fails the bench.

@@ -18,31 +18,39 @@ Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for
 
 ## Results
 
-Every figure below comes from schematic transistors (sg13_lv devices and cap_cmim, with estimated wire loads on the array), not from a drawn layout. The real-number model is not built yet, so no figure comes from it. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`, and each figure names its run and date. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
+Each figure names its source: extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. The real-number model is not built yet, so no figure comes from it. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
-| --- | --- | --- | --- | --- | --- |
-| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 1 LSB | 0 LSB | 1 LSB | adc_dc conversions deck, `signoff sim ... --corner C` and `signoff run` on a clean clone, 2026-12-25, the same figures in both |
-| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | adc_dc, same runs |
-| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.069 to 0.922 V | 0.067 to 0.927 V | 0.070 to 0.919 V | adc_dc, same runs |
-| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.056 to 0.965 V | 0.056 to 0.958 V | 0.055 to 0.963 V | adc_dc, same runs |
-| Mean power from vdd, vref and vcm over the conversions | 4 uW at tt | open: no figure; the run stopped unfinished at the bench's limit of 150 minutes | | | adc_dc power deck, `signoff sim ... adc_dc --corner tt -D power=yes` (the command of `make adc-dc-power`), 2026-12-25 |
-| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | open: 0.258 mV over 17 of 20 samples | 0.336 mV | comparator_trim in `signoff run` on a clean clone, 2026-12-25 (slow_cold and fast_hot also by `signoff sim ... --corner C --samples 20` on the same day, with the same figures) |
-| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | comparator_trim, same runs |
-| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | comparator_trim, same runs |
-| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | comparator_trim, same runs |
-| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV (17 of 20) | 0.242 to 0.398 mV | comparator_trim, same runs |
-| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.293 to 0.311 pJ (17 of 20) | 0.508 to 0.542 pJ | comparator_trim, same runs |
-| Comparator decision time | | 50 to 56 ns | 111 to 121 ns (17 of 20) | 27 to 32 ns | comparator_trim, same runs |
-| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed (20 of 20), 0.836 mV cooled (19 of 20: sample 19 stopped early) | | | `make trim-drift`, tt process at 1.2 V, 2026-12-25 |
+| Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 1 LSB | extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, both conversions decks on the first solver setting at every corner |
+| Input of the largest error (the first point converted when every point is exact) | | -0.93848 V (every point exact) | -0.93848 V (every point exact) | -0.93848 V, read as 32 against 31 | extracted | adc_dc, same runs |
+| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | adc_dc, same runs |
+| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.144 to 0.850 V | 0.142 to 0.855 V | 0.147 to 0.846 V | extracted | adc_dc, same runs |
+| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.083 to 0.920 V | 0.082 to 0.921 V | 0.085 to 0.916 V | extracted | adc_dc, same runs |
+| Mean power from vdd, vref and vcm over two conversions | 4 uW at tt | 0.895 uW: analog blocks and kit buffers 0.304 uW, controller 0.591 uW | | | extracted, with the controller on transistors in its own deck | adc_dc at tt, same run |
+| Sum of the two power decks against the whole circuit, five calibration cycles | | +0.503 % | | | extracted | `make split-check`, 2026-12-25 |
+| Controller power over the search of trim bit 5 | | 0.456 uW | | | schematic (synthesised cells) | controller deck, note "Controller size and power", 2026-12-25 |
+| Controller size | | 221 kit cells, 2720 MOSFETs, 52 flops, 7 clock gates (first build: 316, 3506, 68, 0) | | | synthesis | `make synth`, 2026-12-25 |
+| Largest weight error of a bit or the LSB segment at the MSB top node, gain removed (R3-6) | 0.1 LSB | 0.032 LSB | 0.028 LSB | 0.041 LSB | extracted | `signoff run signoff/sar_cdac.toml -j 1`, 2026-12-25 |
+| DRC (both kit decks), LVS, area of sar_cdac | 0 errors, match | 0 errors, match, 11443 um^2 | | | layout | same run |
+| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | 0.258 mV | 0.336 mV | schematic | comparator_trim, `signoff sim ... --corner C --samples 20 -j 2`, 2026-12-25 (note "Comparator decisions in ngspice") |
+| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | schematic | comparator_trim in `signoff run` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting |
+| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | schematic | comparator_trim, same run |
+| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | schematic | comparator_trim, same run |
+| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV (17 of 20) | 0.242 to 0.398 mV | schematic | comparator_trim, same run |
+| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.293 to 0.311 pJ (17 of 20) | 0.508 to 0.542 pJ | schematic | comparator_trim, same run |
+| Comparator decision time | | 50 to 56 ns | 111 to 121 ns (17 of 20) | 27 to 32 ns | schematic | comparator_trim, same run |
+| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed (20 of 20), 0.836 mV cooled (19 of 20: sample 19 stopped early) | | | schematic | `make trim-drift`, tt process at 1.2 V, 2026-12-25 |
 
-At slow_cold ngspice stops 3 of the 20 comparator_trim samples (8, 13 and 15) with "timestep too small" after a Newton run-away in the OSDI device models. Five solver settings were run and none completed all 20 (note "Comparator decisions in ngspice" in doc/notes), so offset_trimmed at slow_cold stays open in signoff/pending with the figure of the 17 samples that completed. The trim word follows temperature by at most 7.7 uV per degree over the samples of `make trim-drift` (note "Trim word held across temperature" in doc/notes), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
+ngspice stops some runs with "timestep too small" after a Newton run-away at a comparator decision, because the kit's OSDI device models have no voltage limiting. A run that stops so, and only such a run, is repeated with the next of a fixed list of three solver settings, and each bench prints the setting of its figures (`solver_setting`, and `solver_setting_a` and `solver_setting_b` for adc_dc's two conversions decks). The conversions decks also hold ngspice's steps at 2 ns or less while the comparator decides. Where several settings completed, they gave the same codes and trimmed offsets (note "Comparator decisions in ngspice" in doc/notes). Schematic figures of comparator_trim marked 17 of 20 come from the run before samples 8, 13 and 15 were rerun with the next setting; offset_trimmed has since been met on 20 of 20 samples at every corner.
+
+The controller draws 0.591 uW of the 0.895 uW at tt. The trim word follows temperature by at most 7.7 uV per degree over the samples of `make trim-drift` (note "Trim word held across temperature" in doc/notes), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
 
 ## Blocks
 
 | Cell | File | Content |
 | --- | --- | --- |
-| sar_cdac | circuits/sar_cdac.sp (typed out by tools/write_sar_cdac.py) | both sides of the split array: MSB segment of 16, 8, 4, 2, 1 units and a sampling unit, LSB segment of 8, 4, 2, 1 units and a termination unit, bridge of (16 Cu + Cp_lsb) / 15, unit 4 um x 4 um cap_cmim, estimated wire loads |
+| sar_cdac | layout/sar_cdac.py (drawn), circuits/sar_cdac.sp (typed out by tools/write_sar_cdac.py, for LVS) | both sides of the split array in one common-centroid array of 4 um x 4 um cap_cmim units inside a ring of dummies: MSB segment of 16, 8, 4, 2, 1 units and a sampling unit, LSB segment of 8, 4, 2, 1 units and a termination unit at the centre, bridge of one cap_cmim 4.235 um x 4 um (26.1 fF) sized from the extracted weights; every bench of signoff/shale_split.toml simulates its capacitance-only extraction |
 | sample_switch | circuits/sample_switch.sp | transmission gate from vinp or vinn to an MSB-segment bottom plate, 12 instances |
 | bit_driver | circuits/bit_driver.sp | three-level driver of one bottom plate (vref, vcm or ground, or open while the plate tracks), 20 instances |
 | top_switch | circuits/top_switch.sp | switch from a top node to vcm, 4 instances |
@@ -71,15 +79,15 @@ A conversion takes twelve cycles of the 600 kHz clock. The top switches open at 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
 
 From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
-| `make adc-dc` | the main job: the whole converter at the typical corner (reset, calibration and eight DC conversions), with the controller deck for power beside it, about 35 minutes on two cores |
-| `make test` | the tests: the controller's testbench on RTL and gates, the measurement tests, and `signoff run signoff/shale_split.toml` |
+| `make adc-dc` | the main job: the whole converter with the extracted array at the typical corner (reset, calibration and eight DC conversions in two decks side by side), with the controller deck for power beside them; 1055 s on three cores at tt on 2026-12-25, when no deck stopped numerically, and up to three times as long when a deck needs all three solver settings |
+| `make test` | the tests: the drawn array and its rules, the controller's testbench on RTL and gates, the Python tests, `signoff run signoff/sar_cdac.toml` and `signoff run signoff/shale_split.toml` |
 
-`.ci/run` installs the Python packages and runs `make test`, then prints signoff/pending and its own run time.
+`.ci/run` installs the Python packages, runs `make test`, then prints signoff/pending and its own run time.
 
-`make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes).
+Other targets: `make layout` draws the array into build/layout/sar_cdac.gds, `make layout-rules` measures the latch-up tie distance and wide-metal spacing on it, `make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes), and `make trim-drift` holds the trim word across the temperature range (note "Trim word held across temperature"). LVS of the array is checked only by `signoff run signoff/sar_cdac.toml`.

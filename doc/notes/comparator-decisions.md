@@ -46,11 +46,11 @@ A run that ngspice stops with "timestep too small", and only such a run, is repe
 
 | Setting | comparator_trim | adc_dc conversions deck |
 | --- | --- | --- |
-| 1 | Sparse, trtol 2, abstol 10 pA | KLU, abstol 100 pA |
-| 2 | KLU, trtol 2, abstol 10 pA | Sparse, abstol 100 pA |
-| 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 1 pA |
+| 1 | Sparse, trtol 2, abstol 10 pA | KLU, abstol 1 pA |
+| 2 | KLU, trtol 2, abstol 10 pA | KLU, abstol 100 pA |
+| 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 100 pA, 0.1 fF from every node to ground (`cshunt=1e-16`) |
 
-With the 300 ns search clock the comparator's first two settings never stopped on the same sample in the slow_cold sweeps of the section above. Each of the deck's later settings had completed the conversions at two of the three corners.
+With the 300 ns search clock the comparator's first two settings never stopped on the same sample in the slow_cold sweeps of the section above. The conversions deck's list was changed after the deck was split in two (section "Conversions deck in two halves" below); its first list was KLU at 100 pA, Sparse at 100 pA and Sparse at 1 pA.
 
 At slow_cold (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 2`, 2026-12-25), samples 8, 13 and 15 stopped with setting 1, sample 8 again at 9.88187 us, and all three completed with setting 2. All 20 samples met offset_trimmed, the worst at 0.258 mV (sample 17). At tt and fast_hot (the same command with `--corner tt` and `--corner fast_hot`, 2026-12-25) all 20 samples completed with setting 1, the worst trimmed offsets 0.289 mV (tt sample 18) and 0.336 mV (fast_hot sample 2).
 
@@ -66,3 +66,34 @@ Each setting was also run alone over the 20 samples at tt (`signoff sim signoff/
 | `decision_ns` | within 0.028 ns | within 0.020 ns |
 
 The searches find each offset to one bin, and the step ceiling of setting 3 moves the last halving of some searches by one bin, as the time step did in the section "Offset that moved with the time step". The trimmed offset, which offset_trimmed judges over the samples, is the same with every setting. The nominal rows trim_range and trim_carry can move by one bin under setting 3.
+
+## Conversions deck in two halves
+
+Once the eight DC points ran in two decks side by side (note "Simulation time of the whole circuit"), the conversions decks stopped numerically more often than the one deck had. Every run below is a deck of adc_dc at one corner on 2026-12-25, with the extracted array. The bench's own runs are `signoff sim signoff/shale_split.toml adc_dc --corner C`; the others are copies of a deck that the bench wrote, with only the `.option` line changed, run with ngspice in batch mode. "Stopped" means "timestep too small".
+
+| Corner, deck | Setting | Result |
+| --- | --- | --- |
+| slow_cold a | KLU 100 pA | stopped at 33.45 us |
+| slow_cold a | Sparse 100 pA | stopped at 73.4 us |
+| slow_cold a | Sparse 1 pA | stopped at 85.1 us |
+| slow_cold a | KLU 1 pA | completed |
+| slow_cold a | KLU 100 pA, 0.1 fF from every node to ground | completed |
+| slow_cold a | Sparse 100 pA, 0.1 fF from every node to ground | completed |
+| slow_cold a | KLU 100 pA, 1 fF from every node to ground | completed |
+| slow_cold b | KLU 100 pA | completed |
+| slow_cold b | KLU 1 pA | stopped at 46.78 us |
+| tt a | KLU 100 pA | stopped at 191.72 us |
+| tt a | Sparse 100 pA | stopped |
+| tt a | KLU 1 pA | stopped at 190.04 us |
+| tt a | Sparse 100 pA, 0.1 fF from every node to ground | stopped at 43.39 us |
+| tt a | KLU 100 pA, 0.1 fF from every node to ground | stopped at 136.72 us, trouble with node vref |
+| tt a | KLU 1 pA, 0.1 fF from every node to ground | completed |
+| tt a | Sparse 1 pA | completed (bench run with the first list: 0 LSB, power 0.8947 uW) |
+| tt b | KLU 100 pA, KLU 1 pA | completed |
+| fast_hot a, b | KLU 100 pA, KLU 1 pA | completed, the same codes and node ranges to 0.1 mV |
+
+Wherever more than one setting completed a deck, every point converted to the same code, and the top and LSB nodes' ranges agreed within 2 mV, except with 1 fF on every node, which moved them by up to 16 mV. Every stop lies 37 to 53 ns after a fall of the bench clock at tt and 112 to 115 ns after one at slow_cold, where the comparator decides (50 to 56 ns and 111 to 121 ns in comparator_trim). Before a decision ngspice took steps of 4 to 10 ns. A likely mechanism, not shown: the latch's regeneration grows at a rate that rises from zero as its foot turns on, and with Gear integration the Newton matrix of a step h is singular where h times that rate is about one, so a long step can meet that point and the first Newton iteration runs away as in the section "Timestep too small at fast edges".
+
+The conversions decks now carry a source of breakpoints every 2 ns from 10 ns to 170 ns after each clock fall (`window_source` in benches/adc_dc.py), which keeps ngspice's steps at 2 ns or less through every corner's decision. With it, each of four decks that had stopped completed: tt a with KLU 1 pA, with KLU 100 pA and with Sparse 100 pA and 0.1 fF on every node, and slow_cold b with KLU 1 pA. All four converted every point to its ideal code, and the node ranges of tt a agreed within 2 mV with those of the deck without the breakpoints that completed. The breakpoints cost about a fifth more time (932 to 963 s against 761 to 823 s for the same decks beside the same load). A run with breakpoints every 1 ns was stopped unfinished to free a core.
+
+The list of adc_dc's settings keeps its fallback: KLU at 1 pA, KLU at 100 pA, and Sparse at 100 pA with 0.1 fF from every node to ground (`cshunt=1e-16`), which is less than 0.4 % of the 26 fF bridge and far less on the top and LSB nodes.

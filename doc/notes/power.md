@@ -32,3 +32,14 @@ The deck in adc_dc uses Sparse, trtol 7, a 200 ns ceiling with a breakpoint 20 n
 The whole circuit with the controller on transistors ran 3.4 us in 88 s at tt when it started from an operating point with reset asserted, at trtol 7 with KLU at 100 pA and the clock source straight on the clock buffer. With its earlier settings (supplies ramped from zero, trtol 1) it had not finished 5 us in 31 minutes. On the controller alone trtol 1 cost little, which points at the ramp from zero, but the whole circuit was not run with the ramp and trtol 7 to confirm it.
 
 ## Runs
+
+`make split-check` runs the first five calibration cycles at the bench clock (rising edges 1 to 6 after reset release) three ways: the whole circuit with the controller on transistors, the conversions deck, and the controller deck fed the comparator output that the conversions deck recorded. It passes when the sum of the two decks lies within 1 % of the whole circuit. The whole circuit runs with each of adc_dc's solver settings in turn until ngspice does not stop it with "timestep too small", as every deck that clocks the comparator does.
+
+| Run, tt | Whole circuit | Conversions deck | Controller deck | Sum against whole | Wall time |
+| --- | --- | --- | --- | --- | --- |
+| `make split-check`, 2026-12-25, first try | stopped: "timestep too small" at 7.50 us, trouble with node xadc.xbclk.net1 (KLU at 100 pA), and the check then had no rerun | | | no figure | |
+| `make split-check`, 2026-12-25, with the solver settings in turn (adc_dc's first list) | 0.5765 uW (third setting, Sparse at 1 pA; KLU at 100 pA stopped at 7.50 us, Sparse at 100 pA at 5.84 us with trouble at node vref) | 0.1411 uW | 0.4383 uW | +0.503 % | 595 s for the make target; the whole circuit's third setting took 300 s |
+
+So the two decks neither miss nor double-count a supply current to within 0.5 % over those cycles. The conversions deck and the controller deck ran at KLU with 100 pA and Sparse at ngspice's default abstol, so part of the 0.5 % may come from the settings and not from the split. adc_dc's list of solver settings changed after this run (note "Comparator decisions in ngspice"), and the conversions decks gained a source of breakpoints around each comparator decision; the check was not run again with either.
+
+adc_dc at tt (`signoff sim signoff/shale_split.toml adc_dc --corner tt`, 2026-12-25, both conversions decks and the controller deck on their first setting) gave power_uw = 0.8945: 0.3039 uW for the analog blocks and kit buffers from the conversions deck and 0.5907 uW for the controller from its deck, against the limit of 4 uW. The controller deck took 1054 s and the bench 1055 s.

@@ -41,7 +41,7 @@ The ports are labelled on metal in the top cell with the schematic's names and o
 
 `signoff run signoff/sar_cdac.toml -j 1` of 2026-12-25 passed DRC (both of the kit's KLayout decks), LVS and the extraction, with an area of 11443 um^2, and ended SIGNOFF PASS. `signoff extract signoff/sar_cdac.toml sar_cdac` writes build/extracted/sar_cdac.spice in about 4 s. The weights are given in the note "Bridge size from the extracted array".
 
-signoff/shale_split.toml lists sar_cdac with this layout and capacitance-only extraction, so adc_dc and every other bench of that configuration simulate the extracted array. `signoff sim signoff/shale_split.toml adc_dc --corner tt` of 2026-12-25 gave code_error_lsb = 1 (+0.9375 V read as 991 against 992, the other seven points exact) and cal_cycles = 60, the same largest error as with the schematic array. The top nodes swung between 0.144 V and 0.850 V against 0.069 V and 0.922 V before, because the dummies on the MSB nodes and the wiring add to the top-node capacitance. Its conversions deck took 2326 s, of which the extraction accounts for about 13 % (note "Simulation time of the whole circuit"). With the layout missing, the same command gives no value for any row of adc_dc.
+signoff/shale_split.toml lists sar_cdac with this layout and capacitance-only extraction, so adc_dc and every other bench of that configuration simulate the extracted array. `signoff sim signoff/shale_split.toml adc_dc --corner tt` of 2026-12-25 gave code_error_lsb = 1 (+0.9375 V read as 991 against 992, the other seven points exact) and cal_cycles = 60, the same largest error as with the schematic array. The top nodes swung between 0.144 V and 0.850 V against 0.069 V and 0.922 V before, because the dummies on the MSB nodes and the wiring add to the top-node capacitance. Its conversions deck took 2326 s, of which the extraction accounts for about 13 % (note "Simulation time of the whole circuit"). With the layout missing, the same command gives no value for any row of adc_dc. With the DC points later moved to the centres of their codes and split into two decks, the same command at tt, slow_cold and fast_hot (2026-12-25) gave code_error_lsb = 0, 0 and 1 on the extracted array (note "Simulation time of the whole circuit").
 
 ## Attempts
 

@@ -31,3 +31,34 @@ Power now comes from two decks that run side by side at tt, the conversions deck
 | conversions deck, as in adc_dc | d_cosim | 272.5 us | more than 1720 s, stopped unfinished to free a core |
 
 Each time above was measured once on this machine's 8 cores with other simulations running beside it, so it is a guide and not a bound.
+
+## Conversions deck in two halves
+
+With the extracted array the one conversions deck took 2326 s at tt, more than the 30 minutes that one run may take in CI. The eight DC points now run in two decks side by side, each with its own reset and calibration and four of the points, one of the full-scale pair in each (`HALVES` in benches/adc_dc.py). Each deck simulates 192.5 us against 272.5 us before, and the two together cost more processor time than the one deck, since the calibration runs twice. The controller deck for power runs beside them at tt.
+
+Runs of 2026-12-25 (`signoff sim signoff/shale_split.toml adc_dc --corner C`, the three corners started together, with four to six other ngspice runs on the 8 cores), before the decks had the breakpoints around the comparator's decisions (note "Comparator decisions in ngspice"):
+
+| Corner | Deck | Setting | Wall time |
+| --- | --- | --- | --- |
+| fast_hot | a | 1 | 726 s |
+| fast_hot | b | 1 | 753 s |
+| slow_cold | a | 1 | 804 s |
+| slow_cold | b | 1, stopped at 46.78 us | 185 s |
+| slow_cold | b | 2 | 795 s |
+| tt | a | 1, stopped at 190.04 us | 762 s |
+| tt | a | 2, stopped at 191.72 us | 795 s |
+| tt | a | Sparse 1 pA, the third setting of the list the bench then had | 818 s |
+| tt | b | 1 | 774 s |
+| tt | controller deck | | 1121 s |
+
+The bench took 755 s at fast_hot, 983 s at slow_cold and 2377 s at tt, where deck a ran three times. A deck that ngspice stops numerically is run again from its start with the next solver setting, so each rerun costs up to a whole deck.
+
+With the breakpoints, the same command at the three corners started together (2026-12-25, seven ngspice runs on the 8 cores) completed every deck on its first setting:
+
+| Corner | Deck a | Deck b | Controller deck | Bench |
+| --- | --- | --- | --- | --- |
+| tt | 899 s | 920 s | 1054 s | 1055 s |
+| slow_cold | 922 s | 909 s | | 923 s |
+| fast_hot | 897 s | 890 s | | 898 s |
+
+So no ngspice run of adc_dc takes more than about 18 minutes. A bench with a rerun takes the time of one more deck, and the bench's limit in signoff/shale_split.toml allows three decks in a row; a bench that needs a rerun of a deck that stops late can run past 30 minutes.
