@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from adc_measure import (LSB, MeasureError, cal_cycles, conversions, crossings, ideal_code,  # noqa: E402
-                         mean_power, worst_point)
+                         worst_point)
 
 import adc_power  # noqa: E402
 
@@ -277,7 +277,7 @@ def main():
         try:
             whole, parts, logic = adc_power.split_check(
                 folder, vdd, vref, vcm, transistor, cosim, environment("SIGNOFF_HEADER"),
-                STDCELLS.format(environment("PDK_ROOT")), deck, start, finish, load,
+                STDCELLS.format(environment("PDK_ROOT")), deck, start, finish, load, stopped_numerically,
                 SOLVER_SETTINGS)
         except MeasureError as error:
             sys.exit(f"adc_dc: {error}")
@@ -361,6 +361,7 @@ def measure_conversions(folder, vdd):
     except MeasureError as error:
         return f"adc_dc: {error}"
     return None
+
 
 if __name__ == "__main__":
     main()

@@ -338,7 +338,8 @@ def thinned(time, trace, step=1e-3):
     return kept
 
 
-def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, deck, start, finish, load, settings):
+def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, deck, start, finish, load, stopped,
+                settings):
     """Whole circuit against the sum of the two decks over a few calibration cycles, in watts.
 
     The whole circuit runs with each solver setting of adc_dc in turn until ngspice does not stop it
@@ -377,7 +378,7 @@ def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, dec
         finish(whole, folder)
         raise MeasureError(failure)
     failure = finish(whole, folder)
-    while failure and "timestep too small" in (folder / f"whole_{setting}.log").read_text(errors="replace").lower():
+    while failure and stopped(folder, f"whole_{setting}"):
         if not later:
             raise MeasureError(f"every solver setting stopped the whole circuit with timestep too small: {failure}")
         print(f"split check: setting {setting} stopped the whole circuit with timestep too small", file=sys.stderr)
