@@ -6,9 +6,9 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim layout layout-rules clean
+.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim model layout layout-rules clean
 
-all: synth cosim layout
+all: synth cosim model layout
 
 synth: build/synth/sar_ctrl.sp
 
@@ -46,6 +46,18 @@ build/cosim/sar_ctrl.vvp: build/synth/sar_ctrl.v
 	iverilog -g2012 -s sar_ctrl -o $@ \
 		build/cosim/timescale.v build/synth/sar_ctrl.v $(CELL_MODELS) 2> build/cosim/iverilog.log \
 		|| { cat build/cosim/iverilog.log; exit 1; }
+
+# the real-number model around the controller's rtl, compiled once; each run reads its own parameters
+MODEL_SOURCES := model/model_parameters.sv model/bit_driver.sv model/sar_cdac.sv model/trim_array.sv \
+	model/comparator.sv model/shale_split.sv rtl/sar_ctrl.sv benches/model_record.sv
+
+model: build/model/model_record
+
+build/model/model_record: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -Wno-fatal --top-module model_record --Mdir build/model/obj \
+		-o ../model_record $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { cat build/model/verilator.log; exit 1; }
 
 # the split array, drawn from the kit's cap_cmim PCells; the schematic typed out beside it is
 # compared with the committed one by signoff/sar_cdac.toml
@@ -88,7 +100,7 @@ trim-drift:
 	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
 		-D hold=--hold-from=85 --out build/trim-drift/cooled
 
-test: synth cosim layout layout-rules test-rtl test-gate
+test: synth cosim model layout layout-rules test-rtl test-gate
 	$(PYTHON) -m pytest -q tests
 	status=0; signoff run signoff/sar_cdac.toml || status=1; \
 		signoff run signoff/shale_split.toml || status=1; exit $$status

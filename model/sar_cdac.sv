@@ -1,0 +1,61 @@
+// Both top nodes of the split array. Plates are in the order 8, 7, 6, 5, 4, s, 3, 2, 1, 0, p side then n side.
+// Each weight is the share of one bottom plate's step that reaches a top node, C_j / C_total with the
+// bridge, the lsb-node parasitics and the coupling of the drawn array in it, as measured on the
+// extracted array of the sample.
+module sar_cdac (
+    input  logic top_en,
+    input  real  plate [0:19],
+    input  real  vcm,
+    output real  topp,
+    output real  topn
+);
+  import model_parameters::*;
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  function automatic string plate_name(input int j);
+    string bits [0:9] = '{"8", "7", "6", "5", "4", "s", "3", "2", "1", "0"};
+    return {j < 10 ? "bp" : "bn", bits[j % 10]};
+  endfunction
+
+  real weight_p [0:19], weight_n [0:19];
+  real held [0:19];
+  real sampled_p, sampled_n;
+  real kt_c_p, kt_c_n;
+  int  stream;
+  bit  quiet;
+
+  initial begin
+    for (int j = 0; j < 20; j++) begin
+      weight_p[j] = parameter_value({"weight_topp_", plate_name(j)});
+      weight_n[j] = parameter_value({"weight_topn_", plate_name(j)});
+    end
+    // kT/C of the sampling network, per top node
+    kt_c_p = $sqrt(BOLTZMANN * parameter_value("temperature_k") / parameter_value("capacitance_topp"));
+    kt_c_n = $sqrt(BOLTZMANN * parameter_value("temperature_k") / parameter_value("capacitance_topn"));
+    stream = seed(1);
+    quiet = !noisy();
+  end
+
+  // sampling instant: the top switches open and the charge on each top node is frozen
+  always @(negedge top_en) begin
+    for (int j = 0; j < 20; j++) held[j] = plate[j];
+    sampled_p = vcm + (quiet ? 0.0 : kt_c_p * gaussian($random(stream), $random(stream)));
+    sampled_n = vcm + (quiet ? 0.0 : kt_c_n * gaussian($random(stream), $random(stream)));
+  end
+
+  // V_top = V_sampled + sum_j w_j (V_plate_j - V_plate_j at the sampling instant)
+  always @* begin
+    if (top_en) begin
+      topp = vcm;
+      topn = vcm;
+    end else begin
+      topp = sampled_p;
+      topn = sampled_n;
+      for (int j = 0; j < 20; j++) begin
+        topp += weight_p[j] * (plate[j] - held[j]);
+        topn += weight_n[j] * (plate[j] - held[j]);
+      end
+    end
+  end
+
+endmodule
