@@ -1,0 +1,515 @@
+Shale-split datasheet
+=====================
+
+Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC on IHP SG13G2 for a wearable biopotential chip, built from sg13_lv devices and cap_cmim capacitors of the kit. It converts a differential input of ±1.0 V around vcm = 0.5 V from a 1.2 V supply with vref = 1.0 V. The comparator offset is trimmed at power-up, so the full input range is available without a trim step at wafer test.
+
+Design
+------
+
+The capacitive DAC is a bridge-split array. Each side holds a 5-bit MSB segment of 16, 8, 4, 2 and 1 units with one sampling unit, and a 4-bit LSB segment of 8, 4, 2 and 1 units with one termination unit. A bridge capacitor joins the two segments. The unit is a 4 um x 4 um cap_cmim, and the bridge is one cap_cmim of 4.235 um x 4 um (26.1 fF). The bridge was sized from the bit weights measured on the extracted array, because wiring from the LSB node to the MSB top node lies beside the bridge and adds to it. Both sides share one common-centroid array inside a ring of dummy units.
+
+Only the MSB segment samples the input. Its five bit plates and the sampling unit (32 units, the full weight of the DAC) track vinp or vinn through transmission gates while the top plates are held at vcm. The LSB-segment plates stay at vcm while the input is tracked, and the termination unit is tied to vcm. With this arrangement the LSB top node receives the full MSB correction and stays inside the rails at full-scale input.
+
+Switching is Vcm-based. After sampling, all plates start at vcm and the first decision (D9) needs no switching. Each later decision moves one bit pair, with one side going to vref and the other to ground, so that the difference between the top nodes shrinks. A 9-bit array on each side therefore gives 10 bits. Each plate is driven by a three-level driver (vref, vcm or ground), which is off while its plate tracks.
+
+The comparator is a PMOS-input integrating preamp with a clocked tail, followed by a latch and an SR output latch, and draws no static current. The input pair is wide enough to stay in weak inversion at every corner, so the trim step follows kT/q rather than the threshold voltage. Two 6-bit binary switched-capacitor trim arrays sit on the integration nodes of the preamp. Node A carries T units and node B carries 63 - T units, so the correction is monotonic in the trim word T and the common load is constant.
+
+The controller (rtl/sar_ctrl.sv) is synthesised into 221 sg13g2 cells with 52 flops and 7 kit clock gates. It runs both the conversion and the power-up trim search with the same engine. Kit buffers drive all control lines of the analog blocks.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Cell
+     - Instances
+     - Content
+   * - sar_cdac
+     - 1
+     - both sides of the split array, drawn by layout/sar_cdac.py
+   * - sample_switch
+     - 12
+     - transmission gate from vinp or vinn to an MSB-segment bottom plate
+   * - bit_driver
+     - 20
+     - three-level driver of one bottom plate
+   * - top_switch
+     - 4
+     - NMOS on the top node in series with a PMOS on the vcm side, chosen over a transmission gate for its lower leakage at fast_hot
+   * - comparator
+     - 1
+     - integrating preamp, latch and SR output latch
+   * - trim_array
+     - 2
+     - 6-bit binary switched-capacitor trim on one integration node
+   * - sar_ctrl
+     - 1
+     - conversion and trim search, synthesised into kit cells
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - vref
+     - analog in
+     - 1.0 V reference
+   * - vcm
+     - analog in
+     - 0.5 V common-mode reference
+   * - vinp, vinn
+     - analog in
+     - differential input, ±1.0 V full scale around vcm
+   * - clk
+     - in
+     - 600 kHz clock, 50 % duty cycle
+   * - rst_n
+     - in
+     - active-low reset, asserted asynchronously and released through a two-flop synchronizer. Calibration starts on release.
+   * - code[9:0]
+     - out
+     - offset-binary code, loaded with done
+   * - done
+     - out
+     - high for one clock cycle when code is new
+   * - cal_done
+     - out
+     - high from the end of calibration until the next reset
+
+The ideal code is clip(floor((vinp - vinn) / LSB) + 512, 0, 1023) with LSB = 2.0 V / 1024 = 1.953 mV.
+
+Each digital output is driven by an sg13g2_buf_1 cell of the kit. The figures of the whole circuit were obtained with 10 fF on each digital output. The testbench feeds vref, vcm, vinp, vinn, clk and rst_n each through 1 kOhm, with 5 ns edges on clk and rst_n, and feeds vdd from a source with no series resistance.
+
+Timing
+------
+
+A conversion takes twelve cycles of the 600 kHz clock, with T = 1.667 us. The rising edges t0 to t11 start the cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Time
+     - Action
+   * - t0
+     - The top switches close. The MSB-segment plates track vinp or vinn, and the LSB-segment plates go to vcm.
+   * - t1 + T/2
+     - The top switches open. This is the sampling instant, after 2.5 us of tracking.
+   * - t2
+     - The sample switches open and the MSB-segment plates go to vcm.
+   * - t2 + T/2
+     - The comparator decides D9, with no switching.
+   * - t3 to t11
+     - The last decision is registered, and bit pair 8 (at t3) down to bit pair 0 (at t11) moves, one side to vref and the other to ground.
+   * - t3 + T/2 to t11 + T/2
+     - The comparator decides D8 down to D0.
+   * - t12
+     - This is t0 of the next conversion. D0 is taken from the comparator's output latch, the code register loads and done is asserted for one cycle.
+
+Each half cycle (833 ns) is given to DAC settling or to one comparator decision. The code register holds its value until the next done. cal_done rises on the rising edge that ends calibration, and the first conversion starts on that same edge. done is asserted only at the end of a whole conversion that began after cal_done, so the first valid code arrives 12 cycles after cal_done.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 14 8 10 68
+
+   * - Register
+     - Bits
+     - Reset
+     - Loaded
+   * - code
+     - 10
+     - 0
+     - at t12 of each conversion
+   * - trim
+     - 6
+     - 0
+     - once for each trim bit during calibration, then held until the next reset
+   * - cal_done
+     - 1
+     - 0
+     - set at the end of calibration and cleared only by reset
+   * - done
+     - 1
+     - 0
+     - asserted at t12 and cleared at the next rising edge
+
+Calibration
+-----------
+
+At power-up the controller holds the top switches closed and all bottom plates at vcm, so both comparator inputs sit at vcm. The same engine then searches the trim word from its MSB down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cycles
+     - Action
+   * - 2
+     - reset release through the synchronizer
+   * - 2
+     - top nodes settle to vcm after any interrupted conversion
+   * - 1
+     - one comparison, discarded, to clear the old state of the latch
+   * - 54
+     - trim bits 5 to 0, nine decisions each
+   * - 1
+     - trim word held, cal_done rises
+
+Calibration takes 60 cycles (100 us). For each trim bit the bit under test is set, nine decisions are taken, and the bit is kept when at least five of them are high. The majority vote is used on each bit because one noisy decision on an upper bit can't be undone by the later ones. The trim word is kept in a separate register from the conversion registers, and only a reset clears it.
+
+The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back, the offset of the 20 mismatch samples stayed within 0.523 mV when warmed (20 of 20 samples) and 0.836 mV when cooled (19 of 20, since ngspice stopped sample 19 early), against the specification's limit of 0.977 mV. The largest drift was 0.813 mV over 105 C, or 7.7 uV per degree. These figures come from ``make trim-drift`` at the typical process and 1.2 V on the schematic, run on 2026-12-25 (design note "Trim word held across temperature"). Slow and fast process and supply changes were not run with the word held.
+
+rst_n must therefore be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration. At 7.7 uV per degree, 50 C adds at most 0.39 mV to the largest trimmed offset seen (0.445 mV), which leaves 0.14 mV of margin.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Reference vref
+     -
+     - 1.0 V
+     -
+   * - Common-mode reference vcm
+     -
+     - 0.5 V
+     -
+   * - Differential input vinp - vinn
+     - -1.0 V
+     -
+     - +1.0 V
+   * - Clock frequency
+     -
+     - 600 kHz
+     -
+   * - Conversion rate
+     -
+     - 50 kS/s
+     -
+
+The figures are given at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors and HBTs
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Results
+-------
+
+Each figure names its source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Source
+     - Meaning
+   * - model
+     - the real-number model, with its parameters from block simulations of the same corner and mismatch sample
+   * - schematic
+     - sg13_lv devices and kit passives from the circuit netlists, with junction areas and estimated wire loads
+   * - extracted
+     - the drawn sar_cdac extracted with capacitance only, with the other blocks as schematic
+   * - layout
+     - the drawn array, or the controller routed by the kit's OpenROAD flow
+
+The limits are the specification's, except those of the trim range, the trim carry and the residue, which are the project's own. The trim range must cover the 7.81 mV stretch limit of the untrimmed offset at slow_cold, the corner with the smallest range. The offset step from trim word 31 to 32 must not be negative, because a sign-only search can stop far from the offset when the trim is not monotonic across that carry. The residue row compares the top-node difference before the last decision, referred to the input, because codes of DC points can agree within 1 LSB even when the model is wrong by more (design review, finding R3-10). Devices are silent in an ngspice transient, so no transistor row includes noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 10 10 9 27
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - Run
+   * - DNL, worst of 20 samples
+     - ±0.7 LSB
+     - (figure from the final run)
+     - (figure from the final run)
+     - (figure from the final run)
+     - model
+     - (final run)
+   * - INL, worst of 20 samples
+     - ±1.0 LSB
+     - (figure from the final run)
+     - (figure from the final run)
+     - (figure from the final run)
+     - model
+     - (final run)
+   * - SNDR at -1 dBFS and 1013 Hz, worst of 20 samples
+     - 54 dB minimum (58 dB stretch)
+     - (figure from the final run)
+     - (figure from the final run)
+     - (figure from the final run)
+     - model
+     - (final run)
+   * - Largest code error of eight DC inputs after calibration
+     - 1 LSB at tt, 2 LSB at every corner
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB
+     - extracted
+     - adc_dc corners
+   * - Largest code difference between model and transistors on the eight DC inputs
+     - 1 LSB
+     - (figure from the final run)
+     - (figure from the final run)
+     - (figure from the final run)
+     - model, extracted
+     - (final run)
+   * - Largest residue difference before the last decision, noise-free model against transistors
+     - 0.1 LSB
+     - (figure from the final run)
+     - (figure from the final run)
+     - (figure from the final run)
+     - model, extracted
+     - (final run)
+   * - Clock cycles from reset release to cal_done
+     - 64
+     - 60
+     - 60
+     - 60
+     - extracted
+     - adc_dc corners
+   * - Mean power from vdd, vref and vcm over two conversions
+     - 4 uW at tt
+     - 0.895 uW
+     -
+     -
+     - extracted
+     - adc_dc corners
+   * - Top nodes topp and topn after calibration
+     - inside the rails
+     - 0.144 V to 0.850 V
+     - 0.142 V to 0.855 V
+     - 0.147 V to 0.846 V
+     - extracted
+     - adc_dc corners
+   * - LSB-segment top nodes lsbp and lsbn after calibration
+     - inside the rails
+     - 0.083 V to 0.920 V
+     - 0.082 V to 0.921 V
+     - 0.085 V to 0.916 V
+     - extracted
+     - adc_dc corners
+   * - Comparator offset after the trim search, worst of 20 samples
+     - 0.977 mV
+     - 0.289 mV
+     - 0.258 mV
+     - 0.336 mV
+     - schematic
+     - trim samples
+   * - Comparator offset before trim, worst of 20 samples
+     - 7.81 mV (stretch)
+     - 2.32 mV
+     - 2.37 mV (17 of 20)
+     - 2.23 mV
+     - schematic
+     - trim clean clone
+   * - Trim range on each side of the untrimmed offset
+     - 8 mV minimum at slow_cold
+     - 10.26 mV to 10.31 mV
+     - 8.57 mV to 8.60 mV (17 of 20)
+     - 12.09 mV to 12.21 mV
+     - schematic
+     - trim clean clone
+   * - Trim step
+     -
+     - 0.326 mV to 0.327 mV
+     - 0.272 mV to 0.273 mV (17 of 20)
+     - 0.384 mV to 0.388 mV
+     - schematic
+     - trim clean clone
+   * - Offset step from trim word 31 to 32
+     - 0 mV minimum
+     - 0.258 mV to 0.352 mV
+     - 0.242 mV to 0.305 mV (17 of 20)
+     - 0.242 mV to 0.398 mV
+     - schematic
+     - trim clean clone
+   * - Comparator energy per decision
+     -
+     - 0.315 pJ to 0.339 pJ
+     - 0.293 pJ to 0.311 pJ (17 of 20)
+     - 0.508 pJ to 0.542 pJ
+     - schematic
+     - trim clean clone
+   * - Comparator decision time
+     -
+     - 50 ns to 56 ns
+     - 111 ns to 121 ns (17 of 20)
+     - 27 ns to 32 ns
+     - schematic
+     - trim clean clone
+   * - Largest weight error of a bit or the LSB segment at the MSB top node, gain removed
+     - 0.1 LSB
+     - 0.032 LSB
+     - 0.028 LSB
+     - 0.041 LSB
+     - extracted
+     - array sign-off
+   * - DRC errors (both kit decks), LVS and area of sar_cdac
+     - 0 errors, match
+     - 0 errors, match, 11443 um²
+     -
+     -
+     - layout
+     - array sign-off
+   * - Failed checks of the self-checking logic bench
+     - 0
+     - (figure from the final run)
+     -
+     -
+     - model
+     - (final run)
+   * - Outputs unknown after reset
+     - 0
+     - (figure from the final run)
+     -
+     -
+     - model
+     - (final run)
+   * - Route violations of the controller
+     - 0
+     - (figure from the final run)
+     -
+     -
+     - layout
+     - (final run)
+   * - Worst setup slack of the controller, slow and fast corners with a 5 % derate
+     - 0 ns minimum
+     - (figure from the final run)
+     -
+     -
+     - layout
+     - (final run)
+   * - Worst hold slack of the controller, slow and fast corners with a 5 % derate
+     - 0 ns minimum
+     - (figure from the final run)
+     -
+     -
+     - layout
+     - (final run)
+
+At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
+
+Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold samples 8, 13 and 15 with "timestep too small". Those samples were rerun with the next of the three solver settings of the bench, and the trimmed offset has since met its limit on 20 of 20 samples at every corner. A run is repeated with the next setting only when ngspice stops it in this way, and each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Command and conditions
+   * - adc_dc corners
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, calibrating from reset at each corner, with both conversions decks on the first solver setting
+   * - trim samples
+     - ``signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 2`` at each corner, 2026-12-25
+   * - trim clean clone
+     - comparator_trim within ``signoff run signoff/shale_split.toml`` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting
+   * - array sign-off
+     - ``signoff run signoff/sar_cdac.toml -j 1``, 2026-12-25, which ended SIGNOFF PASS
+
+The real-number model
+---------------------
+
+Records too long for a transistor simulation use a real-number SystemVerilog model of the analog blocks, which is driven by the controller RTL and compiled by Verilator (``make model``). For each of the 20 mismatch samples at each corner, the model bench first runs three block simulations side by side, and then converts a ramp and a sine with the parameters they give. The ramp holds 72 ideal hits a code (74,880 conversions) and gives DNL from the code histogram and end-point INL. The sine is a coherent record of 4096 conversions with 83 cycles at -1 dBFS (1013 Hz at 50 kS/s), and SNDR is taken from its spectrum with no window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 48
+
+   * - Module
+     - Models
+     - Parameters and their source
+   * - sar_cdac
+     - Both top nodes. Each node is held at vcm while top_en is high. At the fall of top_en it keeps vcm plus a kT/C draw from its capacitance, and it then moves by each plate's weight times that plate's step from its level at the sampling instant.
+     - The weight of each of the 20 plates at topp and at topn comes from an AC run at 100 kHz on the extracted array of the same sample, with the top switches open and one bus driven while the others are held at vcm. The capacitance of each top node for kT/C comes from an AC current into that node in the same network, and the temperature is that of the corner.
+   * - bit_driver
+     - One bottom plate at vref, ground or vcm, or at the input while it tracks.
+     - vref and vcm are the reference levels of the corner.
+   * - comparator
+     - One decision at each rise of comp_clk, held until the next, with a Gaussian noise draw on every decision.
+     - The offset at trim word 0 comes from a transistor run of the comparator and both trim arrays of the same sample. The noise is an estimate from .noise. The white input-referred density of the pair, biased at its mid-integration current, is integrated over a bandwidth of 1 / (2 T_int), where the integration time T_int comes from a transient at the same corner.
+   * - trim_array
+     - The offset shift of each trim bit.
+     - Bits 0 to 4 share the measured step from word 0 to word 31 in binary proportion, and bit 5 carries the step from word 0 to word 32, so the carry from 31 to 32 is the one measured on transistors. The offsets at words 0, 31, 32 and 63 come from the same transistor run, and word 63 checks the binary split.
+   * - shale_split
+     - The top level, with rtl/sar_ctrl.sv as the controller.
+     -
+
+The trim search runs in the model itself, through the controller RTL, with noise on every decision, so each record starts from the trim word that a noisy search finds. The bench prints that word and the offset it leaves. Noise draws use fixed seeds taken from the mismatch sample. For the comparison with the transistors on the DC points, the model converts the points once with noise and once without, and the noise-free run gives the residue before the last decision. Settling, leakage, charge injection, kickback and the source resistance of the references are not modelled, so their effect on the codes shows only in the transistor rows.
+
+Stability and start-up
+----------------------
+
+Shale-split contains no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+
+Plots
+-----
+
+.. figure:: plots/linearity.png
+   :alt: DNL and INL against code
+
+   DNL and end-point INL of the mismatch sample with the largest DNL, from the model, made by tools/datasheet_plots.py from the output folder of (final run).
+
+.. figure:: plots/spectrum.png
+   :alt: output spectrum of a -1 dBFS sine
+
+   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR, from the model, made by tools/datasheet_plots.py from the output folder of (final run).
+
+.. figure:: plots/offset_trimmed.png
+   :alt: trimmed comparator offset against mismatch sample at each corner
+
+   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by tools/datasheet_plots.py from the output folder of (final run).
+
+.. figure:: plots/sar_cdac_layout.png
+   :alt: drawn split array
+
+   The drawn split array sar_cdac (11443 um²), with the LSB rows and bridges at the centre and the ring of dummy units, as checked by (final run).
