@@ -8,7 +8,7 @@ Design
 
 The capacitive DAC is a bridge-split array. Each side holds a 5-bit MSB segment of 16, 8, 4, 2 and 1 units with one sampling unit, and a 4-bit LSB segment of 8, 4, 2 and 1 units with one termination unit. A bridge capacitor joins the two segments. The unit is a 4 um x 4 um cap_cmim, and the bridge is one cap_cmim of 4.235 um x 4 um (26.1 fF). The bridge was sized from the bit weights measured on the extracted array, because wiring from the LSB node to the MSB top node lies beside the bridge and adds to it. Both sides share one common-centroid array inside a ring of dummy units.
 
-Only the MSB segment samples the input. Its five bit plates and the sampling unit (32 units, the full weight of the DAC) track vinp or vinn through transmission gates while the top plates are held at vcm. The LSB-segment plates stay at vcm while the input is tracked, and the termination unit is tied to vcm. With this arrangement the LSB top node receives the full MSB correction and stays inside the rails at full-scale input.
+Only the MSB segment samples the input. Its five bit plates and the sampling unit (32 units, the full weight of the DAC) track vinp or vinn through transmission gates while the top plates are held at vcm. The LSB-segment plates stay at vcm while the input is tracked, and the termination unit is tied to vcm. The LSB top node therefore starts each conversion at vcm and stays inside the rails at full-scale input.
 
 Switching is Vcm-based. After sampling, all plates start at vcm and the first decision (D9) needs no switching. Each later decision moves one bit pair, with one side going to vref and the other to ground, so that the difference between the top nodes shrinks. A 9-bit array on each side therefore gives 10 bits. Each plate is driven by a three-level driver (vref, vcm or ground), which is off while its plate tracks.
 
