@@ -22,20 +22,18 @@ build/synth/sar_ctrl.json: build/synth/sar_ctrl.v ;
 build/synth/sar_ctrl.sp: build/synth/sar_ctrl.json tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py $< $@ --cells $(CELLS)/spice/sg13g2_stdcell.spice
 
-test-rtl: rtl/sar_ctrl.sv tests/sar_ctrl_tb.sv
+# the self-checking bench around the real-number model and the reset test, on the rtl or on the gates
+test-rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/sar_ctrl_tb.vvp tests/sar_ctrl_tb.sv rtl/sar_ctrl.sv
-	vvp -n build/rtl/sar_ctrl_tb.vvp | tee build/rtl/sar_ctrl_tb.log
-	grep -q '^failures = 0$$' build/rtl/sar_ctrl_tb.log
+	$(PYTHON) benches/logic.py --controller rtl --out build/rtl | tee build/rtl/logic.log
+	grep -q '^failures = 0$$' build/rtl/logic.log
+	grep -q '^reset_unknown_outputs = 0$$' build/rtl/logic.log
 
-# the kit models carry ifnone edge paths that Icarus does not support, and it says so once per cell
-test-gate: build/synth/sar_ctrl.v tests/sar_ctrl_tb.sv
+test-gate: build/synth/sar_ctrl.v
 	mkdir -p build/gate
-	iverilog -g2012 -s sar_ctrl_tb -o build/gate/sar_ctrl_tb.vvp \
-		tests/sar_ctrl_tb.sv build/synth/sar_ctrl.v $(CELL_MODELS) 2> build/gate/iverilog.log \
-		|| { cat build/gate/iverilog.log; exit 1; }
-	vvp -n build/gate/sar_ctrl_tb.vvp | tee build/gate/sar_ctrl_tb.log
-	grep -q '^failures = 0$$' build/gate/sar_ctrl_tb.log
+	$(PYTHON) benches/logic.py --controller gate --out build/gate | tee build/gate/logic.log
+	grep -q '^failures = 0$$' build/gate/logic.log
+	grep -q '^reset_unknown_outputs = 0$$' build/gate/logic.log
 
 # d_cosim reads the time unit of the top module, and the netlist has none of its own
 cosim: build/cosim/sar_ctrl.vvp
