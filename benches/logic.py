@@ -79,15 +79,15 @@ def simulate(out, name, image, *plusargs):
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise LogicError(f"vvp exited with {done.returncode} on {name}; see {log}")
-    return done.stdout
+    return done.stdout, log
 
 
-def show(label, text, marker):
+def show(label, text, marker, log):
     lines = [line for line in text.splitlines() if line.startswith(marker)]
     for line in lines[:SHOWN]:
         print(f"{label}: {line}")
     if len(lines) > SHOWN:
-        print(f"{label}: {len(lines) - SHOWN} more in its log")
+        print(f"{label}: {len(lines) - SHOWN} more in {log}")
 
 
 def run(out, kinds):
@@ -98,15 +98,15 @@ def run(out, kinds):
         reset = build(out, f"logic_reset_{kind}", "logic_reset", [ROOT / RESET, *sources])
 
         for name, parameters, plusargs in RUNS:
-            text = simulate(out, f"logic_tb_{kind}_{name}", bench, f"+parameters={ROOT / parameters}", *plusargs)
+            text, log = simulate(out, f"logic_tb_{kind}_{name}", bench, f"+parameters={ROOT / parameters}", *plusargs)
             count = tally(text, "failures", "FAIL")
-            show(f"{kind} {name}", text, "FAIL")
+            show(f"{kind} {name}", text, "FAIL", log.name)
             print(f"{kind} {name}: {count} failed checks")
             failures += count
 
-        text = simulate(out, f"logic_reset_{kind}", reset)
+        text, log = simulate(out, f"logic_reset_{kind}", reset)
         count = tally(text, "reset_unknown_outputs", "unknown output")
-        show(f"{kind} reset", text, "unknown output")
+        show(f"{kind} reset", text, "unknown output", log.name)
         print(f"{kind} reset: {count} outputs unknown after reset")
         unknown += count
     return failures, unknown

@@ -91,7 +91,7 @@ module logic_tb;
 
   always @(negedge clk) last_fall = $realtime;
 
-  // trim search as seen at the comparator: one discarded decision, then nine for each bit
+  // trim search as seen at the comparator, one discarded decision and then nine for each bit
   int cal_fires = 0;
   int ones[6];
   int votes[6];
@@ -463,7 +463,7 @@ module logic_tb;
     else noisy_sequence();
 
     $display("%0d calibrations, %0d codes", calibrations, codes);
-    $display("votes of four in nine %0d times and of five %0d times; %0d of %0d trim decisions went against their vote",
+    $display("votes of four in nine %0d times and of five %0d times, %0d of %0d trim decisions against their vote",
              splits_four, splits_five, against, searched);
     $display("failures = %0d", failures);
     $finish;

@@ -26,12 +26,12 @@ The design review of the plan worked concrete cases through it against the speci
      - A sign-only search stops within a whole step, and the 31-to-32 carry widens that step under unit mismatch.
      - serious
      - Step of at most 0.4 mV at fast_hot, unit mismatch of at most 2 %, and majority votes on the trim decisions.
-     - comparator_trim prints ``carry_step_mv`` for each seed. tests/sar_ctrl_tb.sv checks that a minority of flipped decisions leaves the trim word unchanged.
+     - comparator_trim prints ``carry_step_mv`` for each seed. The logic bench runs the model's trim search with comparator noise and checks that every trim bit keeps the majority of its nine decisions.
    * - DR-4
      - An unsynchronized reset release, a stale latch or unsettled top nodes after a reset during a conversion set the trim MSB wrongly, and a shared register would publish the trim word as a code.
      - serious
      - Asynchronous assert and two-flop synchronized release, two settling cycles and one discarded comparison, the trim word in its own register, and done only after a whole conversion that began after cal_done.
-     - tests/sar_ctrl_tb.sv releases reset near both sides of a clock edge, resets mid-conversion and mid-calibration, and fails on any unknown output after reset. adc_dc calibrates from a reset at every corner.
+     - The logic bench (benches/logic_tb.sv around the model, on RTL and gates) releases reset near both sides of both clock edges, resets mid-conversion, mid-calibration and between two edges, and checks that the first done comes one whole conversion after cal_done. Its reset test (benches/logic_reset.sv) fails on any unknown output after reset. adc_dc calibrates from a reset at every corner.
    * - DR-5
      - The controller on transistors makes a 280 us transient take 20 to 40 minutes a corner, and power must still come from adc_dc.
      - serious
@@ -46,7 +46,7 @@ The design review of the plan worked concrete cases through it against the speci
      - One noisy decision on trim bits 5 to 3 at a multiple of 8 can leave about 1.1 mV of offset, which the later majority votes can't undo.
      - serious
      - Every trim bit takes the majority of nine decisions. Calibration takes 60 cycles against the limit of 64.
-     - tests/sar_ctrl_tb.sv flips four of the nine decisions on trim bit 5 (the first among them) and on bits 3 and 1 and checks that the word is kept, flips five and checks that it is not, and counts 60 cycles. No transient shows noise, so no simulation on transistors covers this case. adc_dc prints ``cal_cycles`` at every corner.
+     - The logic bench makes every calibration decision of the model a fair coin, so that each trim bit sees votes of four and of five in nine, checks that the kept bit is the majority of the nine decisions seen at the comparator, and counts 60 cycles (note "Logic bench" in doc/notes). No transient shows noise, so no simulation on transistors covers this case. adc_dc prints ``cal_cycles`` at every corner.
    * - R2-2
      - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
      - serious
