@@ -57,7 +57,7 @@ tests/faults/logic_vote_four_of_nine.patch keeps a trim bit on four of its nine 
 | --- | --- | --- |
 | `signoff sim signoff/shale_split.toml logic --out /work/runs/hB/sim` | /work/runs/hB/sim | failures = 0, reset_unknown_outputs = 0, both rows met, 17 s |
 | the same in a clone with the patch applied and `make synth` | /work/runs/hB/fault-sim | failures = 2656 (368 in search_noise and 960 in fair_votes, on each controller), reset_unknown_outputs = 0 |
-| `signoff run /work/runs/hB/logic-fault-only.toml --only faults -j 2`, from the project root, with a configuration that holds only this bench and this fault | /work/runs/hB/fault-run | caught by spec:logic_bench, 29 s |
+| `signoff run /work/runs/hB/logic-fault-only.toml --only faults -j 2`, from the project root, with a configuration that holds only this bench and this fault | /work/runs/hB/fault-run | caught by spec:logic_bench, 32 s |
 
 In search_noise, 130 of the 2214 trim decisions went against the majority of their vote, and votes of four and of five came 8 and 7 times. In fair_votes, 794 of 2214 decisions went against their vote, with 61 votes of four and 52 of five. Slips tried on scratch copies of the RTL were all caught: the vote counter saturating at four, the first decision of each vote dropped, done one cycle early, the trim word cleared at the end of the search, a reset synchronizer of one flop, a settling phase one cycle short, and the trim MSB never tried.
 
