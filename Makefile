@@ -6,7 +6,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim model layout layout-rules clean
+.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim model layout layout-rules plots clean
 
 all: synth cosim model layout
 
@@ -72,6 +72,13 @@ build/layout/sar_cdac.sp: tools/write_sar_cdac.py
 # latch-up tie distance (LU.b) and wide-metal spacing, measured on the drawn array
 layout-rules: build/layout/sar_cdac.gds
 	$(PYTHON) tools/layout_rules.py $< --cell sar_cdac
+
+# datasheet plots: DNL, INL and spectrum from a model run, trimmed offset from a comparator_trim run, and the layout
+plots: layout
+	@test -n "$(MODEL_RUN)" -a -n "$(OFFSET_RUN)" || { echo "make plots needs MODEL_RUN=DIR and OFFSET_RUN=DIR"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py $(MODEL_RUN) --only linearity spectrum --out doc/plots
+	$(PYTHON) tools/datasheet_plots.py $(OFFSET_RUN) --only offset --out doc/plots
+	$${PYTHON_EXE:-python3} tools/layout_plot.py build/layout/sar_cdac.gds doc/plots/sar_cdac_layout.png
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Whole-circuit DC bench of shale-split: reset, calibration and eight DC conversions."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -18,6 +19,10 @@ from adc_measure import (LSB, MeasureError, cal_cycles, conversions, crossings, 
                          worst_point)
 
 import adc_power  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import model_blocks  # noqa: E402
 
 PERIOD = 1.0 / 600e3
 EDGE = 5e-9
@@ -47,6 +52,10 @@ GATE_OPTIONS = ".option trtol=1"
 # with the controller on transistors ngspice found no initial time point when the supplies started at
 # their full level, so those decks ramp the supplies, references and inputs from zero, reset asserted
 RAMP = 200e-9
+
+# the residue is read 10 ns before the comparator clock of the last decision, ten cycles after sampling,
+# so that the comparator's kickback is not in it
+RESIDUE_LEAD = 10e-9
 
 # code centres; the outer pair, codes 31 and 992 at 0.9385 V, drives the lsb node hardest
 POINTS = [(-481 + 0.5) * LSB, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
@@ -298,10 +307,22 @@ def main():
         except MeasureError as error:
             sys.exit(f"adc_dc: {error}")
         power_run = start("controller", text, folder)
+    # the model's block runs go beside the conversions decks
+    blocks = ThreadPoolExecutor(1)
+    block_run = blocks.submit(model_blocks.parameters, folder / "model", environment("SIGNOFF_HEADER"),
+                              environment("SIGNOFF_NETLIST"), vdd, float(environment("SIGNOFF_TEMP")), vref, vcm)
     controller = transistor if arguments.controller == "transistor" else cosim
     failure = convert_all(controller, folder, vdd, vref, vcm)
     if not failure:
-        failure = measure_conversions(folder, vdd)
+        codes = measure_conversions(folder, vdd)
+        failure = codes if isinstance(codes, str) else None
+    try:
+        parameters, _ = block_run.result()
+        if not failure:
+            compare_with_model(folder, parameters, codes)
+    except (model_blocks.BlockError, model.ModelError, MeasureError, OSError) as error:
+        failure = failure or f"adc_dc: model: {error}"
+    blocks.shutdown()
 
     # the power deck is waited for and measured even when the conversions failed
     if power:
@@ -321,15 +342,18 @@ def main():
 
 
 def half_figures(waves, vdd, points):
-    """(input, code) of each clean conversion, calibration cycles, and the settled node ranges of one deck."""
+    """(input, code, top-node difference before the last decision) of each clean conversion, calibration
+    cycles, and the settled node ranges of one deck."""
     codes = []
     changes = change_times(points)
     for sample, code in conversions(waves, vdd):
         # a conversion whose tracking window holds an input step is not one of the deck's points
         if any(sample - 3 * PERIOD < change <= sample for change in changes):
             continue
-        codes.append((input_at(sample, points), code))
-    seen = {vid for vid, _ in codes}
+        moment = sample + 10 * PERIOD - RESIDUE_LEAD
+        difference = numpy.interp(moment, waves["time"], waves["v(xadc.topn)"] - waves["v(xadc.topp)"])
+        codes.append((input_at(sample, points), code, difference))
+    seen = {vid for vid, _, _ in codes}
     if len(seen) != len(points):
         raise MeasureError(f"{len(seen)} of {len(points)} inputs converted cleanly; the schedule misses the controller's timing")
     settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
@@ -339,7 +363,8 @@ def half_figures(waves, vdd, points):
 
 
 def measure_conversions(folder, vdd):
-    """Prints the conversion figures of both decks, or returns what stopped them."""
+    """Prints the conversion figures of both decks and returns (input, code, top-node difference) of each
+    point, or a failure message."""
     try:
         codes, cycles, ranges = [], [], []
         for half, points in HALVES.items():
@@ -348,9 +373,9 @@ def measure_conversions(folder, vdd):
             codes += found
             cycles.append(counted)
             ranges.append(spans)
-        for vid, code in codes:
+        for vid, code, _ in codes:
             print(f"adc_dc: vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
-        vid, code, error = worst_point(codes)
+        vid, code, error = worst_point([(vid, code) for vid, code, _ in codes])
         print(f"adc_dc: worst point vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
         print(f"code_error_lsb = {error}")
         print(f"worst_input_v = {vid:.6f}")
@@ -360,7 +385,43 @@ def measure_conversions(folder, vdd):
             print(f"{node}_max_v = {max(spans[node][1] for spans in ranges):.4f}")
     except MeasureError as error:
         return f"adc_dc: {error}"
-    return None
+    return codes
+
+
+def agreement(codes, model_codes, model_residues, input_gain):
+    """Largest code difference, and largest residue difference in LSB, between the transistors and the model.
+
+    codes holds (input, code, top-node difference before the last decision) of the transistors; their
+    difference is referred to the input through the array's input gain, as the model's residues are."""
+    if not codes or len(model_codes) != len(codes) or len(model_residues) != len(codes):
+        raise MeasureError(f"{len(codes)} transistor points against {len(model_codes)} model codes "
+                           f"and {len(model_residues)} model residues")
+    if not input_gain > 0:
+        raise MeasureError(f"input gain {input_gain} is not positive")
+    worst_code, worst_residue = 0, 0.0
+    for (vid, code, difference), model_code, residue in zip(codes, model_codes, model_residues):
+        transistor_residue = difference / input_gain
+        if not (math.isfinite(transistor_residue) and math.isfinite(residue)):
+            raise MeasureError(f"a residue at {vid:+.6f} V is not a number")
+        print(f"adc_dc: vid {vid:+.6f} V code {code} model {model_code}, residue {transistor_residue * 1e3:+.4f} mV "
+              f"model {residue * 1e3:+.4f} mV", file=sys.stderr)
+        worst_code = max(worst_code, abs(int(model_code) - int(code)))
+        worst_residue = max(worst_residue, abs(residue - transistor_residue) / LSB)
+    return worst_code, worst_residue
+
+
+def compare_with_model(folder, parameters, codes):
+    """The model (with noise) and the noise-free model on the same points as the transistors."""
+    directory = folder / "model"
+    points = [vid for vid, _, _ in codes]
+    path = directory / "model_parameters.txt"
+    model_blocks.write_parameters(path, parameters)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    noisy = model.convert(directory, "points", points, path, seed)
+    _, residues = model.convert(directory, "points_noiseless", points, path, seed, noiseless=True, residues=True)
+    worst_code, worst_residue = agreement(codes, noisy, residues, parameters["input_gain"])
+    print(f"model_agreement_lsb = {worst_code}")
+    print(f"residue_difference_lsb = {worst_residue:.4f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 """Linearity and SNDR of shale-split from its real-number model, with parameters from this run's block simulations."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -77,6 +78,18 @@ def convert(directory, name, inputs, parameters, seed, noiseless=False, residues
     return codes, found
 
 
+def search_result(directory):
+    """Trim word and trimmed offset that the model's own noisy search left, from the ramp's log."""
+    text = (directory / "ramp.log").read_text(errors="replace")
+    found = {}
+    for name in ("trim_word", "offset_trimmed_mv"):
+        match = re.search(rf"^{name} = (-?[0-9.]+)$", text, re.MULTILINE)
+        if not match:
+            raise ModelError(f"no {name} in {directory / 'ramp.log'}")
+        found[name] = float(match.group(1))
+    return found
+
+
 def main():
     try:
         directory = Path(environment("SIGNOFF_DIR"))
@@ -86,7 +99,8 @@ def main():
         temp = float(environment("SIGNOFF_TEMP"))
         vref = float(environment("SIGNOFF_VREF"))
         vcm = float(environment("SIGNOFF_VCM"))
-        seed = int(environment("SIGNOFF_SEED"))
+        # a nominal run has no mismatch seed, and its noise takes seed 0
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
         simulator()
 
         values, figures = model_blocks.parameters(directory, header, netlist, vdd, temp, vref, vcm)
@@ -95,6 +109,7 @@ def main():
 
         ramp = metrics.ramp_record(HITS_PER_CODE)
         linearity = metrics.histogram_linearity(convert(directory, "ramp", ramp, parameters, seed))
+        search = search_result(directory)
         cycles = metrics.coherent_cycles(SINE_RECORD, RATE, SINE_TARGET)
         sine = metrics.sine_record(cycles, SINE_RECORD)
         spectrum = metrics.sndr_db(convert(directory, "sine", sine, parameters, seed), cycles)
@@ -102,18 +117,22 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"dnl_lsb = {linearity.dnl_lsb:.4f}")
-    print(f"inl_lsb = {linearity.inl_lsb:.4f}")
-    print(f"hits_per_code = {linearity.hits_per_code:.2f}")
-    print(f"sndr_db = {spectrum.sndr_db:.3f}")
-    print(f"enob_bits = {spectrum.enob_bits:.3f}")
+    print(f"dnl_lsb = {linearity['dnl_lsb']:.4f}")
+    print(f"inl_lsb = {linearity['inl_lsb']:.4f}")
+    print(f"hits_per_code = {linearity['hits_per_code']:.2f}")
+    print(f"sndr_db = {spectrum['sndr_db']:.3f}")
+    print(f"enob_bits = {spectrum['enob_bits']:.3f}")
     print(f"ramp_conversions = {len(ramp)}")
     print(f"sine_conversions = {SINE_RECORD}")
     print(f"cycles = {cycles}")
+    print(f"model_trim_word = {search['trim_word']:.0f}")
+    print(f"model_offset_trimmed_mv = {search['offset_trimmed_mv']:.4f}")
     print(f"comparator_noise_mv = {values['comparator_noise'] * 1e3:.4f}")
     for name in ("offset_untrimmed_mv", "trim_closure_mv", "weight_error_lsb", "weight_error_diff_lsb",
-                 "integration_ns", "density_nv"):
+                 "integration_ns", "density_nv", "pair_current_ua"):
         print(f"{name} = {figures[name]:.5g}")
+    print(f"offset_setting = {figures['offset_setting']}")
+    print(f"noise_setting = {figures['noise_setting']}")
     return 0
 
 

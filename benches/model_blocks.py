@@ -150,11 +150,12 @@ def comparator(directory, header, netlist, vdd):
 
 # noise of one decision
 
-def noise(directory, header, netlist, vdd, temp):
+def noise(directory, header, netlist, vdd):
     try:
-        figures = comparator_noise.measure(directory, header, netlist, vdd, temp)
+        figures = comparator_noise.estimate(directory, header, netlist, vdd)
     except comparator_noise.BenchError as error:
         raise BlockError(f"comparator noise: {error}") from None
+    figures["noise_setting"] = figures.pop("solver_setting")
     return {"comparator_noise": figures["noise_mv"] * 1e-3}, figures
 
 
@@ -164,7 +165,7 @@ def parameters(directory, header, netlist, vdd, temp, vref, vcm):
     with ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(array, directory, header, netlist, vdd),
                 pool.submit(comparator, directory, header, netlist, vdd),
-                pool.submit(noise, directory, header, netlist, vdd, temp)]
+                pool.submit(noise, directory, header, netlist, vdd)]
         results = [run.result() for run in runs]
     values = {"temperature_k": temp + 273.15, "vref": vref, "vcm": vcm}
     figures = {}

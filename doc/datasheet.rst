@@ -270,25 +270,25 @@ The limits are the specification's, except those of the trim range, the trim car
      - Run
    * - DNL, worst of 20 samples
      - ±0.7 LSB
-     - (figure from the final run)
-     - (figure from the final run)
-     - (figure from the final run)
+     - 0.347 LSB
+     - 0.375 LSB
+     - 0.417 LSB
      - model
-     - (final run)
+     - model samples
    * - INL, worst of 20 samples
      - ±1.0 LSB
-     - (figure from the final run)
-     - (figure from the final run)
-     - (figure from the final run)
+     - 0.499 LSB
+     - 0.508 LSB
+     - 0.504 LSB
      - model
-     - (final run)
+     - model samples
    * - SNDR at -1 dBFS and 1013 Hz, worst of 20 samples
      - 54 dB minimum (58 dB stretch)
-     - (figure from the final run)
-     - (figure from the final run)
-     - (figure from the final run)
+     - 58.75 dB
+     - 58.89 dB
+     - 58.61 dB
      - model
-     - (final run)
+     - model samples
    * - Largest code error of eight DC inputs after calibration
      - 1 LSB at tt, 2 LSB at every corner
      - 0 LSB
@@ -403,39 +403,39 @@ The limits are the specification's, except those of the trim range, the trim car
      - array sign-off
    * - Failed checks of the self-checking logic bench
      - 0
-     - (figure from the final run)
+     - 0
      -
      -
      - model
-     - (final run)
+     - logic run
    * - Outputs unknown after reset
      - 0
-     - (figure from the final run)
+     - 0
      -
      -
      - model
-     - (final run)
+     - logic run
    * - Route violations of the controller
      - 0
-     - (figure from the final run)
+     - 0
      -
      -
      - layout
-     - (final run)
+     - flow run
    * - Worst setup slack of the controller, slow and fast corners with a 5 % derate
      - 0 ns minimum
-     - (figure from the final run)
+     - 48.61 ns
      -
      -
      - layout
-     - (final run)
+     - flow run
    * - Worst hold slack of the controller, slow and fast corners with a 5 % derate
      - 0 ns minimum
-     - (figure from the final run)
+     - 0.125 ns
      -
      -
      - layout
-     - (final run)
+     - flow run
 
 At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
 
@@ -455,6 +455,14 @@ Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold sampl
      - comparator_trim within ``signoff run signoff/shale_split.toml`` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting
    * - array sign-off
      - ``signoff run signoff/sar_cdac.toml -j 1``, 2026-12-25, which ended SIGNOFF PASS
+   * - model samples
+     - ``signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 3`` at each corner, 2026-12-25, all 20 samples with their block simulations (design note "Real-number model")
+   * - adc_dc with the model
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at each corner, 2026-12-25, with the model's block simulations beside the conversions decks (at tt with ``-D power=no``, which leaves out the controller deck)
+   * - logic run
+     - ``signoff sim signoff/shale_split.toml logic``, 2026-12-25, the logic bench on the RTL and on the gate netlist (design note "Logic bench")
+   * - flow run
+     - ``signoff sim signoff/shale_split.toml flow``, 2026-12-25, 81 s on 2 cores (design note "Controller in the OpenROAD flow")
 
 The real-number model
 ---------------------
@@ -497,19 +505,19 @@ Plots
 .. figure:: plots/linearity.png
    :alt: DNL and INL against code
 
-   DNL and end-point INL of the mismatch sample with the largest DNL, from the model, made by tools/datasheet_plots.py from the output folder of (final run).
+   DNL and end-point INL of the mismatch sample with the largest DNL of the model samples at fast_hot (sample 15), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 3``, 2026-12-25.
 
 .. figure:: plots/spectrum.png
    :alt: output spectrum of a -1 dBFS sine
 
-   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR, from the model, made by tools/datasheet_plots.py from the output folder of (final run).
+   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR of all three corners (fast_hot sample 20), from the model, made by ``make plots`` from the output folder of the same run.
 
 .. figure:: plots/offset_trimmed.png
    :alt: trimmed comparator offset against mismatch sample at each corner
 
-   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by tools/datasheet_plots.py from the output folder of (final run).
+   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by ``make plots`` from the output folder of ``signoff run signoff/shale_split.toml`` on a clean clone, 2026-12-25, in which every sample at every corner completed.
 
 .. figure:: plots/sar_cdac_layout.png
    :alt: drawn split array
 
-   The drawn split array sar_cdac (11443 um²), with the LSB rows and bridges at the centre and the ring of dummy units, as checked by (final run).
+   The drawn split array sar_cdac (11443 um²), with the LSB rows and bridges at the centre and the ring of dummy units, drawn by ``make layout`` and pictured by tools/layout_plot.py with the kit's layer colours, as checked by the array sign-off.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plan for the drawn array, found R3-1 to R3-10, and the rows of those worked so far follow. Each finding below changed the design. The model's part of R2-2 is not built yet and stays open in signoff/pending. The last column names the project's test or run for each.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plans for the drawn array and the model, found R3-1 to R3-10. Each finding below changed the design. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The design review of the plan worked concrete cases through it against the speci
    * - R2-2
      - Routing capacitance from a bottom plate to the MSB top node can move a bit by about 1 LSB, which neither the segment-boundary check nor a schematic array shows.
      - serious
-     - The array is drawn by layout/sar_cdac.py. signoff/shale_split.toml gives sar_cdac its layout with capacitance-only extraction, so every bench of the models configuration simulates the extracted array, and adc_dc gives no value when the layout is missing. ``make test`` draws the array before either sign-off run. The real-number model is not built yet and must take its weights from the same extraction.
-     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, on the extracted array: code_error_lsb = 0, 0 and 1 (at fast_hot -0.93848 V read as 32 against 31) and cal_cycles = 60 at each. Row weight_error of signoff/sar_cdac.toml (R3-6). The model's part is open in signoff/pending (sar_cdac-extracted-weights).
+     - The array is drawn by layout/sar_cdac.py. signoff/shale_split.toml gives sar_cdac its layout with capacitance-only extraction, so every bench of the models configuration simulates the extracted array, and adc_dc gives no value when the layout is missing. ``make test`` draws the array before either sign-off run. The real-number model takes the weight of every plate from an AC run on the same extraction, in each run of the model bench and of adc_dc, and fails without it.
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, on the extracted array: code_error_lsb = 0, 0 and 1 (at fast_hot -0.93848 V read as 32 against 31) and cal_cycles = 60 at each. Row weight_error of signoff/sar_cdac.toml (R3-6). The model's rows dnl, inl and sndr over 20 samples at every corner, and adc_dc's residue row (R3-10).
    * - R2-3
      - The trim correction follows kT/q while the offset it cancels does not, so a part trimmed cold and then warmed can drift past 0.977 mV without a reset.
      - serious
@@ -92,3 +92,19 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - The eight DC points run in two decks side by side, each with its own reset and calibration and one of the full-scale pair, 192.5 us each against 272.5 us. At tt the controller deck for power runs beside them. .ci/run prints its total time.
      - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25: each conversions deck took 890 to 922 s and the controller deck 1054 s, with seven ngspice runs on the 8 cores, recorded in the note "Simulation time of the whole circuit". A deck that stops numerically runs again, and a bench that needs such a rerun late in a deck can take longer than 30 minutes (2377 s at tt before the breakpoints of R3-3). tests/test_adc_dc.py checks that the two decks hold every point once and that a failed deck fails the bench.
+   * - R3-8
+     - A clocked integrating preamp has no steady-state noise bandwidth. Integrating .noise over a wide sweep reads about ten times the noise of one decision, and at a DC point with the tail on the integrating nodes sit at a rail.
+     - serious
+     - benches/comparator_noise.py holds ia and ib at their level half-way through the integration in that corner's transient, reads the pair's white input-referred density from .noise over the decade below 1 / T_int, and takes the noise of one decision as sqrt(Sv / (2 T_int)), with T_int from clock rise to latch release in the same transient. The figure is stated as an estimate from .noise. The model adds it to every decision, the trim search's too.
+     - tests/test_comparator_noise.py runs the readout on two resistors, which must give 4kT(2R) within 1 %, and checks the arithmetic and the bench's failures. The model bench prints ``comparator_noise_mv`` for every sample: 0.091 to 0.098 mV at tt, 0.069 to 0.073 mV at slow_cold and 0.123 to 0.133 mV at fast_hot (``signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 3``, 2026-12-25, notes "Comparator noise" and "Real-number model").
+   * - R3-9
+     - With about 0.17 LSB rms of model noise, the histogram DNL of a ramp with N hits a code is itself noisy, and the worst of 20 x 1022 codes reads about 0.89 LSB for a perfect converter at N = 4.
+     - serious
+     - The ramp holds 72 ideal hits a code (74,880 conversions), and tools/converter_metrics.py refuses a histogram whose inner codes average fewer than 64 hits. The records run in a Verilator build of the model, about 1 s for the ramp.
+     - The model bench prints ``hits_per_code`` (71.98 to 72.01 over the 60 runs of 2026-12-25) and the README states the size of both records. tests/test_converter_metrics.py checks the histogram against known answers and its refusal of a short ramp.
+   * - R3-10
+     - Codes at DC points inside a code agree within 1 LSB even when the model is off by up to about 1.5 LSB, so model_agreement alone passes a model whose DNL is wrong by more than its limit.
+     - serious
+     - The model takes every weight from the measurement of the extracted array that judges sar_cdac's row (R3-6). adc_dc converts its eight DC points in the noise-free model and compares the residue before the last decision, the top-node difference referred to the input through the array's input gain, with the transistors' at the same decision, in a row of the project's own (residue, 0.1 LSB).
+     - adc_dc's rows model_agreement and residue at every corner: RESIDUE_ROW. tests/test_model.py checks the comparison and the model's residues against the ideal array.
+

@@ -126,10 +126,13 @@ def test_held_current_must_match_transient(scale):
         bench.check_held_point(bias, held, 1.2)
 
 
-@pytest.mark.parametrize("node", ["tailgate", "fire"])
-def test_held_point_out_of_integration_fails(node):
-    with pytest.raises(bench.BenchError):
-        bench.check_held_point(bench.bias_point(BIAS), dict(HELD, **{node: 1.1}), 1.2)
+def test_held_point_with_the_tail_off_fails():
+    with pytest.raises(bench.BenchError, match="tail is off"):
+        bench.check_held_point(bench.bias_point(BIAS), dict(HELD, tailgate=1.1), 1.2)
+
+
+def test_released_latch_with_the_tail_on_passes():
+    bench.check_held_point(bench.bias_point(BIAS), dict(HELD, fire=1.1), 1.2)
 
 
 # parse failures

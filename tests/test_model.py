@@ -1,0 +1,169 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import adc_dc  # noqa: E402
+import model  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+from adc_measure import LSB, MeasureError  # noqa: E402
+
+IDEAL = ROOT / "tests/cases/logic_ideal.txt"
+UNIT = 1 / 33
+WEIGHTS = {"8": 16, "7": 8, "6": 4, "5": 2, "4": 1, "s": 1, "3": 0.5, "2": 0.25, "1": 0.125, "0": 0.0625}
+
+
+def ideal_gains(cross=0.0):
+    """Gains of every bus to (topp, topn): the own side's share, and a fraction of it to the other side."""
+    gains = {}
+    for side in "pn":
+        for bit, units in WEIGHTS.items():
+            own, other = units * UNIT, cross * units * UNIT
+            gains[f"b{side}{bit}"] = (own, other) if side == "p" else (other, own)
+    return gains
+
+
+# input gain of the array
+
+def test_ideal_input_gain_is_32_of_33():
+    assert blocks.input_gain(ideal_gains()) == pytest.approx(32 / 33, rel=1e-12)
+
+
+def test_coupling_to_the_other_side_lowers_the_input_gain():
+    assert blocks.input_gain(ideal_gains(cross=0.02)) == pytest.approx(0.98 * 32 / 33, rel=1e-12)
+
+
+def test_lsb_plates_do_not_count_in_the_input_gain():
+    gains = ideal_gains()
+    gains["bp3"] = (10.0, 0.0)
+    assert blocks.input_gain(gains) == pytest.approx(32 / 33, rel=1e-12)
+
+
+# top-node capacitance from the ac current
+
+def capacitance_log(reactance_p, reactance_n, tail="DONE\n"):
+    return f"CAPACITANCE topp {reactance_p}\nCAPACITANCE topn {reactance_n}\n{tail}"
+
+
+def test_capacitance_known_answer():
+    farads = 1e-12
+    reactance = -1 / (2 * math.pi * blocks.FREQUENCY * farads)
+    found = blocks.parse_capacitance(capacitance_log(reactance, 2 * reactance))
+    assert found["topp"] == pytest.approx(1e-12, rel=1e-9)
+    assert found["topn"] == pytest.approx(0.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    capacitance_log(-1.5, -1.5, tail=""),
+    "CAPACITANCE topp -1.5\nDONE\n",
+    capacitance_log(-1.5, "nan?"),
+    capacitance_log(1.5, -1.5),
+])
+def test_capacitance_bad_logs_fail(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_capacitance(text)
+
+
+# trim steps from the offsets at words 0, 31 and 32
+
+def test_trim_steps_known_answer():
+    steps = blocks.trim_steps(-10e-3, -0.2e-3, 0.1e-3)
+    assert steps[:5] == pytest.approx([9.8e-3 * 2 ** bit / 31 for bit in range(5)])
+    assert steps[5] == pytest.approx(10.1e-3)
+    assert sum(steps[:5]) == pytest.approx(9.8e-3)
+
+
+def test_trim_steps_keep_a_carry_that_goes_back():
+    steps = blocks.trim_steps(-10e-3, 0.3e-3, 0.1e-3)
+    assert steps[5] < sum(steps[:5])
+
+
+def test_parameters_must_be_numbers(tmp_path):
+    with pytest.raises(blocks.BlockError, match="offset_t0"):
+        blocks.write_parameters(tmp_path / "p.txt", {"input_gain": 0.9, "offset_t0": float("nan")})
+
+
+# the model's own search result
+
+def test_search_result_known_answer(tmp_path):
+    (tmp_path / "ramp.log").write_text("model_record: start\ntrim_word = 37\noffset_trimmed_mv = -0.1234\n")
+    assert model.search_result(tmp_path) == {"trim_word": 37, "offset_trimmed_mv": -0.1234}
+
+
+@pytest.mark.parametrize("text", ["trim_word = 37\n", "trim_word = 37\noffset_trimmed_mv = abc\n", ""])
+def test_search_result_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "ramp.log").write_text(text)
+    with pytest.raises(model.ModelError):
+        model.search_result(tmp_path)
+
+
+def test_stale_model_fails(tmp_path, monkeypatch):
+    binary, source = tmp_path / "model_record", tmp_path / "source.sv"
+    binary.write_text("")
+    source.write_text("")
+    os.utime(binary, (1000, 1000))
+    os.utime(source, (2000, 2000))
+    monkeypatch.setattr(model, "SIMULATOR", binary)
+    monkeypatch.setattr(model, "SOURCES", [source])
+    with pytest.raises(model.ModelError, match="older than"):
+        model.simulator()
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SIMULATOR", tmp_path / "model_record")
+    with pytest.raises(model.ModelError, match="missing"):
+        model.simulator()
+
+
+# the model itself, with the ideal parameters of the logic bench (make model builds it before the tests run)
+
+def test_ideal_model_converts_code_centres_and_leaves_half_an_lsb(tmp_path):
+    codes = [3, 31, 200, 511, 512, 777, 992, 1020]
+    points = [(code - 512 + 0.5) * LSB for code in codes]
+    found, residues = model.convert(tmp_path, "points", points, IDEAL, 1, noiseless=True, residues=True)
+    assert list(found) == codes
+    # before the last decision an odd code lies half an lsb above the dac level and an even one below
+    expected = [LSB / 2 if code % 2 else -LSB / 2 for code in codes]
+    assert residues == pytest.approx(expected, abs=0.01 * LSB)
+
+
+def test_model_without_parameters_fails(tmp_path):
+    broken = tmp_path / "broken.txt"
+    broken.write_text("\n".join(line for line in IDEAL.read_text().splitlines() if not line.startswith("input_gain")))
+    with pytest.raises(model.ModelError, match="stopped"):
+        model.convert(tmp_path, "points", [0.1], broken, 1)
+
+
+# transistors against the model on the dc points
+
+def test_agreement_known_answer():
+    gain = 0.8
+    codes = [(0.1, 563, 0.5 * LSB * gain), (-0.3, 358, -0.4 * LSB * gain)]
+    worst_code, worst_residue = adc_dc.agreement(codes, [563, 360], [0.45 * LSB, -0.4 * LSB], gain)
+    assert worst_code == 2
+    assert worst_residue == pytest.approx(0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_worst_in_either_order(order):
+    codes = [(0.1, 563, 0.0), (-0.3, 358, 0.0)][::order]
+    model_codes = [562, 358][::order]
+    residues = [0.0, -0.3 * LSB][::order]
+    assert adc_dc.agreement(codes, model_codes, residues, 1.0) == (1, pytest.approx(0.3))
+
+
+@pytest.mark.parametrize("model_codes, residues, gain", [
+    ([563], [0.0, 0.0], 1.0),
+    ([563, 358], [0.0], 1.0),
+    ([563, 358], [0.0, float("nan")], 1.0),
+    ([563, 358], [0.0, 0.0], 0.0),
+])
+def test_agreement_garbled_inputs_fail(model_codes, residues, gain):
+    with pytest.raises(MeasureError):
+        adc_dc.agreement([(0.1, 563, 0.0), (-0.3, 358, 0.0)], model_codes, numpy.asarray(residues), gain)

@@ -18,10 +18,16 @@ Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for
 
 ## Results
 
-Each figure names its source: extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. The real-number model is not built yet, so no figure comes from it. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim runs the 20 mismatch samples of its rows at each corner.
+Each figure names its source: model (the real-number model of model/, with parameters from block simulations of the same corner and mismatch sample), extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim and model run the 20 mismatch samples of their rows at each corner. The model's histogram holds 74,880 conversions of a slow ramp (72 ideal hits a code, at least 64 in every measured average), and its spectrum 4096 conversions of a -1 dBFS sine with 83 cycles (1013.2 Hz at 50 kS/s).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- |
+| DNL, worst of 20 samples | 0.7 LSB | 0.347 LSB | 0.375 LSB | 0.417 LSB | model | model, `signoff sim ... --corner C --samples 20 -j 3`, 2026-12-25 (note "Real-number model") |
+| INL (end-point), worst of 20 samples | 1.0 LSB | 0.499 LSB | 0.508 LSB | 0.504 LSB | model | model, same runs |
+| SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 58.75 dB | 58.89 dB | 58.61 dB | model | model, same runs |
+| Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.098 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | model, same runs (note "Comparator noise") |
+| Largest code difference, model against transistors, eight DC points | 1 LSB | MODEL_AGREEMENT_TT | MODEL_AGREEMENT_SC | MODEL_AGREEMENT_FH | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25 (tt with `-D power=no`) |
+| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | RESIDUE_TT | RESIDUE_SC | RESIDUE_FH | model and extracted | adc_dc, same runs |
 | Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 1 LSB | extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, both conversions decks on the first solver setting at every corner |
 | Input of the largest error (the first point converted when every point is exact) | | -0.93848 V (every point exact) | -0.93848 V (every point exact) | -0.93848 V, read as 32 against 31 | extracted | adc_dc, same runs |
 | Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | adc_dc, same runs |
@@ -31,9 +37,14 @@ Each figure names its source: extracted (the drawn array of layout/sar_cdac.py, 
 | Sum of the two power decks against the whole circuit, five calibration cycles | | +0.503 % | | | extracted | `make split-check`, 2026-12-25 |
 | Controller power over the search of trim bit 5 | | 0.456 uW | | | schematic (synthesised cells) | controller deck, note "Controller size and power", 2026-12-25 |
 | Controller size | | 221 kit cells, 2720 MOSFETs, 52 flops, 7 clock gates (first build: 316, 3506, 68, 0) | | | synthesis | `make synth`, 2026-12-25 |
+| Failed checks of the logic bench around the model, RTL and gates | 0 | 0 | | | model | logic, `signoff sim signoff/shale_split.toml logic`, 2026-12-25 (note "Logic bench") |
+| Controller outputs unknown after reset, RTL and gates in Icarus | 0 | 0 | | | RTL and gates | logic, same run |
+| Route violations of the controller in the kit's OpenROAD flow | 0 | 0 | | | layout | flow, `signoff sim signoff/shale_split.toml flow`, 2026-12-25 (note "Controller in the OpenROAD flow") |
+| Worst setup and hold slack, slow and fast corners with a 5 % derate | 0 ns | setup 48.61 ns, hold 0.125 ns | | | layout | flow, same run |
 | Largest weight error of a bit or the LSB segment at the MSB top node, gain removed (R3-6) | 0.1 LSB | 0.032 LSB | 0.028 LSB | 0.041 LSB | extracted | `signoff run signoff/sar_cdac.toml -j 1`, 2026-12-25 |
 | DRC (both kit decks), LVS, area of sar_cdac | 0 errors, match | 0 errors, match, 11443 um^2 | | | layout | same run |
 | Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | 0.258 mV | 0.336 mV | schematic | comparator_trim, `signoff sim ... --corner C --samples 20 -j 2`, 2026-12-25 (note "Comparator decisions in ngspice") |
+| Comparator offset after the model's own noisy trim search, worst of 20 | | 0.381 mV | 0.311 mV | 0.382 mV | model | model, `--samples 20` runs above |
 | Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | schematic | comparator_trim in `signoff run` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting |
 | Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | schematic | comparator_trim, same run |
 | Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | schematic | comparator_trim, same run |
@@ -41,6 +52,8 @@ Each figure names its source: extracted (the drawn array of layout/sar_cdac.py, 
 | Comparator energy per decision | | 0.315 to 0.339 pJ | 0.293 to 0.311 pJ (17 of 20) | 0.508 to 0.542 pJ | schematic | comparator_trim, same run |
 | Comparator decision time | | 50 to 56 ns | 111 to 121 ns (17 of 20) | 27 to 32 ns | schematic | comparator_trim, same run |
 | Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed (20 of 20), 0.836 mV cooled (19 of 20: sample 19 stopped early) | | | schematic | `make trim-drift`, tt process at 1.2 V, 2026-12-25 |
+
+The datasheet, doc/datasheet.rst, gives the design, ports, timing and calibration as a reference manual, with these results and its plots.
 
 ngspice stops some runs with "timestep too small" after a Newton run-away at a comparator decision, because the kit's OSDI device models have no voltage limiting. A run that stops so, and only such a run, is repeated with the next of a fixed list of three solver settings, and each bench prints the setting of its figures (`solver_setting`, and `solver_setting_a` and `solver_setting_b` for adc_dc's two conversions decks). The conversions decks also hold ngspice's steps at 2 ns or less while the comparator decides. Where several settings completed, they gave the same codes and trimmed offsets (note "Comparator decisions in ngspice" in doc/notes). Schematic figures of comparator_trim marked 17 of 20 come from the run before samples 8, 13 and 15 were rerun with the next setting; offset_trimmed has since been met on 20 of 20 samples at every corner.
 
@@ -56,7 +69,9 @@ The controller draws 0.591 uW of the 0.895 uW at tt. The trim word follows tempe
 | top_switch | circuits/top_switch.sp | switch from a top node to vcm, 4 instances |
 | comparator | circuits/comparator.sp | PMOS-input integrating preamp with a clocked tail, latch and SR output latch, no static current |
 | trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
-| sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells | conversion and power-up trim search |
+| sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells, and by the kit's OpenROAD flow in flow/sar_ctrl | conversion and power-up trim search |
+
+The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes from an AC run on the extracted array, its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs and its noise from .noise, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
 
 circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
 
@@ -79,15 +94,15 @@ A conversion takes twelve cycles of the 600 kHz clock. The top switches open at 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`), the Python packages of requirements.txt and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
 
 From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
 | `make adc-dc` | the main job: the whole converter with the extracted array at the typical corner (reset, calibration and eight DC conversions in two decks side by side), with the controller deck for power beside them; 1055 s on three cores at tt on 2026-12-25, when no deck stopped numerically, and up to three times as long when a deck needs all three solver settings |
-| `make test` | the tests: the drawn array and its rules, the controller's testbench on RTL and gates, the Python tests, `signoff run signoff/sar_cdac.toml` and `signoff run signoff/shale_split.toml` |
+| `make test` | the tests: the drawn array and its rules, the logic bench on RTL and gates, the Python tests, `signoff run signoff/sar_cdac.toml` and `signoff run signoff/shale_split.toml` |
 
 `.ci/run` installs the Python packages, runs `make test`, then prints signoff/pending and its own run time.
 
-Other targets: `make layout` draws the array into build/layout/sar_cdac.gds, `make layout-rules` measures the latch-up tie distance and wide-metal spacing on it, `make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes), and `make trim-drift` holds the trim word across the temperature range (note "Trim word held across temperature"). LVS of the array is checked only by `signoff run signoff/sar_cdac.toml`.
+Other targets: `make model` compiles the real-number model, `make plots MODEL_RUN=DIR OFFSET_RUN=DIR` makes the datasheet's PNG plots in doc/plots from signoff output folders, `make layout` draws the array into build/layout/sar_cdac.gds, `make layout-rules` measures the latch-up tie distance and wide-metal spacing on it, `make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes), and `make trim-drift` holds the trim word across the temperature range (note "Trim word held across temperature"). LVS of the array is checked only by `signoff run signoff/sar_cdac.toml`.
