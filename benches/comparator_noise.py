@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -212,16 +211,10 @@ def resistor_deck(ohms, band, held=0.2, celsius=27.0):
 
 
 def run_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    log = directory / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                                 stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0 and not numerical_stop(text):
-        raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
-    return text
+    try:
+        return comparator_trim.run_deck(Path(directory), name, text)
+    except comparator_trim.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def number(text, line):

@@ -298,18 +298,18 @@ The limits are the specification's, except those of the trim range, the trim car
      - adc_dc corners
    * - Largest code difference between model and transistors on the eight DC inputs
      - 1 LSB
-     - (figure from the final run)
-     - (figure from the final run)
-     - (figure from the final run)
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB
      - model, extracted
-     - (final run)
+     - adc_dc with the model
    * - Largest residue difference before the last decision, noise-free model against transistors
      - 0.1 LSB
-     - (figure from the final run)
-     - (figure from the final run)
-     - (figure from the final run)
+     - 0.052 LSB
+     - 0.024 LSB
+     - 1.563 LSB, not met
      - model, extracted
-     - (final run)
+     - adc_dc with the model
    * - Clock cycles from reset release to cal_done
      - 64
      - 60
@@ -437,7 +437,7 @@ The limits are the specification's, except those of the trim range, the trim car
      - layout
      - flow run
 
-At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
+At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). At fast_hot the transistors read -0.93848 V as code 32 and the model as 31, so the residues before the last decision follow different decisions there, and on the other seven points the transistors' DAC steps at fast_hot scatter by up to 0.3 % against the model's weights from one step to the next (0.01 % at tt and slow_cold), which leaves up to 0.28 LSB of residue difference. The residue row is therefore open at fast_hot (design note "Real-number model"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
 
 Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold samples 8, 13 and 15 with "timestep too small". Those samples were rerun with the next of the three solver settings of the bench, and the trimmed offset has since met its limit on 20 of 20 samples at every corner. A run is repeated with the next setting only when ngspice stops it in this way, and each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
 

@@ -106,5 +106,5 @@ The design review of the plan worked concrete cases through it against the speci
      - Codes at DC points inside a code agree within 1 LSB even when the model is off by up to about 1.5 LSB, so model_agreement alone passes a model whose DNL is wrong by more than its limit.
      - serious
      - The model takes every weight from the measurement of the extracted array that judges sar_cdac's row (R3-6). adc_dc converts its eight DC points in the noise-free model and compares the residue before the last decision, the top-node difference referred to the input through the array's input gain, with the transistors' at the same decision, in a row of the project's own (residue, 0.1 LSB).
-     - adc_dc's rows model_agreement and residue at every corner: RESIDUE_ROW. tests/test_model.py checks the comparison and the model's residues against the ideal array.
+     - adc_dc's rows model_agreement and residue, ``signoff sim signoff/shale_split.toml adc_dc --corner C`` on 2026-12-25: model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.052, 0.024 and 1.563 at tt, slow_cold and fast_hot. The residue row is open at fast_hot in signoff/pending, where the transistors decide -0.93848 V differently and their DAC steps scatter by up to 0.3 % (note "Real-number model"). tests/test_model.py checks the comparison and the model's residues against the ideal array.
 

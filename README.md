@@ -26,8 +26,8 @@ Each figure names its source: model (the real-number model of model/, with param
 | INL (end-point), worst of 20 samples | 1.0 LSB | 0.499 LSB | 0.508 LSB | 0.504 LSB | model | model, same runs |
 | SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 58.75 dB | 58.89 dB | 58.61 dB | model | model, same runs |
 | Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.098 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | model, same runs (note "Comparator noise") |
-| Largest code difference, model against transistors, eight DC points | 1 LSB | MODEL_AGREEMENT_TT | MODEL_AGREEMENT_SC | MODEL_AGREEMENT_FH | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25 (tt with `-D power=no`) |
-| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | RESIDUE_TT | RESIDUE_SC | RESIDUE_FH | model and extracted | adc_dc, same runs |
+| Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB (-0.93848 V, transistors 32, model 31) | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25 (tt with `-D power=no`) |
+| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | 0.052 LSB | 0.024 LSB | 1.563 LSB, not met (open in signoff/pending) | model and extracted | adc_dc, same runs |
 | Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 1 LSB | extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, both conversions decks on the first solver setting at every corner |
 | Input of the largest error (the first point converted when every point is exact) | | -0.93848 V (every point exact) | -0.93848 V (every point exact) | -0.93848 V, read as 32 against 31 | extracted | adc_dc, same runs |
 | Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | adc_dc, same runs |

@@ -30,7 +30,7 @@ The readout was checked on two resistors of value R, from inp to ia and from inn
 
 ## Results
 
-Schematic comparator and trim arrays, nominal devices, `signoff sim signoff/shale_split.toml comparator_noise --corner C --samples 0 --out /work/runs/hC/C` on 2026-12-25. Each corner took about 4 s. The figures are estimates from .noise.
+Schematic comparator and trim arrays, nominal devices, `python3 benches/comparator_noise.py` run by `signoff sim ... --corner C --samples 0 --out /work/runs/hC/C` on 2026-12-25 through a bench entry of its own that was not kept in signoff/shale_split.toml (the model bench calls the same module for every sample). Each corner took about 4 s. The figures are estimates from .noise.
 
 | Corner | T_int | Pair current at T_int / 2 | Density | Noise per decision | Solver setting | Run folder |
 | --- | --- | --- | --- | --- | --- | --- |

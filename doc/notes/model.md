@@ -54,8 +54,20 @@ The first slow_cold run (/work/runs/lead/m20slow_cold) failed on sample 6: the o
 
 ## Transistors against the model
 
-adc_dc runs the same block simulations beside its conversions decks, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residue before the last decision. The transistors' residue is v(topn) - v(topp) read 10 ns before the comparator clock of the last decision, ten cycles after the sampling instant, referred to the input through input_gain. The model's residue is the same difference at the same decision. residue_difference_lsb is the largest difference of the two over the eight points (design review R3-10). At tt, `signoff sim signoff/shale_split.toml adc_dc --corner tt -D power=no` on 2026-12-25 (/work/runs/lead/dc1) gave model_agreement_lsb = 0 and residue_difference_lsb = 0.052.
+adc_dc runs the same block simulations beside its conversions decks, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residue before the last decision. The transistors' residue is v(topn) - v(topp) read 10 ns before the comparator clock of the last decision, ten cycles after the sampling instant, referred to the input through input_gain. The model's residue is the same difference at the same decision. residue_difference_lsb is the largest difference of the two over the eight points (design review R3-10).
+
+`signoff sim signoff/shale_split.toml adc_dc --corner C` on 2026-12-25 (/work/runs/lead/dc1 at tt with `-D power=no`, /work/runs/lead/dc2 at slow_cold, /work/runs/lead/dc3 at fast_hot):
+
+| Corner | model_agreement_lsb | residue_difference_lsb | Largest residue difference on the other seven points |
+| --- | --- | --- | --- |
+| tt | 0 | 0.052 | |
+| slow_cold | 0 | 0.024 | |
+| fast_hot | 1 | 1.563 | 0.281 LSB (+0.93848 V) |
+
+At fast_hot the transistors read -0.93848 V as code 32, against 31 in the model and ideally, so their bit 1 went the other way and the residues before the last decision differ by about a bit. The residue row is open at fast_hot in signoff/pending.
+
+The waveforms of those runs show where the rest comes from. Read 10 ns before each decision, each DAC step of the transistors is a fixed fraction of the model's weight at tt (0.9587 to 0.9595) and at slow_cold (0.9620 to 0.9627). The 4 % that is missing is top-node capacitance that the AC run of the array leaves out, mostly the comparator's input pair, and it scales signal and DAC alike. At fast_hot the same fraction scatters from 0.9515 to 0.9575 from one step to the next, and 0.1 % of the first step is about 0.4 mV at the input. Two causes were looked at and are too small to explain it. The comparator on 1 pF floating inputs (a scratch deck, /work/runs/lead/kick) moves their difference by 0.1 uV a cycle at tt and 0.37 uV a cycle at fast_hot, so its kickback returns at reset. The top-node difference drifts by at most 12 uV over the last 470 ns of a cycle at fast_hot, which adds up to well under the scatter over a conversion. The cause is not found yet. The model's DNL at fast_hot (0.417 LSB, worst of 20) does not include this scatter.
 
 ## Planted fault
 
-tests/faults/top_switch_wide_nmos.patch widens the top switch's NMOS from 1 um to 24 um without resizing the bridge. The model bench at tt on nominal devices with it applied (/work/runs/lead/fault1, 2026-12-25) gave dnl_lsb = 0.724 and inl_lsb = 1.297, and weight_error_lsb = 0.695 against 0.032 without it. The fault is aimed at the row inl.
+tests/faults/top_switch_wide_nmos.patch widens the top switch's NMOS from 1 um to 24 um without resizing the bridge. The model bench at tt on nominal devices with it applied (/work/runs/lead/fault1, 2026-12-25) gave dnl_lsb = 0.724 and inl_lsb = 1.297, and weight_error_lsb = 0.695 against 0.032 without it. The fault is aimed at the row inl. signoff's own fault check, run on 2026-12-25 with a scratch configuration that held only the model bench and this fault (`signoff run ... --only faults -j 4`, 554 s), failed the row inl at all 60 runs of the three corners, from 1.128 to 1.516 LSB, the largest at fast_hot sample 18.
