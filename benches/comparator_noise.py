@@ -256,10 +256,10 @@ def parse_log(text):
 
 
 def need(results, *names):
-    missing = [name for name in names if name not in results]
-    if missing:
-        raise BenchError("missing results: " + ", ".join(missing))
-    return [results[name] for name in names]
+    try:
+        return comparator_trim.need(results, *names)
+    except comparator_trim.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def bias_point(results):
