@@ -129,10 +129,11 @@ def main():
     print(f"model_offset_trimmed_mv = {search['offset_trimmed_mv']:.4f}")
     print(f"comparator_noise_mv = {values['comparator_noise'] * 1e3:.4f}")
     for name in ("offset_untrimmed_mv", "trim_closure_mv", "weight_error_lsb", "weight_error_diff_lsb",
-                 "integration_ns", "density_nv", "pair_current_ua"):
+                 "integration_ns", "density_nv", "pair_current_ua", "droop_loss_uv"):
         print(f"{name} = {figures[name]:.5g}")
     print(f"offset_setting = {figures['offset_setting']}")
     print(f"noise_setting = {figures['noise_setting']}")
+    print(f"droop_setting = {figures['droop_setting']}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Block simulations that set the real-number model's parameters, at one corner and sample."""
 
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -148,6 +149,144 @@ def comparator(directory, header, netlist, vdd):
     return values, figures
 
 
+# droop of the floating top nodes
+
+# Each segment holds both top nodes at vcm through their top switches, opens them, steps their
+# plates apart, and reads the difference over two clock cycles with the comparator clocked as in a
+# conversion. The comparator's input pair and the switches leak, so at fast_hot the difference
+# shrinks by about 0.08 mV a cycle at 0.3 V apart, which adds up to several tenths of an LSB over a
+# conversion.
+DROOP_LEVELS = (0.7, 0.35, 0.15, 0.04)
+PERIOD = 1 / 600e3
+HIGH = PERIOD / 2 - 5e-9
+FIRST_RISE = 300e-9
+SEGMENT_CYCLES = 4
+READ_LEAD = 10e-9
+
+
+def rise(cycle):
+    return FIRST_RISE + cycle * PERIOD
+
+
+def segment_start(segment):
+    return rise(SEGMENT_CYCLES * segment)
+
+
+def droop_deck(header, netlist, vdd, vcm, capacitance, setting):
+    """Comparator, both trim arrays at word 31 and two top switches to vcm, each top node on the measured
+    top-node capacitance to a plate that steps once its switch has opened, as in a conversion."""
+    enable, plus, minus = [(0.0, 0.0)], [(0.0, vcm)], [(0.0, vcm)]
+    for segment, level in enumerate(DROOP_LEVELS):
+        start = segment_start(segment)
+        settle, close, open_, step = start + 20e-9, start + 50e-9, start + 0.9 * PERIOD, start + 0.95 * PERIOD
+        if segment:
+            previous = DROOP_LEVELS[segment - 1]
+            plus += [(settle, vcm + previous / 2), (settle + 5e-9, vcm)]
+            minus += [(settle, vcm - previous / 2), (settle + 5e-9, vcm)]
+        enable += [(close, 0.0), (close + 5e-9, vdd), (open_, vdd), (open_ + 5e-9, 0.0)]
+        plus += [(step, vcm), (step + 5e-9, vcm + level / 2)]
+        minus += [(step, vcm), (step + 5e-9, vcm - level / 2)]
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
+
+    reads = ["let difference = v(inp) - v(inn)"]
+    for segment, level in enumerate(DROOP_LEVELS):
+        first = segment_start(segment) + PERIOD - READ_LEAD
+        last = segment_start(segment) + 3 * PERIOD - READ_LEAD
+        reads += [f"meas tran first{segment} find difference at={first:.6e}",
+                  f"meas tran last{segment} find difference at={last:.6e}",
+                  f"let loss = (first{segment} - last{segment}) / 2",
+                  f"echo \"DROOP {level:g} $&first{segment} $&loss\""]
+    stop = segment_start(len(DROOP_LEVELS))
+    lines = [
+        "droop of the floating top nodes with the comparator clocked and the top switches open",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {comparator_trim.STDCELLS}",
+        f".include {ROOT}/circuits/top_switch.sp",
+        setting.options,
+        "",
+        f"vsup vdd 0 {vdd}",
+        f"vcmsource vcm 0 {vcm}",
+        "",
+        "* top nodes held at vcm by their top switches, then moved apart by their plates",
+        f"venable enable 0 {pwl(enable)}",
+        "xswitchp inp vcm enable vdd 0 top_switch",
+        "xswitchn inn vcm enable vdd 0 top_switch",
+        f"vplatep platep 0 {pwl(plus)}",
+        f"vplaten platen 0 {pwl(minus)}",
+        f"ctopp inp platep {capacitance['topn']:.6e}",
+        f"ctopn inn platen {capacitance['topp']:.6e}",
+        "* from the operating point the floating top nodes sat near ground, and the top switches, in weak",
+        "* inversion at slow_cold, took over a microsecond to pull them to vcm",
+        f".ic v(inp)={vcm} v(inn)={vcm}",
+        "",
+        "* clock through the kit buffer, as comp_clk reaches the comparator",
+        f"vclock clocksource 0 pulse(0 {vdd} {FIRST_RISE - 2.5e-9:.6e} 5n 5n {HIGH:.6e} {PERIOD:.6e})",
+        "rclock clocksource clockin 1k",
+        "xclock clk clockin vdd 0 sg13g2_buf_2",
+        "",
+        "xcomp inp inn clk outp outn ia ib vdd 0 comparator",
+        "xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array",
+        "xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array",
+        "xloadp loadp outp vdd 0 sg13g2_inv_1",
+        "xloadn loadn outn vdd 0 sg13g2_inv_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        comparator_trim.tran(stop, setting.ceiling),
+        *reads,
+        "echo DONE",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def parse_droop(text):
+    """(level, difference read, loss per cycle) of each segment."""
+    if "DONE" not in text.split():
+        raise BlockError("the droop deck stopped before its end")
+    if re.search(r"^\s*Error|failed", text, re.MULTILINE):
+        raise BlockError("a measure of the droop deck failed")
+    found = []
+    for line in text.splitlines():
+        if line.startswith("DROOP"):
+            try:
+                level, difference, loss = (float(field) for field in line.split()[1:])
+            except ValueError:
+                raise BlockError(f"unreadable line: {line}") from None
+            if not all(math.isfinite(value) for value in (level, difference, loss)):
+                raise BlockError(f"not a number: {line}")
+            found.append((level, difference, loss))
+    if [level for level, _, _ in found] != list(DROOP_LEVELS):
+        raise BlockError(f"droop read at {[level for level, _, _ in found]} V, not at {list(DROOP_LEVELS)}")
+    # the comparator's input and the switches load the top nodes by a few percent
+    for level, difference, _ in found:
+        if abs(difference - level) > 0.1 * level:
+            raise BlockError(f"top nodes set {difference * 1e3:.2f} mV apart for {level * 1e3:g} mV")
+    return found
+
+
+def droop(directory, header, netlist, vdd, vcm, capacitance):
+    def deck_for(setting):
+        return droop_deck(header, netlist, vdd, vcm, capacitance, setting)
+
+    try:
+        place, _, log = comparator_trim.run_settings(directory, "top_droop", deck_for, comparator_trim.SETTINGS)
+    except comparator_trim.BenchError as error:
+        raise BlockError(f"top-node droop: {error}") from None
+    values, figures = {}, {"droop_setting": place}
+    for index, (_, difference, loss) in enumerate(parse_droop(log)):
+        values[f"droop_difference_{index}"] = difference
+        values[f"droop_loss_{index}"] = loss
+    figures["droop_loss_uv"] = values["droop_loss_0"] * 1e6
+    return values, figures
+
+
 # noise of one decision
 
 def noise(directory, header, netlist, vdd):
@@ -160,13 +299,16 @@ def noise(directory, header, netlist, vdd):
 
 
 def parameters(directory, header, netlist, vdd, temp, vref, vcm):
-    """Every model parameter and the block figures behind them; the three block runs go side by side."""
+    """Every model parameter and the block figures behind them. The droop deck takes the array's top-node
+    capacitance, and the three transistor runs go side by side."""
     directory.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(array, directory, header, netlist, vdd),
-                pool.submit(comparator, directory, header, netlist, vdd),
+        runs = [pool.submit(comparator, directory, header, netlist, vdd),
                 pool.submit(noise, directory, header, netlist, vdd)]
-        results = [run.result() for run in runs]
+        found, reported = array(directory, header, netlist, vdd)
+        capacitance = {"topp": found["capacitance_topp"], "topn": found["capacitance_topn"]}
+        runs.append(pool.submit(droop, directory, header, netlist, vdd, vcm, capacitance))
+        results = [(found, reported)] + [run.result() for run in runs]
     values = {"temperature_k": temp + 273.15, "vref": vref, "vcm": vcm}
     figures = {}
     for found, reported in results:

@@ -270,23 +270,23 @@ The limits are the specification's, except those of the trim range, the trim car
      - Run
    * - DNL, worst of 20 samples
      - ±0.7 LSB
-     - 0.347 LSB
+     - 0.361 LSB
      - 0.375 LSB
-     - 0.417 LSB
+     - 0.570 LSB
      - model
      - model samples
    * - INL, worst of 20 samples
      - ±1.0 LSB
      - 0.499 LSB
-     - 0.508 LSB
-     - 0.504 LSB
+     - 0.499 LSB
+     - 0.622 LSB
      - model
      - model samples
    * - SNDR at -1 dBFS and 1013 Hz, worst of 20 samples
      - 54 dB minimum (58 dB stretch)
-     - 58.75 dB
-     - 58.89 dB
-     - 58.61 dB
+     - 58.78 dB
+     - 58.98 dB
+     - 58.28 dB
      - model
      - model samples
    * - Largest code error of eight DC inputs after calibration
@@ -305,9 +305,9 @@ The limits are the specification's, except those of the trim range, the trim car
      - adc_dc with the model
    * - Largest residue difference before the last decision, noise-free model against transistors
      - 0.1 LSB
-     - 0.052 LSB
-     - 0.024 LSB
-     - 1.563 LSB, not met
+     - 0.047 LSB
+     - 0.039 LSB
+     - 0.125 LSB, not met
      - model, extracted
      - adc_dc with the model
    * - Clock cycles from reset release to cal_done
@@ -437,7 +437,7 @@ The limits are the specification's, except those of the trim range, the trim car
      - layout
      - flow run
 
-At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). At fast_hot the transistors read -0.93848 V as code 32 and the model as 31, so the residues before the last decision follow different decisions there, and on the other seven points the transistors' DAC steps at fast_hot scatter by up to 0.3 % against the model's weights from one step to the next (0.01 % at tt and slow_cold), which leaves up to 0.28 LSB of residue difference. The residue row is therefore open at fast_hot (design note "Real-number model"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
+At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). At fast_hot the floating top nodes lose about 0.18 mV of their difference each cycle at 0.67 V apart, mostly through the gates of the comparator's input pair, and the model takes this droop from a transistor run of the same corner. With it, the noise-free model reads -0.93848 V as code 32, as the transistors do, and its residues before the last decision agree with theirs within 0.044 LSB on seven points and 0.125 LSB on that one, so the residue row stays open at fast_hot (design note "Real-number model"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
 
 Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold samples 8, 13 and 15 with "timestep too small". Those samples were rerun with the next of the three solver settings of the bench, and the trimmed offset has since met its limit on 20 of 20 samples at every corner. A run is repeated with the next setting only when ngspice stops it in this way, and each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
 
@@ -456,9 +456,9 @@ Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold sampl
    * - array sign-off
      - ``signoff run signoff/sar_cdac.toml -j 1``, 2026-12-25, which ended SIGNOFF PASS
    * - model samples
-     - ``signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 3`` at each corner, 2026-12-25, all 20 samples with their block simulations (design note "Real-number model")
+     - ``signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 2`` at each corner, 2026-12-25, all 20 samples with their block simulations, droop included (design note "Real-number model")
    * - adc_dc with the model
-     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at each corner, 2026-12-25, with the model's block simulations beside the conversions decks (at tt with ``-D power=no``, which leaves out the controller deck)
+     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at each corner, 2026-12-25, with the model's block simulations, droop included, beside the conversions decks
    * - logic run
      - ``signoff sim signoff/shale_split.toml logic``, 2026-12-25, the logic bench on the RTL and on the gate netlist (design note "Logic bench")
    * - flow run
@@ -477,8 +477,8 @@ Records too long for a transistor simulation use a real-number SystemVerilog mod
      - Models
      - Parameters and their source
    * - sar_cdac
-     - Both top nodes. Each node is held at vcm while top_en is high. At the fall of top_en it keeps vcm plus a kT/C draw from its capacitance, and it then moves by each plate's weight times that plate's step from its level at the sampling instant.
-     - The weight of each of the 20 plates at topp and at topn comes from an AC run at 100 kHz on the extracted array of the same sample, with the top switches open and one bus driven while the others are held at vcm. The capacitance of each top node for kT/C comes from an AC current into that node in the same network, and the temperature is that of the corner.
+     - Both top nodes. Each node is held at vcm while top_en is high. At the fall of top_en it keeps vcm plus a kT/C draw from its capacitance, and it then moves by each plate's weight times that plate's step from its level at the sampling instant. At each rising clock edge while the nodes float, their difference loses the droop of one cycle.
+     - The weight of each of the 20 plates at topp and at topn comes from an AC run at 100 kHz on the extracted array of the same sample, with the top switches open and one bus driven while the others are held at vcm. The capacitance of each top node for kT/C comes from an AC current into that node in the same network, and the temperature is that of the corner. The droop of one cycle comes from a transient of the comparator, both trim arrays and two top switches on that capacitance, at four differences of the top nodes with the comparator clocked as in a conversion.
    * - bit_driver
      - One bottom plate at vref, ground or vcm, or at the input while it tracks.
      - vref and vcm are the reference levels of the corner.
@@ -492,7 +492,7 @@ Records too long for a transistor simulation use a real-number SystemVerilog mod
      - The top level, with rtl/sar_ctrl.sv as the controller.
      -
 
-The trim search runs in the model itself, through the controller RTL, with noise on every decision, so each record starts from the trim word that a noisy search finds. The bench prints that word and the offset it leaves. Noise draws use fixed seeds taken from the mismatch sample. For the comparison with the transistors on the DC points, the model converts the points once with noise and once without, and the noise-free run gives the residue before the last decision. Settling, leakage, charge injection, kickback and the source resistance of the references are not modelled, so their effect on the codes shows only in the transistor rows.
+The trim search runs in the model itself, through the controller RTL, with noise on every decision, so each record starts from the trim word that a noisy search finds. The bench prints that word and the offset it leaves. Noise draws use fixed seeds taken from the mismatch sample. For the comparison with the transistors on the DC points, the model converts the points once with noise and once without, and the noise-free run gives the residue before the last decision. Settling, charge injection, kickback and the source resistance of the references are not modelled, so their effect on the codes shows only in the transistor rows. Leakage enters the model only as the droop of the top-node difference.
 
 Stability and start-up
 ----------------------
@@ -505,7 +505,7 @@ Plots
 .. figure:: plots/linearity.png
    :alt: DNL and INL against code
 
-   DNL and end-point INL of the mismatch sample with the largest DNL of the model samples at fast_hot (sample 15), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 3``, 2026-12-25.
+   DNL and end-point INL of the mismatch sample with the largest DNL of all three corners (fast_hot sample 4), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 2``, 2026-12-25.
 
 .. figure:: plots/spectrum.png
    :alt: output spectrum of a -1 dBFS sine
@@ -515,7 +515,7 @@ Plots
 .. figure:: plots/offset_trimmed.png
    :alt: trimmed comparator offset against mismatch sample at each corner
 
-   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by ``make plots`` from the output folder of ``signoff run signoff/shale_split.toml`` on a clean clone, 2026-12-25, in which every sample at every corner completed.
+   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by ``make plots`` from the output folder of ``signoff run signoff/shale_split.toml`` in ``.ci/run`` on a clean clone at commit f92e041, 2026-12-25, in which every sample at every corner completed. The comparator and the trim arrays have not changed since.
 
 .. figure:: plots/sar_cdac_layout.png
    :alt: drawn split array

@@ -101,10 +101,9 @@ The design review of the plan worked concrete cases through it against the speci
      - With about 0.17 LSB rms of model noise, the histogram DNL of a ramp with N hits a code is itself noisy, and the worst of 20 x 1022 codes reads about 0.89 LSB for a perfect converter at N = 4.
      - serious
      - The ramp holds 72 ideal hits a code (74,880 conversions), and tools/converter_metrics.py refuses a histogram whose inner codes average fewer than 64 hits. The records run in a Verilator build of the model, about 1 s for the ramp.
-     - The model bench prints ``hits_per_code`` (71.98 to 72.01 over the 60 runs of 2026-12-25) and the README states the size of both records. tests/test_converter_metrics.py checks the histogram against known answers and its refusal of a short ramp.
+     - The model bench prints ``hits_per_code`` (71.98 to 72.06 over the 60 runs of 2026-12-25) and the README states the size of both records. tests/test_converter_metrics.py checks the histogram against known answers and its refusal of a short ramp.
    * - R3-10
      - Codes at DC points inside a code agree within 1 LSB even when the model is off by up to about 1.5 LSB, so model_agreement alone passes a model whose DNL is wrong by more than its limit.
      - serious
-     - The model takes every weight from the measurement of the extracted array that judges sar_cdac's row (R3-6). adc_dc converts its eight DC points in the noise-free model and compares the residue before the last decision, the top-node difference referred to the input through the array's input gain, with the transistors' at the same decision, in a row of the project's own (residue, 0.1 LSB).
-     - adc_dc's rows model_agreement and residue, ``signoff sim signoff/shale_split.toml adc_dc --corner C`` on 2026-12-25: model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.052, 0.024 and 1.563 at tt, slow_cold and fast_hot. The residue row is open at fast_hot in signoff/pending, where the transistors decide -0.93848 V differently and their DAC steps scatter by up to 0.3 % (note "Real-number model"). tests/test_model.py checks the comparison and the model's residues against the ideal array.
-
+     - The model takes every weight from the measurement of the extracted array that judges sar_cdac's row (R3-6). adc_dc converts its eight DC points in the noise-free model and compares the residue before the last decision, the top-node difference referred to the input through the array's input gain, with the transistors' at the same decision, in a row of the project's own (residue, 0.1 LSB). The comparison found that the floating top nodes lose part of their difference each cycle through the comparator's input pair, most at fast_hot, so the model now takes that droop from a transistor run of the same corner.
+     - adc_dc's rows model_agreement and residue, ``signoff sim signoff/shale_split.toml adc_dc --corner C`` on 2026-12-25 with the droop: model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.047, 0.039 and 0.125 at tt, slow_cold and fast_hot (1.563 at fast_hot without the droop). The residue row stays open at fast_hot in signoff/pending, where -0.93848 V meets a decision on about 1 mV (note "Real-number model"). tests/test_model.py checks the comparison, the model's residues against the ideal array and its droop against a known answer.

@@ -3,6 +3,7 @@
 // bridge, the lsb-node parasitics and the coupling of the drawn array in it, as measured on the
 // extracted array of the sample.
 module sar_cdac (
+    input  logic clk,
     input  logic top_en,
     input  real  plate [0:19],
     input  real  vcm,
@@ -20,9 +21,11 @@ module sar_cdac (
   real weight_p [0:19], weight_n [0:19];
   real held [0:19];
   real sampled_p, sampled_n;
+  real droop_difference [0:3], droop_loss [0:3];
   real kt_c_p, kt_c_n;
   int  stream;
   bit  quiet;
+  real lost;
 
   initial begin
     for (int j = 0; j < 20; j++) begin
@@ -32,6 +35,10 @@ module sar_cdac (
     // kT/C of the sampling network, per top node
     kt_c_p = $sqrt(BOLTZMANN * parameter_value("temperature_k") / parameter_value("capacitance_topp"));
     kt_c_n = $sqrt(BOLTZMANN * parameter_value("temperature_k") / parameter_value("capacitance_topn"));
+    for (int k = 0; k < 4; k++) begin
+      droop_difference[k] = parameter_value($sformatf("droop_difference_%0d", k));
+      droop_loss[k] = parameter_value($sformatf("droop_loss_%0d", k));
+    end
     stream = seed(1);
     quiet = !noisy();
   end
@@ -42,6 +49,29 @@ module sar_cdac (
     sampled_p = vcm + (quiet ? 0.0 : kt_c_p * gaussian($random(stream), $random(stream)));
     sampled_n = vcm + (quiet ? 0.0 : kt_c_n * gaussian($random(stream), $random(stream)));
   end
+
+  // Loss of the top-node difference in one clock cycle, interpolated between the measured differences
+  // (largest first) and zero, and in proportion beyond the largest.
+  function automatic real droop(input real difference);
+    real size, loss;
+
+    size = difference < 0.0 ? -difference : difference;
+    loss = droop_loss[0] * size / droop_difference[0];
+    for (int k = 0; k < 4; k++)
+      if (size <= droop_difference[k])
+        loss = k == 3 ? droop_loss[3] * size / droop_difference[3] :
+            droop_loss[k + 1] + (droop_loss[k] - droop_loss[k + 1]) * (size - droop_difference[k + 1]) /
+            (droop_difference[k] - droop_difference[k + 1]);
+    return difference < 0.0 ? -loss : loss;
+  endfunction
+
+  // the floating top nodes droop towards each other by the loss of each cycle, before the plates move
+  always @(posedge clk)
+    if (!top_en) begin
+      lost = droop(topn - topp);
+      sampled_n -= lost / 2;
+      sampled_p += lost / 2;
+    end
 
   // V_top = V_sampled + sum_j w_j (V_plate_j - V_plate_j at the sampling instant)
   always @* begin

@@ -42,7 +42,7 @@ module shale_split (
                          .plate(plate[19 - k]));
   end
 
-  sar_cdac array (.top_en, .plate, .vcm, .topp, .topn);
+  sar_cdac array (.clk, .top_en, .plate, .vcm, .topp, .topn);
 
   // the comparator's inp is the n-side top node, so a 1 means the input is above the dac level
   trim_array trims (.trim, .shift(trim_shift));

@@ -167,3 +167,86 @@ def test_agreement_worst_in_either_order(order):
 def test_agreement_garbled_inputs_fail(model_codes, residues, gain):
     with pytest.raises(MeasureError):
         adc_dc.agreement([(0.1, 563, 0.0), (-0.3, 358, 0.0)], model_codes, numpy.asarray(residues), gain)
+
+
+# droop of the floating top nodes
+
+def droop_parameters(tmp_path, fraction):
+    """The logic bench's ideal parameters with a loss of a fixed fraction of the difference each cycle."""
+    lines = []
+    for line in IDEAL.read_text().splitlines():
+        name, value = line.split()
+        if name.startswith("droop_loss_"):
+            level = float(dict(entry.split() for entry in IDEAL.read_text().splitlines())[
+                name.replace("loss", "difference")])
+            value = repr(fraction * level)
+        lines.append(f"{name} {value}")
+    path = tmp_path / f"droop_{fraction:g}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def expected_residue(vid, fraction):
+    """Top-node difference before the last decision, referred to the input, of the ideal array when each clock
+    edge after the first decision takes that fraction of the difference before its bit moves. The edge before
+    the first decision sees no difference yet, since the plates leave the input on it."""
+    weights = [2 ** (bit - 4) / 33 for bit in range(8, 3, -1)] + [2 ** bit / 528 for bit in range(3, -1, -1)]
+    difference = 32 / 33 * vid
+    decisions = [difference > 0]
+    for weight in weights:
+        difference -= fraction * difference
+        difference += -weight if decisions[-1] else weight
+        decisions.append(difference > 0)
+    return difference / (32 / 33)
+
+
+@pytest.mark.parametrize("code", [31, 514, 992])
+def test_droop_known_answer(tmp_path, code):
+    vid = (code - 512 + 0.5) * LSB
+    fraction = 1e-3
+    _, residues = model.convert(tmp_path, "droop", [vid], droop_parameters(tmp_path, fraction), 1,
+                                noiseless=True, residues=True)
+    assert residues[0] == pytest.approx(expected_residue(vid, fraction), abs=0.01 * LSB)
+    # large enough to be seen against the residue without droop
+    assert abs(expected_residue(vid, fraction) - expected_residue(vid, 0.0)) > 0.1 * LSB
+
+
+# droop deck of the block runs
+
+def droop_log(rows, tail="DONE\n"):
+    return "".join(f"DROOP {level:g} {difference!r} {loss!r}\n" for level, difference, loss in rows) + tail
+
+
+def measured_rows(gain=0.96):
+    return [(level, gain * level, 1e-4 * level) for level in blocks.DROOP_LEVELS]
+
+
+def test_droop_known_answer_log():
+    found = blocks.parse_droop(droop_log(measured_rows()))
+    assert [level for level, _, _ in found] == list(blocks.DROOP_LEVELS)
+    assert found[0][1] == pytest.approx(0.96 * blocks.DROOP_LEVELS[0])
+    assert found[0][2] == pytest.approx(1e-4 * blocks.DROOP_LEVELS[0])
+
+
+@pytest.mark.parametrize("text", [
+    droop_log(measured_rows(), tail=""),
+    droop_log(measured_rows()[:-1]),
+    droop_log(measured_rows(gain=0.8)),
+    droop_log(measured_rows()).replace("DROOP 0.35", "DROOP 0.35 x"),
+    droop_log(measured_rows()) + " meas tran first0 find difference at=1e-06 failed!\n",
+])
+def test_droop_bad_logs_fail(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_droop(text)
+
+
+def test_droop_deck_reads_two_cycles_after_each_opening():
+    from comparator_trim import SETTINGS
+    text = blocks.droop_deck("header", "netlist", 1.2, 0.5, {"topp": 1e-12, "topn": 1e-12}, SETTINGS[0])
+    assert text.count("meas tran first") == len(blocks.DROOP_LEVELS)
+    first = blocks.rise(1) - blocks.READ_LEAD
+    last = blocks.rise(3) - blocks.READ_LEAD
+    assert f"meas tran first0 find difference at={first:.6e}" in text
+    assert f"meas tran last0 find difference at={last:.6e}" in text
+    assert "let loss = (first0 - last0) / 2" in text
+    assert "xswitchp inp vcm enable vdd 0 top_switch" in text

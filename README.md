@@ -18,16 +18,17 @@ Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for
 
 ## Results
 
-Each figure names its source: model (the real-number model of model/, with parameters from block simulations of the same corner and mismatch sample), extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim and model run the 20 mismatch samples of their rows at each corner. The model's histogram holds 74,880 conversions of a slow ramp (72 ideal hits a code, at least 64 in every measured average), and its spectrum 4096 conversions of a -1 dBFS sine with 83 cycles (1013.2 Hz at 50 kS/s).
+Each figure names its source: model (the real-number model of model/, with parameters from block simulations of the same corner and mismatch sample), extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim and model run the 20 mismatch samples of their rows at each corner. The model's histogram holds 74,880 conversions of a slow ramp (72 ideal hits a code, 71.98 to 72.06 in the measured averages), and its spectrum 4096 conversions of a -1 dBFS sine with 83 cycles (1013.2 Hz at 50 kS/s).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| DNL, worst of 20 samples | 0.7 LSB | 0.347 LSB | 0.375 LSB | 0.417 LSB | model | model, `signoff sim ... --corner C --samples 20 -j 3`, 2026-12-25 (note "Real-number model") |
-| INL (end-point), worst of 20 samples | 1.0 LSB | 0.499 LSB | 0.508 LSB | 0.504 LSB | model | model, same runs |
-| SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 58.75 dB | 58.89 dB | 58.61 dB | model | model, same runs |
+| DNL, worst of 20 samples | 0.7 LSB | 0.361 LSB | 0.375 LSB | 0.570 LSB | model | model, `signoff sim ... --corner C --samples 20 -j 2`, 2026-12-25 (note "Real-number model") |
+| INL (end-point), worst of 20 samples | 1.0 LSB | 0.499 LSB | 0.499 LSB | 0.622 LSB | model | model, same runs |
+| SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 58.78 dB | 58.98 dB | 58.28 dB | model | model, same runs |
 | Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.098 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | model, same runs (note "Comparator noise") |
-| Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB (-0.93848 V, transistors 32, model 31) | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25 (tt with `-D power=no`) |
-| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | 0.052 LSB | 0.024 LSB | 1.563 LSB, not met (open in signoff/pending) | model and extracted | adc_dc, same runs |
+| Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB (-0.93848 V, transistors 32, model with noise 31) | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, with the model's droop |
+| Droop of the floating top-node difference in one cycle at about 0.67 V apart | | -15 to -12 uV | -31 to -30 uV | 170 to 196 uV | schematic | model, `--samples 20` runs above |
+| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | 0.047 LSB | 0.039 LSB | 0.125 LSB, not met (open in signoff/pending) | model and extracted | adc_dc, same runs |
 | Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 1 LSB | extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, both conversions decks on the first solver setting at every corner |
 | Input of the largest error (the first point converted when every point is exact) | | -0.93848 V (every point exact) | -0.93848 V (every point exact) | -0.93848 V, read as 32 against 31 | extracted | adc_dc, same runs |
 | Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | adc_dc, same runs |
@@ -71,7 +72,7 @@ The controller draws 0.591 uW of the 0.895 uW at tt. The trim word follows tempe
 | trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
 | sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells, and by the kit's OpenROAD flow in flow/sar_ctrl | conversion and power-up trim search |
 
-The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes from an AC run on the extracted array, its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs and its noise from .noise, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
+The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes from an AC run on the extracted array, its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs, its noise from .noise, and the droop of the floating top nodes each cycle from a transient of the comparator and top switches, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
 
 circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
 
