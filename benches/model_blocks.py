@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,17 +20,6 @@ TRIM_BITS = 6
 
 class BlockError(Exception):
     pass
-
-
-def run_ngspice(directory, name, text):
-    deck = directory / f"{name}.sp"
-    log = directory / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output, stderr=subprocess.STDOUT)
-    if process.returncode != 0:
-        raise BlockError(f"ngspice exited with {process.returncode}, see {log}")
-    return log.read_text(errors="replace")
 
 
 # array
@@ -95,7 +83,11 @@ def array(directory, header, netlist, vdd):
         gains = sar_cdac_weights.parse_log(sar_cdac_weights.run_deck(directory, sar_cdac_weights.deck_text(header, netlist, vdd)))
     except sar_cdac_weights.BenchError as error:
         raise BlockError(f"sar_cdac weights: {error}") from None
-    capacitance = parse_capacitance(run_ngspice(directory, "sar_cdac_capacitance", capacitance_deck(header, netlist, vdd)))
+    try:
+        log = comparator_trim.run_deck(directory, "sar_cdac_capacitance", capacitance_deck(header, netlist, vdd))
+    except comparator_trim.BenchError as error:
+        raise BlockError(f"sar_cdac capacitance: {error}") from None
+    capacitance = parse_capacitance(log)
     values = {}
     for bus in sar_cdac_weights.BUSES:
         values[f"weight_topp_{bus}"], values[f"weight_topn_{bus}"] = gains[bus]
@@ -154,7 +146,7 @@ def comparator(directory, header, netlist, vdd):
 # Each segment holds both top nodes at vcm through their top switches, opens them, steps their
 # plates apart, and reads the difference over two clock cycles with the comparator clocked as in a
 # conversion. The comparator's input pair and the switches leak, so at fast_hot the difference
-# shrinks by about 0.08 mV a cycle at 0.3 V apart, which adds up to several tenths of an LSB over a
+# shrinks by about 0.1 mV a cycle at 0.33 V apart, which adds up to several tenths of an LSB over a
 # conversion.
 DROOP_LEVELS = (0.7, 0.35, 0.15, 0.04)
 PERIOD = 1 / 600e3

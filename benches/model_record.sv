@@ -16,10 +16,9 @@ module model_record;
   shale_split converter (.vinp, .vinn, .vref, .vcm, .clk, .rst_n, .code, .done, .cal_done);
 
   real    inputs [$];
-  real    sampled [$];
   string  input_path, code_path, residue_path;
   int     input_file, code_file, residue_file;
-  int     converted = 0, next = 0, decisions = 0;
+  int     converted = 0, next = 0, decisions = 0, pending = 0;
   real    value, input_gain;
 
   always #(HALF_PERIOD) clk = !clk;
@@ -57,7 +56,7 @@ module model_record;
 
   // sampling instant, then the next input once the plates stop tracking
   always @(negedge converter.top_en) begin
-    sampled.push_back(inputs[next]);
+    pending++;
     decisions = 0;
   end
 
@@ -77,8 +76,8 @@ module model_record;
 
   always @(posedge done) begin
     #1;
-    if (sampled.size() == 0) $fatal(1, "model_record: done without a sampling instant");
-    void'(sampled.pop_front());
+    if (pending == 0) $fatal(1, "model_record: done without a sampling instant");
+    pending--;
     $fwrite(code_file, "%0d\n", code);
     converted++;
     if (converted == inputs.size()) begin
