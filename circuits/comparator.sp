@@ -18,9 +18,10 @@ xmtgn2 tg1 ready vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 * preamp
 xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * long channel: limits the tail current, so the pair stays in weak inversion at fast_hot
-xmina ia inn cs vdd sg13_lv_pmos w=32u l=0.4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-* wide: weak inversion at every corner, and 0.6 mv vt sigma
-xminb ib inp cs vdd sg13_lv_pmos w=32u l=0.4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmina ia inn cs vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* w/l of 80 keeps weak inversion at every corner. the gate area is a quarter of a 32u/0.4u pair,
+* because the gate leakage of a larger pair drooped the floating top nodes at fast_hot
+xminb ib inp cs vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -74,5 +75,21 @@ xmsp3 sn1 setp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xmsp4 outn outp sn1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmsn3 outn setp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsn4 outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire loads
+* metal2 of minimum width: 73 af/um alone, 268 af/um beside one neighbour at minimum space
+* integration nodes along the 55 um trim capacitors, beside the trim array's plates
+cwia ia vss 14.7f
+cwib ib vss 14.7f
+* latch nodes, 10 um each, cross-coupled pair side by side
+cwlp lp vss 2.7f
+cwln ln vss 2.7f
+* latch sources and set lines, 5 um and 10 um alone
+cwsa sa vss 0.37f
+cwsb sb vss 0.37f
+cwsetp setp vss 0.73f
+cwsetn setn vss 0.73f
+* tail node across the pair's fingers, 10 um alone
+cwcs cs vss 0.73f
 
 .ends comparator

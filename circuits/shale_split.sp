@@ -128,4 +128,109 @@ xdns bns vref vcm vss mids vss vdd vss bit_driver
 xcmp topn topp comp_clk comp compb ia ib vdd vss comparator
 xtrima ia trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_array
 xtrimb ib trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 vdd vss trim_array
+
+* wire loads
+* minimum-width metal3: 65 af/um alone, 257 af/um beside one neighbour, 448 af/um between two;
+* metal2 between two neighbours 463 af/um. the array's extraction ends at its pins
+
+* top nodes, 30 um to the comparator and 20 um to the top switches, metal3 between shields
+cwtoppc topp vss 13.4f
+cwtopps topp vss 8.96f
+cwtopnc topn vss 13.4f
+cwtopns topn vss 8.96f
+* lsb nodes, 10 um to the top switches beside the pins, metal3 with no shield because every
+* ff on these nodes moves the lsb segment's weight by about 0.04 lsb
+cwlsbp lsbp vss 0.652f
+cwlsbn lsbn vss 0.652f
+
+* bottom-plate buses, 30 um to the drivers, metal2 between the neighbouring buses
+cwbp8 bp8 vss 13.9f
+cwbp7 bp7 vss 13.9f
+cwbp6 bp6 vss 13.9f
+cwbp5 bp5 vss 13.9f
+cwbp4 bp4 vss 13.9f
+cwbps bps vss 13.9f
+cwbp3 bp3 vss 13.9f
+cwbp2 bp2 vss 13.9f
+cwbp1 bp1 vss 13.9f
+cwbp0 bp0 vss 13.9f
+cwbn8 bn8 vss 13.9f
+cwbn7 bn7 vss 13.9f
+cwbn6 bn6 vss 13.9f
+cwbn5 bn5 vss 13.9f
+cwbn4 bn4 vss 13.9f
+cwbns bns vss 13.9f
+cwbn3 bn3 vss 13.9f
+cwbn2 bn2 vss 13.9f
+cwbn1 bn1 vss 13.9f
+cwbn0 bn0 vss 13.9f
+* msb-segment buses, 10 um more to the sample switches
+cwsbp8 bp8 vss 4.62f
+cwsbp7 bp7 vss 4.62f
+cwsbp6 bp6 vss 4.62f
+cwsbp5 bp5 vss 4.62f
+cwsbp4 bp4 vss 4.62f
+cwsbps bps vss 4.62f
+cwsbn8 bn8 vss 4.62f
+cwsbn7 bn7 vss 4.62f
+cwsbn6 bn6 vss 4.62f
+cwsbn5 bn5 vss 4.62f
+cwsbn4 bn4 vss 4.62f
+cwsbns bns vss 4.62f
+
+* inputs, 60 um to the six sample switches of each side, metal3 alone
+cwvinp vinp vss 3.91f
+cwvinn vinn vss 3.91f
+* references, 150 um along the drivers, metal3 alone
+cwvref vref vss 9.78f
+cwvcm vcm vss 9.78f
+
+* control lines from the buffers at the controller, metal3 beside a neighbour in the bundle
+* plate controls, 120 um to both drivers of a pair
+cwup8 up8 vss 30.8f
+cwup7 up7 vss 30.8f
+cwup6 up6 vss 30.8f
+cwup5 up5 vss 30.8f
+cwup4 up4 vss 30.8f
+cwup3 up3 vss 30.8f
+cwup2 up2 vss 30.8f
+cwup1 up1 vss 30.8f
+cwup0 up0 vss 30.8f
+cwdn8 dn8 vss 30.8f
+cwdn7 dn7 vss 30.8f
+cwdn6 dn6 vss 30.8f
+cwdn5 dn5 vss 30.8f
+cwdn4 dn4 vss 30.8f
+cwdn3 dn3 vss 30.8f
+cwdn2 dn2 vss 30.8f
+cwdn1 dn1 vss 30.8f
+cwdn0 dn0 vss 30.8f
+cwmid8 mid8 vss 30.8f
+cwmid7 mid7 vss 30.8f
+cwmid6 mid6 vss 30.8f
+cwmid5 mid5 vss 30.8f
+cwmid4 mid4 vss 30.8f
+cwmid3 mid3 vss 30.8f
+cwmid2 mid2 vss 30.8f
+cwmid1 mid1 vss 30.8f
+cwmid0 mid0 vss 30.8f
+cwmids mids vss 30.8f
+* samp_en 150 um to the sample switches, top_en and comp_clk 250 um past the array
+cwsamp samp_en vss 38.5f
+cwtop top_en vss 64.1f
+cwclk comp_clk vss 64.1f
+* trim word 250 um to the trim arrays, comparator output 250 um back to the controller
+cwtrim5 trim5 vss 64.1f
+cwtrim4 trim4 vss 64.1f
+cwtrim3 trim3 vss 64.1f
+cwtrim2 trim2 vss 64.1f
+cwtrim1 trim1 vss 64.1f
+cwtrim0 trim0 vss 64.1f
+cwtrimn5 trimn5 vss 64.1f
+cwtrimn4 trimn4 vss 64.1f
+cwtrimn3 trimn3 vss 64.1f
+cwtrimn2 trimn2 vss 64.1f
+cwtrimn1 trimn1 vss 64.1f
+cwtrimn0 trimn0 vss 64.1f
+cwcomp comp vss 64.1f
 .ends shale_split
