@@ -42,6 +42,20 @@ SYSTEM_HIGH = 828.33e-9
 EDGE = 5e-9
 READ_BEFORE_FALL = 15e-9
 
+# wire loads of the top level: the comparator's output 250 um back to the controller, each top node
+# 30 um to the comparator and 20 um to its top switch, top_en 250 um past the array
+OUTPUT_ROUTE = 64.1e-15
+TOP_ROUTE = 22.4e-15
+TOP_EN_ROUTE = 64.1e-15
+
+# The floating search converts as the converter does its first decision, one step every two
+# cycles: the top switches open 1.25 us after they close, the plates return to vcm one cycle
+# after the start and the comparator fires half a cycle later.
+FLOAT_PERIOD = 2 * SYSTEM_PERIOD
+FLOAT_SAMPLE = 0.75 * SYSTEM_PERIOD
+FLOAT_RETURN = SYSTEM_PERIOD
+FLOAT_FIRE = 1.5 * SYSTEM_PERIOD
+
 WIDE_SPAN = 16e-3
 WIDE_HALVINGS = 11
 NEAR_SPAN = 1e-3
@@ -65,11 +79,9 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
-    bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
-    complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
-    lines = [
-        "comparator_trim: comparator with both trim arrays, offset and trim search",
+def deck_head(title, header, netlist, setting):
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
@@ -80,15 +92,13 @@ def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "vcomp vddc 0 {vdd}",
         "vtrim vddt 0 {vdd}",
         "",
-        "* vcm and the dac top nodes",
-        "vcmsource vcm 0 {vcm}",
-        "vdiffp drivep vcm dc 0",
-        "vdiffn driven vcm dc 0",
-        "rinp drivep inp 1k",
-        "rinn driven inn 1k",
-        "ctopp inp vcm 0.85p",
-        "ctopn inn vcm 0.85p",
-        "",
+    ]
+
+
+def comparator_lines():
+    bits = " ".join(f"ta{bit}" for bit in range(5, -1, -1))
+    complements = " ".join(f"tb{bit}" for bit in range(5, -1, -1))
+    lines = [
         "* clock",
         "vclock clocksource 0 pulse(0 {vdd} 50n 5n 5n 225n 300n)",
         "rclock clocksource clockin 1k",
@@ -115,9 +125,61 @@ def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "* gate area. two dfrbpq_1 cells nearly doubled the run time",
         "xloadp loadp outp vdd 0 sg13g2_inv_1",
         "xloadn loadn outn vdd 0 sg13g2_inv_1",
+        f"cwireout outp 0 {OUTPUT_ROUTE:g}",
         "",
     ]
-    return "\n".join(lines)
+    return lines
+
+
+def deck_text(header, netlist, vdd, setting=SETTINGS[0]):
+    lines = deck_head("comparator_trim: comparator with both trim arrays, offset and trim search",
+                      header, netlist, setting)
+    lines += [
+        "* vcm and the dac top nodes",
+        "vcmsource vcm 0 {vcm}",
+        "vdiffp drivep vcm dc 0",
+        "vdiffn driven vcm dc 0",
+        "rinp drivep inp 1k",
+        "rinn driven inn 1k",
+        "ctopp inp vcm 0.85p",
+        "ctopn inn vcm 0.85p",
+        "",
+    ]
+    return "\n".join(lines + comparator_lines())
+
+
+def floating_deck_text(header, netlist, vdd, setting=SETTINGS[0]):
+    plates_p = " ".join(["platep"] * 6)
+    plates_n = " ".join(["platen"] * 6)
+    lsb_plates = " ".join(["vcm"] * 4)
+    lines = deck_head("comparator_float: comparator on the floating top nodes of the array, trim search and offset",
+                      header, netlist, setting)
+    lines += [
+        "* vcm through its source resistance",
+        "vcmsource vcmsource 0 {vcm}",
+        "rvcm vcmsource vcm 1k",
+        "",
+        "* array, msb plates moved as the input moves them, lsb plates at vcm",
+        f"xdac inp inn lsbp lsbn {plates_p} {lsb_plates} {plates_n} {lsb_plates} vcm 0 sar_cdac",
+        "vplatep platesourcep vcmsource dc 0",
+        "vplaten platesourcen vcmsource dc 0",
+        "rplatep platesourcep platep 1k",
+        "rplaten platesourcen platen 1k",
+        f"cwirep inp 0 {TOP_ROUTE:g}",
+        f"cwiren inn 0 {TOP_ROUTE:g}",
+        "",
+        "* top switches on both top nodes and both lsb nodes, top_en through its kit buffer",
+        "vtopen topensource 0 pulse({vdd} {vdd} 0 5n 5n 1 2)",
+        "rtopen topensource topenin 1k",
+        "xtopen topen topenin vdd 0 sg13g2_buf_4",
+        f"cwiretop topen 0 {TOP_EN_ROUTE:g}",
+        "xswitchp inp vcm topen vdd 0 top_switch",
+        "xswitchn inn vcm topen vdd 0 top_switch",
+        "xswitchlp lsbp vcm topen vdd 0 top_switch",
+        "xswitchln lsbn vcm topen vdd 0 top_switch",
+        "",
+    ]
+    return "\n".join(lines + comparator_lines())
 
 
 def clock_pulse(high, period):
@@ -181,7 +243,33 @@ def decide(input_vector):
     return set_input(input_vector) + next_cycle() + read_decision()
 
 
-def bisection(center, span, halvings):
+def decide_held():
+    return next_cycle() + read_decision()
+
+
+def decide_floating(input_vector):
+    # the plates track minus half the input on the p side, so that the difference at the
+    # comparator has the sign of the input once they return to vcm
+    return [
+        f"let halfp = -{input_vector} / 2",
+        f"let halfn = {input_vector} / 2",
+        "alter vplatep dc = $&halfp",
+        "alter vplaten dc = $&halfn",
+        "delete all",
+        "stop when time > $&platestop",
+        "resume",
+        "alter vplatep dc = 0",
+        "alter vplaten dc = 0",
+        "delete all",
+        "stop when time > $&readout",
+        "resume",
+    ] + read_decision() + [
+        "let platestop = platestop + cycle",
+        "let readout = readout + cycle",
+    ]
+
+
+def bisection(center, span, halvings, decide_with=decide):
     return [
         f"let low = {center} - {span}",
         f"let high = {center} + {span}",
@@ -190,7 +278,7 @@ def bisection(center, span, halvings):
         "let step = 0",
         f"while step lt {halvings}",
         "let middle = (low + high) / 2",
-    ] + decide("middle") + [
+    ] + decide_with("middle") + [
         "if decision",
         "  let high = middle",
         "else",
@@ -202,12 +290,12 @@ def bisection(center, span, halvings):
     ]
 
 
-def offset_search(label, word, center="0", span=WIDE_SPAN, halvings=WIDE_HALVINGS):
+def offset_search(label, word, center="0", span=WIDE_SPAN, halvings=WIDE_HALVINGS, decide_with=decide):
     lines = [f"let word = {word}"] + set_word("word")
-    lines += bisection(center, span, halvings)
+    lines += bisection(center, span, halvings, decide_with)
     if span != WIDE_SPAN:
         # a narrow window that missed falls back to the wide one
-        lines += ["if edge"] + bisection("0", WIDE_SPAN, WIDE_HALVINGS) + ["end"]
+        lines += ["if edge"] + bisection("0", WIDE_SPAN, WIDE_HALVINGS, decide_with) + ["end"]
     lines += [
         "if edge",
         f"  echo BOUND {label}",
@@ -219,11 +307,11 @@ def offset_search(label, word, center="0", span=WIDE_SPAN, halvings=WIDE_HALVING
     return lines
 
 
-def trim_search():
+def trim_search(held=False):
     lines = ["let found = 0"]
     for bit in range(5, -1, -1):
         lines += [f"let trial = found + {2 ** bit}"] + set_word("trial")
-        lines += ["let zero = 0"] + decide("zero")
+        lines += decide_held() if held else ["let zero = 0"] + decide("zero")
         lines += ["if decision", "  let found = trial", "end"]
     lines += ["echo RESULT trim_word $&found"]
     return lines
@@ -308,6 +396,40 @@ def control_text(vdd, trim_temp=None, hold_temp=None, ceiling=""):
     return "\n".join(lines)
 
 
+def floating_control_text(vdd, ceiling=""):
+    """Trim search with the top nodes held at vcm through the top switches, at the system clock as in
+    calibration, then the offset with the word found, the top nodes floating as in a conversion."""
+    first_readout = SEARCH_DELAY + EDGE + SYSTEM_HIGH - READ_BEFORE_FALL
+    float_readout = FLOAT_FIRE + EDGE + SYSTEM_HIGH - READ_BEFORE_FALL
+    open_width = FLOAT_PERIOD - FLOAT_SAMPLE - 2 * EDGE
+    lines = [
+        ".control",
+        "set noaskquit",
+        f"let supply = {vdd}",
+        "let halfsupply = supply / 2",
+        "",
+        clock_pulse(SYSTEM_HIGH, SYSTEM_PERIOD),
+        f"let cycle = {SYSTEM_PERIOD}",
+        f"let readout = {first_readout}",
+        "save v(outp) v(outn) v(xcomp.lp) v(xcomp.ln)",
+        "stop when time > $&readout",
+        tran(1, ceiling),
+    ] + trim_search(held=True) + search_end("found") + [
+        "",
+        f"alter @vtopen[pulse] = [ $&supply 0 {FLOAT_SAMPLE} {EDGE} {EDGE} {open_width} {FLOAT_PERIOD} ]",
+        f"alter @vclock[pulse] = [ 0 $&supply {FLOAT_FIRE} {EDGE} {EDGE} {SYSTEM_HIGH} {FLOAT_PERIOD} ]",
+        f"let cycle = {FLOAT_PERIOD}",
+        f"let platestop = {FLOAT_RETURN}",
+        f"let readout = {float_readout}",
+    ] + set_word("found") + [
+        "save v(outp) v(outn) v(xcomp.lp) v(xcomp.ln)",
+        "stop when time > 1n",
+        tran(1, ceiling),
+    ] + offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS, decide_floating)
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def analysis_temps(text):
     return [float(value) for value in re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.MULTILINE)]
 
@@ -351,13 +473,16 @@ def checked_word(word):
     return int(word)
 
 
-def figures(results):
-    low, below, above, high, word, trimmed = need(
-        results, "offset_t0", "offset_t31", "offset_t32", "offset_t63", "trim_word", "offset_trimmed")
+def figures(results, floating):
+    """Figures of the driven deck, with the trim word and trimmed offset of the floating deck."""
+    low, below, above, high, driven = need(
+        results, "offset_t0", "offset_t31", "offset_t32", "offset_t63", "offset_trimmed")
     delay_plus, delay_minus, energy = need(results, "delay_plus", "delay_minus", "energy")
+    word, trimmed = need(floating, "trim_word", "offset_trimmed")
     return {
         "offset_untrimmed_mv": abs(below + above) / 2 * 1e3,
         "offset_trimmed_mv": abs(trimmed) * 1e3,
+        "offset_driven_mv": abs(driven) * 1e3,
         "trim_word": checked_word(word),
         "trim_step_mv": (high - low) / 63 * 1e3,
         "trim_range_mv": (high - low) / 2 * 1e3,
@@ -431,7 +556,14 @@ def main(argv=None):
             def deck_for(setting):
                 return deck_text(header, netlist, vdd, setting) + control_text(vdd, ceiling=setting.ceiling)
             place, setting, log = run_settings(directory, "comparator_trim", deck_for, settings)
-            values = figures(parse_log(log))
+            driven = parse_log(log)
+
+            def floating_deck_for(setting):
+                return floating_deck_text(header, netlist, vdd, setting) + floating_control_text(vdd, setting.ceiling)
+            floating_place, floating_setting, log = run_settings(directory, "comparator_float", floating_deck_for,
+                                                                 settings)
+            values = figures(driven, parse_log(log))
+            values["solver_setting_floating"] = floating_place
         else:
             def deck_for(setting):
                 control = control_text(vdd, options.hold_from, temp, setting.ceiling)

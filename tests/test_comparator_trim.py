@@ -17,18 +17,24 @@ KNOWN = {
     "offset_t32": -0.6e-3,
     "offset_t0": -12.0e-3,
     "offset_t63": 13.2e-3,
-    "trim_word": 34,
+    "trim_word": 33,
     "offset_trimmed": -0.25e-3,
     "delay_plus": 40e-9,
     "delay_minus": 55e-9,
     "energy": 0.20e-12,
 }
+FLOATING = {"trim_word": 34, "offset_trimmed": 0.4e-3}
+
+
+def known_figures(results=KNOWN, floating=FLOATING):
+    return bench.figures(bench.parse_log(log_with(results)), bench.parse_log(log_with(floating)))
 
 
 def test_known_answer():
-    values = bench.figures(bench.parse_log(log_with(KNOWN)))
+    values = known_figures()
     assert values["offset_untrimmed_mv"] == pytest.approx(0.8)
-    assert values["offset_trimmed_mv"] == pytest.approx(0.25)
+    assert values["offset_trimmed_mv"] == pytest.approx(0.4)
+    assert values["offset_driven_mv"] == pytest.approx(0.25)
     assert values["trim_word"] == 34
     assert values["trim_step_mv"] == pytest.approx(0.4)
     assert values["trim_range_mv"] == pytest.approx(12.6)
@@ -39,12 +45,12 @@ def test_known_answer():
 
 def test_carry_step_keeps_its_sign():
     swapped = dict(KNOWN, offset_t31=-0.6e-3, offset_t32=-1.0e-3)
-    assert bench.figures(bench.parse_log(log_with(swapped)))["carry_step_mv"] == pytest.approx(-0.4)
+    assert known_figures(swapped)["carry_step_mv"] == pytest.approx(-0.4)
 
 
 @pytest.mark.parametrize("first, second", [(40e-9, 55e-9), (55e-9, 40e-9)])
 def test_delay_takes_the_worst(first, second):
-    values = bench.figures(bench.parse_log(log_with(dict(KNOWN, delay_plus=first, delay_minus=second))))
+    values = known_figures(dict(KNOWN, delay_plus=first, delay_minus=second))
     assert values["decision_ns"] == pytest.approx(55)
 
 
@@ -105,12 +111,47 @@ def test_analysis_temps():
 def test_missing_result_fails():
     partial = {key: value for key, value in KNOWN.items() if key != "offset_t63"}
     with pytest.raises(bench.BenchError):
-        bench.figures(bench.parse_log(log_with(partial)))
+        known_figures(partial)
+
+
+@pytest.mark.parametrize("name", sorted(FLOATING))
+def test_missing_floating_result_fails(name):
+    partial = {key: value for key, value in FLOATING.items() if key != name}
+    with pytest.raises(bench.BenchError):
+        known_figures(floating=partial)
+
+
+def test_floating_word_out_of_range_fails():
+    with pytest.raises(bench.BenchError):
+        known_figures(floating=dict(FLOATING, trim_word=64))
+
+
+def test_floating_search_moves_the_plates_against_the_input():
+    lines = bench.decide_floating("middle")
+    assert "let halfp = -middle / 2" in lines and "let halfn = middle / 2" in lines
+    back = lines.index("alter vplatep dc = 0")
+    assert lines.index("stop when time > $&platestop") < back < lines.index("stop when time > $&readout")
+    assert lines.index("let decision = swing gt 0") > lines.index("stop when time > $&readout")
+
+
+def test_floating_timing():
+    assert bench.FLOAT_SAMPLE < bench.FLOAT_RETURN < bench.FLOAT_FIRE
+    assert bench.FLOAT_FIRE + bench.EDGE + bench.SYSTEM_HIGH <= bench.FLOAT_PERIOD + 1e-12
+    text = bench.floating_control_text(1.2)
+    assert text.index("let found = trial") < text.index("alter @vtopen[pulse]") < text.index("alter vplatep dc")
+    # the trim search holds the top nodes: no plate moves before the switches start to open
+    assert "vplatep" not in text[:text.index("alter @vtopen[pulse]")]
+
+
+def test_floating_deck_has_the_array_and_top_switches():
+    deck = bench.floating_deck_text("h", "n", 1.2)
+    assert " sar_cdac" in deck and deck.count(" top_switch") == 4
+    assert "rinp" not in deck and "ctopp" not in deck
 
 
 def test_garbled_result_fails():
     with pytest.raises(bench.BenchError):
-        bench.parse_log(log_with(KNOWN).replace("RESULT trim_word 34", "RESULT trim_word 3x4"))
+        bench.parse_log(log_with(KNOWN).replace("RESULT trim_word 33", "RESULT trim_word 3x3"))
 
 
 def test_unfinished_log_fails():
@@ -168,7 +209,7 @@ def test_numerical_stop_takes_the_next_setting(monkeypatch, tmp_path):
     place, setting, text = bench.run_settings(tmp_path, "comparator_trim", lambda setting: "", bench.SETTINGS)
     assert (place, setting.name) == (2, "klu")
     assert ran == ["comparator_trim_sparse", "comparator_trim_klu"]
-    assert bench.figures(bench.parse_log(text))["trim_word"] == 34
+    assert bench.figures(bench.parse_log(text), FLOATING)["trim_word"] == 34
 
 
 def test_other_failures_take_no_rerun(monkeypatch, tmp_path):
