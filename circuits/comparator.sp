@@ -18,10 +18,10 @@ xmtgn2 tg1 ready vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 * preamp
 xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * long channel: limits the tail current, so the pair stays in weak inversion at fast_hot
-xmina ia inn cs vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* w/l of 80 keeps weak inversion at every corner. the gate area is a quarter of a 32u/0.4u pair,
-* because the gate leakage of a larger pair drooped the floating top nodes at fast_hot
-xminb ib inp cs vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmina ia inn cs vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* w/l of 53: weak inversion at every corner. no wider, because the gate leakage that droops the
+* floating top nodes at fast_hot goes with the width. 1 mv vt sigma
+xminb ib inp cs vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

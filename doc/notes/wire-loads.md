@@ -1,0 +1,44 @@
+# Wire loads of the schematic blocks
+
+Until a block is drawn, its schematic and the top level carry estimated wire loads, each a capacitor from the wire's net to vss with its length and the metal's capacitance per length in a comment. The capacitance per length comes from test lines drawn by layout/wire_test.py and extracted by Magic with the kit's tech file and the same commands that the sign-off uses for the drawn array (capacitance only, no threshold). Each test line is 100 um long and of minimum width (0.2 um), over substrate, and either alone, beside one grounded neighbour at minimum space (0.21 um) or between two. The total capacitance of the line, to substrate and to its neighbours, is divided by its length.
+
+| Line | Alone | Beside one neighbour | Between two |
+| --- | --- | --- | --- |
+| Metal2 | 73.4 aF/um | 267.9 aF/um | 462.5 aF/um |
+| Metal3 | 65.2 aF/um | 256.5 aF/um | 447.8 aF/um |
+
+Run: `$PYTHON_EXE layout/wire_test.py build/wire_test`, 2026-12-25. A neighbour at minimum space more than triples the load of a lone line, so the estimates below say which case they take.
+
+## Loads
+
+Lengths follow the floorplan of the architecture: the array in the middle, its top-node and LSB-node pins facing the comparator and the four top switches, its bottom-plate buses facing the drivers and sample switches, and the controller beyond the drivers. Loads inside a block are in that block's file, loads between blocks in circuits/shale_split.sp. The extracted array ends at its pins, so no load repeats what its extraction holds.
+
+| Net | Route | Metal, case | Length | Load |
+| --- | --- | --- | --- | --- |
+| ia, ib (comparator) | along the trim capacitors, beside the trim array's plates | Metal2, one neighbour | 55 um | 14.7 fF |
+| lp, ln (comparator) | cross-coupled latch pair | Metal2, one neighbour | 10 um | 2.7 fF |
+| sa, sb (comparator) | latch sources | Metal2, alone | 5 um | 0.37 fF |
+| setp, setn (comparator) | latch to the SR latch | Metal2, alone | 10 um | 0.73 fF |
+| cs (comparator) | tail node across the pair's fingers | Metal2, alone | 10 um | 0.73 fF |
+| topp, topn | to the comparator | Metal3, between shields | 30 um | 13.4 fF |
+| topp, topn | to the top switch | Metal3, between shields | 20 um | 8.96 fF |
+| lsbp, lsbn | to the top switch beside the pins | Metal3, alone | 10 um | 0.65 fF |
+| bp8 to bp0, bps, bn8 to bn0, bns | to the drivers, in the bus | Metal2, between two | 30 um | 13.9 fF |
+| the twelve MSB-segment buses | on to the sample switches | Metal2, between two | 10 um | 4.62 fF |
+| vinp, vinn | to the six sample switches of a side | Metal3, alone | 60 um | 3.91 fF |
+| vref, vcm | along the drivers | Metal3, alone | 150 um | 9.78 fF |
+| up, dn, mid (28 lines) | from the buffers at the controller to both drivers of a pair | Metal3, one neighbour | 120 um | 30.8 fF |
+| samp_en | to the sample switches | Metal3, one neighbour | 150 um | 38.5 fF |
+| top_en, comp_clk | past the array to the top switches and the comparator | Metal3, one neighbour | 250 um | 64.1 fF |
+| trim5 to trim0, trimn5 to trimn0 | to the trim arrays | Metal3, one neighbour | 250 um | 64.1 fF |
+| comp | comparator output back to the controller | Metal3, one neighbour | 250 um | 64.1 fF |
+
+The LSB nodes get a lone line, not a shielded one, because every fF there moves the LSB segment's weight by about 0.04 LSB at the MSB top node. The bridge was sized from the array's extraction alone, so the 0.65 fF of this route is not yet in its size. Short lines from the controller's outputs to the kit buffers are left to the controller's own flow.
+
+comparator_trim carries the top-node routes (22.4 fF on each input), the top_en line and the comparator's output route in its own decks, since it does not include the top level. The model's block decks (weights, capacitance and droop) do not carry the top-node routes yet.
+
+## Effect on the trim
+
+With the loads on ia and ib and the input pair at its new size (note "Droop of the floating top nodes"), the trim range at slow_cold was 8.52 mV and the step at fast_hot 0.384 mV, nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-25). The pair's smaller drains roughly made up for the 14.7 fF of wiring.
+
+The architecture asks for a range of at least 9.2 mV at slow_cold (15 % over the 8 mV row) and a nominal step of at most 0.4 mV at fast_hot. The range is 31.5 steps, so the two together need the step to spread by at most 0.4 x 31.5 / 9.2 = 1.37 from slow_cold to fast_hot. The step follows n kT/q of the pair in weak inversion, and the temperatures alone spread it by 358 K / 253 K = 1.415 (1.417 measured). No size of the trim units meets both, so the step limit was kept and the range takes what is left. Every shunt capacitor was made 4.3 % smaller (bit 0's shunt 4.23 fF instead of 4.42 fF), which raises the step per unit with little change of the load. The nominal step at fast_hot became 0.396 mV and the range at slow_cold 8.80 mV, a margin of 10 % over the row, not 15 %.
