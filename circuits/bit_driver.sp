@@ -24,4 +24,11 @@ xlo plate lo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xmidn plate mid vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pulls a plate down from vref quickly
 xmidp plate midb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads
+* metal2 of minimum width alone, 73 af/um: gate lines of 5 um to the plate switches
+cwhib hib vss 0.37f
+cwmidb midb vss 0.37f
+* plate node across the four switches, 8 um
+cwplate plate vss 0.59f
 .ends bit_driver
