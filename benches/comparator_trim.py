@@ -28,6 +28,7 @@ SETTINGS = (
     Setting("sparse", f".option trtol={TRTOL} abstol={ABSTOL:g}", ""),
     Setting("klu", f".option trtol={TRTOL} abstol={ABSTOL:g} klu", ""),
     Setting("klu_ceiling", f".option trtol={TRTOL} abstol={ABSTOL:g} klu", "1n"),
+    Setting("sparse_cshunt", f".option trtol={TRTOL} abstol={ABSTOL:g} cshunt=1e-16", ""),
 )
 
 # The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
@@ -152,9 +153,11 @@ def floating_deck_text(header, netlist, vdd, setting=SETTINGS[0]):
     plates_p = " ".join(["platep"] * 6)
     plates_n = " ".join(["platen"] * 6)
     lsb_plates = " ".join(["vcm"] * 4)
+    # the comparator and its trim come first, in the driven deck's order, so that they take the same
+    # mismatch draw in both decks
     lines = deck_head("comparator_float: comparator on the floating top nodes of the array, trim search and offset",
                       header, netlist, setting)
-    lines += [
+    lines += comparator_lines() + [
         "* vcm through its source resistance",
         "vcmsource vcmsource 0 {vcm}",
         "rvcm vcmsource vcm 1k",
@@ -179,7 +182,7 @@ def floating_deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "xswitchln lsbn vcm topen vdd 0 top_switch",
         "",
     ]
-    return "\n".join(lines + comparator_lines())
+    return "\n".join(lines)
 
 
 def clock_pulse(high, period):

@@ -143,6 +143,15 @@ def test_floating_timing():
     assert "vplatep" not in text[:text.index("alter @vtopen[pulse]")]
 
 
+def test_both_decks_draw_the_same_comparator():
+    # ngspice draws mismatch instance by instance, so the devices must come in the same order
+    def instances(deck):
+        return [line.split()[0] for line in deck.splitlines() if line[:1] == "x"]
+    driven = instances(bench.deck_text("h", "n", 1.2))
+    floating = instances(bench.floating_deck_text("h", "n", 1.2))
+    assert floating[:len(driven)] == driven
+
+
 def test_floating_deck_has_the_array_and_top_switches():
     deck = bench.floating_deck_text("h", "n", 1.2)
     assert " sar_cdac" in deck and deck.count(" top_switch") == 4
