@@ -42,13 +42,14 @@ The whole circuit stops in the same way. With Sparse at the default abstol of 1 
 
 ## Reruns with the next solver setting
 
-A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next setting of a fixed list of three. Every other failure fails the run at once, with no rerun: an unresolved decision, a search at its bound, a missing or unreadable result, and any other ngspice error. The bench prints `solver_setting` (the place in the list) beside its figures, and its log names the setting that gave them and the log of each stopped attempt.
+A run that ngspice stops with "timestep too small", and only such a run, is repeated with the next setting of a fixed list, four settings for comparator_trim and three for the conversions deck. Every other failure fails the run at once, with no rerun: an unresolved decision, a search at its bound, a missing or unreadable result, and any other ngspice error. The bench prints `solver_setting` (the place in the list) beside its figures, and comparator_trim `solver_setting_floating` for its floating deck (note "Trimmed offset with floating top nodes"), and its log names the setting that gave them and the log of each stopped attempt.
 
 | Setting | comparator_trim | adc_dc conversions deck |
 | --- | --- | --- |
 | 1 | Sparse, trtol 2, abstol 10 pA | KLU, abstol 1 pA |
 | 2 | KLU, trtol 2, abstol 10 pA | KLU, abstol 100 pA |
 | 3 | KLU, trtol 2, abstol 10 pA, 1 ns step ceiling | Sparse, abstol 100 pA, 0.1 fF from every node to ground (`cshunt=1e-16`) |
+| 4 | Sparse, trtol 2, abstol 10 pA, 0.1 fF from every node to ground (`cshunt=1e-16`) | |
 
 With the 300 ns search clock the comparator's first two settings never stopped on the same sample in the slow_cold sweeps of the section above. The conversions deck's list was changed after the deck was split in two (section "Conversions deck in two halves" below); its first list was KLU at 100 pA, Sparse at 100 pA and Sparse at 1 pA.
 

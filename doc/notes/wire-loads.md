@@ -24,6 +24,9 @@ Lengths follow the floorplan of the architecture: the array in the middle, its t
 | topp, topn | to the top switch | Metal3, between shields | 20 um | 8.96 fF |
 | lsbp, lsbn | to the top switch beside the pins | Metal3, alone | 10 um | 0.65 fF |
 | bp8 to bp0, bps, bn8 to bn0, bns | to the drivers, in the bus | Metal2, between two | 30 um | 13.9 fF |
+| hib, midb (bit_driver) | gate lines to the plate switches | Metal2, alone | 5 um | 0.37 fF |
+| plate (bit_driver) | across the four plate switches | Metal2, alone | 8 um | 0.59 fF |
+| enb (sample_switch) | enable line to the PMOS gate | Metal2, alone | 5 um | 0.37 fF |
 | the twelve MSB-segment buses | on to the sample switches | Metal2, between two | 10 um | 4.62 fF |
 | vinp, vinn | to the six sample switches of a side | Metal3, alone | 60 um | 3.91 fF |
 | vref, vcm | along the drivers | Metal3, alone | 150 um | 9.78 fF |

@@ -1,0 +1,17 @@
+# Trimmed offset with floating top nodes
+
+In a conversion the comparator decides on top nodes that float on the array's capacitance, while the trim search runs with them held at vcm through the top switches. comparator_trim therefore runs two decks on each sample.
+
+The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time, all at the comparator's inputs. Its own trim search and trimmed offset are printed as `offset_driven_mv`.
+
+The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input, through the gain from the plates to the top-node difference. That gain was 0.755 at slow_cold with nominal devices (the model's input gain is 0.768 without the comparator's load), so the same offset reads about 1.3 times larger than at the comparator's pins.
+
+Between steps the top-node difference settled to within 0.3 uV before the switches opened, at slow_cold with nominal devices (a copy of the floating deck with the difference printed at each sampling instant, 2026-12-26).
+
+## Mismatch draw
+
+ngspice draws the devices' mismatch one instance after the other, so a deck that instantiates other devices ahead of the comparator gets a different comparator from the same seed. In the first version the floating deck placed the array and top switches first, and its trim words differed from the driven deck's by up to 20 steps on the 20 slow_cold samples (sample 4: 25 against 45). The floating deck now instantiates the comparator, the trim arrays and their buffers first, in the driven deck's order, and sample 4 then found word 44 against 45. The model bench's block decks are separate runs as well, and draw the same comparator only where they keep this order.
+
+## Numerical stops
+
+With the new input pair and the wire loads, slow_cold sample 17 of the driven deck stopped with "timestep too small" on all three solver settings (at 8.87 us, 4.78 us and 4.37 us, `signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 3`, 2026-12-26). Copies of its deck completed with Sparse and 0.1 fF from every node to ground (`cshunt=1e-16`), with KLU and the same shunt, and with Sparse and a 1 ns step ceiling, all three with trim word 34 and a trimmed offset of 0.242 mV. Sparse with the shunt is now a fourth setting of the list.
