@@ -8,6 +8,24 @@ The floating deck holds the extracted array (cell sar_cdac) with the four top sw
 
 Between steps the top-node difference settled to within 0.3 uV before the switches opened, at slow_cold with nominal devices (a copy of the floating deck with the difference printed at each sampling instant, 2026-12-26).
 
+## Results
+
+20 mismatch samples at each corner, `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3`, 2026-12-26, schematic comparator and trim arrays with the extracted array. Offsets are magnitudes; the step, range and carry are at the comparator's inputs.
+
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| `offset_trimmed_mv`, floating, worst (limit 0.977 mV) | 0.305 mV (sample 18) | 0.414 mV (sample 12) | 0.539 mV (sample 8) |
+| `offset_driven_mv`, worst | 0.305 mV | 0.258 mV | 0.367 mV |
+| `offset_untrimmed_mv`, worst (stretch 7.81 mV) | 3.77 mV (sample 4) | 3.82 mV (sample 4) | 3.69 mV (sample 4) |
+| `trim_step_mv` | 0.335 to 0.337 mV | 0.275 to 0.278 mV | 0.395 to 0.399 mV |
+| `trim_range_mv` | 10.55 to 10.63 mV | 8.65 to 8.74 mV | 12.44 to 12.56 mV |
+| `carry_step_mv` | 0.289 to 0.352 mV | 0.242 to 0.320 mV | 0.320 to 0.414 mV |
+| Nominal devices: step, range, carry | 0.336, 10.59, 0.336 mV | 0.277, 8.73, 0.289 mV | 0.395, 12.44, 0.180 mV |
+| `energy_pj` | 0.326 to 0.353 pJ | 0.298 to 0.322 pJ | 0.523 to 0.559 pJ |
+| `decision_ns` | 51 to 59 ns | 116 to 131 ns | 28 to 32 ns |
+
+At slow_cold the two decks found the same word on 17 samples and words one apart on 3. The floating offset is about the driven offset divided by the gain of 0.755, plus 0.01 to 0.1 mV, and the sign-only search leaves it on the same side on every sample, so the worst floating offset is close to one input-referred step (0.37 mV at slow_cold, 0.52 mV at fast_hot).
+
 ## Mismatch draw
 
 ngspice draws the devices' mismatch one instance after the other, so a deck that instantiates other devices ahead of the comparator gets a different comparator from the same seed. In the first version the floating deck placed the array and top switches first, and its trim words differed from the driven deck's by up to 20 steps on the 20 slow_cold samples (sample 4: 25 against 45). The floating deck now instantiates the comparator, the trim arrays and their buffers first, in the driven deck's order, and sample 4 then found word 44 against 45. The model bench's block decks are separate runs as well, and draw the same comparator only where they keep this order.
