@@ -24,7 +24,7 @@ Between steps the top-node difference settled to within 0.3 uV before the switch
 | `energy_pj` | 0.326 to 0.353 pJ | 0.298 to 0.322 pJ | 0.523 to 0.559 pJ |
 | `decision_ns` | 51 to 59 ns | 116 to 131 ns | 28 to 32 ns |
 
-At slow_cold the two decks found the same word on 17 samples and words one apart on 3. The floating offset is about the driven offset divided by the gain of 0.755, plus 0.01 to 0.1 mV, and the sign-only search leaves it on the same side on every sample, so the worst floating offset is close to one input-referred step (0.37 mV at slow_cold, 0.52 mV at fast_hot).
+At slow_cold the two decks found the same word on 17 samples and words one apart on 3. Where the words agreed, the floating offset was the driven offset divided by the gain of 0.755 to within 0.03 mV, so with these top switches the floating nodes and the comparator's kickback on them move the offset by little more than the gain does. The sign-only search leaves the offset below zero on 18 of the 20 slow_cold samples, and the worst floating offset is close to one input-referred step (0.37 mV at slow_cold, 0.52 mV at fast_hot).
 
 ## Mismatch draw
 
