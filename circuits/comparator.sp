@@ -18,10 +18,11 @@ xmtgn2 tg1 ready vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 * preamp
 xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * long channel: limits the tail current, so the pair stays in weak inversion at fast_hot
-xmina ia inn cs vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmina ia inn cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 * w/l of 53: weak inversion at every corner. no wider, because the gate leakage that droops the
-* floating top nodes at fast_hot goes with the width. 1 mv vt sigma
-xminb ib inp cs vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* floating top nodes at fast_hot goes with the width, and no shorter, because the flicker noise of a
+* smaller gate bends the noise density that the model's noise estimate takes as white. 0.7 mv vt sigma
+xminb ib inp cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
