@@ -4,7 +4,7 @@ In a conversion the comparator decides on top nodes that float on the array's ca
 
 The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time, all at the comparator's inputs. Its own trim search and trimmed offset are printed as `offset_driven_mv`.
 
-The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input, through the gain from the plates to the top-node difference. That gain was 0.755 at slow_cold with nominal devices (the model's input gain is 0.768 without the comparator's load), so the same offset reads about 1.3 times larger than at the comparator's pins.
+The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input, through the gain from the plates to the top-node difference. That gain was 0.755 at slow_cold with nominal devices and a 16u/0.2u input pair (the model's input gain is 0.768 without the comparator's load), so the same offset reads about 1.3 times larger than at the comparator's pins.
 
 Between steps the top-node difference settled to within 0.3 uV before the switches opened, at slow_cold with nominal devices (a copy of the floating deck with the difference printed at each sampling instant, 2026-12-26).
 

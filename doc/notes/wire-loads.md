@@ -44,4 +44,4 @@ comparator_trim carries the top-node routes (22.4 fF on each input), the top_en 
 
 With the loads on ia and ib and a 16u/0.2u input pair (note "Droop of the floating top nodes"), the trim range at slow_cold was 8.52 mV and the step at fast_hot 0.384 mV, nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-25). Before, with the 32u/0.4u pair and no wire loads, they were 8.57 mV and 0.384 to 0.388 mV, so the pair's smaller drains roughly made up for the 14.7 fF of wiring.
 
-The architecture asks for a range of at least 9.2 mV at slow_cold (15 % over the 8 mV row) and a nominal step of at most 0.4 mV at fast_hot. The range is 31.5 steps, so the two together need the step to spread by at most 0.4 x 31.5 / 9.2 = 1.37 from slow_cold to fast_hot. The step follows n kT/q of the pair in weak inversion, and the temperatures alone spread it by 358 K / 253 K = 1.415 (1.417 to 1.425 measured). No size of the trim units meets both, so the step limit was kept and the range takes what is left. Every shunt capacitor was made 4.3 % smaller (bit 0's shunt 4.23 fF instead of 4.42 fF), which raises the step per unit with little change of the load. With the 16u/0.3u pair the nominal step at fast_hot is 0.395 mV and the range at slow_cold 8.73 mV, a margin of 9 % over the row, not 15 % (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26). Over 20 samples at slow_cold the range was 8.65 to 8.74 mV (`--samples 20 -j 3`, 2026-12-26).
+The architecture asks for a range of at least 9.2 mV at slow_cold (15 % over the 8 mV row) and a nominal step of at most 0.4 mV at fast_hot. The range is 31.5 steps, so the two together need the step to spread by at most 0.4 x 31.5 / 9.2 = 1.37 from slow_cold to fast_hot. The step follows n kT/q of the pair in weak inversion, and the temperatures alone spread it by 358 K / 253 K = 1.415 (1.41 to 1.43 measured with input pairs of w/l 53 and 80). No size of the trim units meets both, so the step limit was kept and the range takes what is left. Every shunt capacitor was made smaller, which raises the step per unit with little change of the load. With the final 24u/0.45u pair, whose larger drains load ia and ib more, the shunt of bit 0 is 3.99 fF instead of 4.42 fF. The nominal step at fast_hot is then 0.392 mV and the range at slow_cold 8.75 mV, a margin of 9 % over the row, not 15 % (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26).
