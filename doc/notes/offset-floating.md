@@ -10,21 +10,21 @@ Between steps the top-node difference settled to within 0.3 uV before the switch
 
 ## Results
 
-20 mismatch samples at each corner, `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3`, 2026-12-26, schematic comparator and trim arrays with the extracted array. Offsets are magnitudes; the step, range and carry are at the comparator's inputs.
+20 mismatch samples at each corner, `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3`, 2026-12-26, with the 24u/0.45u input pair, schematic comparator and trim arrays and the extracted array. Offsets are magnitudes; the step, range and carry are at the comparator's inputs.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| `offset_trimmed_mv`, floating, worst (limit 0.977 mV) | 0.305 mV (sample 18) | 0.414 mV (sample 12) | 0.539 mV (sample 8) |
-| `offset_driven_mv`, worst | 0.305 mV | 0.258 mV | 0.367 mV |
-| `offset_untrimmed_mv`, worst (stretch 7.81 mV) | 3.77 mV (sample 4) | 3.82 mV (sample 4) | 3.69 mV (sample 4) |
-| `trim_step_mv` | 0.335 to 0.337 mV | 0.275 to 0.278 mV | 0.395 to 0.399 mV |
-| `trim_range_mv` | 10.55 to 10.63 mV | 8.65 to 8.74 mV | 12.44 to 12.56 mV |
-| `carry_step_mv` | 0.289 to 0.352 mV | 0.242 to 0.320 mV | 0.320 to 0.414 mV |
-| Nominal devices: step, range, carry | 0.336, 10.59, 0.336 mV | 0.277, 8.73, 0.289 mV | 0.395, 12.44, 0.180 mV |
-| `energy_pj` | 0.326 to 0.353 pJ | 0.298 to 0.322 pJ | 0.523 to 0.559 pJ |
-| `decision_ns` | 51 to 59 ns | 116 to 131 ns | 28 to 32 ns |
+| `offset_trimmed_mv`, floating, worst (limit 0.977 mV) | 0.570 mV (sample 1) | 0.445 mV (sample 15) | 0.602 mV (sample 1) |
+| `offset_driven_mv`, worst | 0.289 mV | 0.258 mV | 0.367 mV |
+| `offset_untrimmed_mv`, worst (stretch 7.81 mV) | 2.53 mV (sample 4) | 2.57 mV (sample 4) | 2.44 mV (sample 4) |
+| `trim_step_mv` | 0.333 to 0.336 mV | 0.277 to 0.278 mV | 0.391 to 0.395 mV |
+| `trim_range_mv` | 10.50 to 10.59 mV | 8.74 to 8.77 mV | 12.33 to 12.44 mV |
+| `carry_step_mv` | 0.273 to 0.367 mV | 0.242 to 0.320 mV | 0.273 to 0.414 mV |
+| Nominal devices: step, range, carry | 0.336, 10.59, 0.336 mV | 0.278, 8.75, 0.289 mV | 0.392, 12.34, 0.180 mV |
+| `energy_pj` | 0.333 to 0.359 pJ | 0.304 to 0.328 pJ | 0.531 to 0.567 pJ |
+| `decision_ns` | 53 to 60 ns | 116 to 130 ns | 29 to 34 ns |
 
-At slow_cold the two decks found the same word on 17 samples and words one apart on 3. Where the words agreed, the floating offset was the driven offset divided by the gain of 0.755 to within 0.03 mV, so with these top switches the floating nodes and the comparator's kickback on them move the offset by little more than the gain does. The sign-only search leaves the offset below zero on 18 of the 20 slow_cold samples, and the worst floating offset is close to one input-referred step (0.37 mV at slow_cold, 0.52 mV at fast_hot).
+The two decks found the same word on 13 of the 20 samples at slow_cold and 16 at fast_hot, and words one apart on the others. Where the words agreed, the floating offset was the driven offset divided by the gain of 0.755 to within 0.03 mV at slow_cold and 0.11 mV at fast_hot, so with these top switches the floating nodes and the comparator's kickback on them move the offset by little more than the gain does. The sign-only search leaves the offset below zero on 17 of 20 samples at both corners, and the worst floating offset is about one input-referred step or a little more (a step is 0.37 mV at slow_cold and 0.52 mV at fast_hot there).
 
 ## Mismatch draw
 
