@@ -1,6 +1,6 @@
 # Droop of the floating top nodes
 
-The top nodes float from the sampling instant to the last decision, and at fast_hot the comparator's input pair leaks enough to shrink their difference by about 0.18 mV a cycle at 0.67 V apart. The loss is largest at mid-scale, where the nodes stay far apart longest, and it narrowed the codes at 511 and 512 in every part. The input pair is now 24u/0.45u with six fingers instead of 32u/0.4u with eight, at a w/l of 53 instead of 80, which still keeps it in weak inversion. The droop fell to about 0.8 of its old value, not to the quarter that was aimed for.
+The top nodes float from the sampling instant to the last decision, and at fast_hot the comparator's input pair leaks enough to shrink their difference by about 0.18 mV a cycle at 0.67 V apart. The loss is largest at mid-scale, where the nodes stay far apart longest, and it narrowed the codes at 511 and 512 in every part. The input pair is now 24u/0.45u with six fingers instead of 32u/0.4u with eight, at a w/l of 53 instead of 80, which still keeps it in weak inversion. The droop fell to about 0.8 of its old value (141 to 151 uV against 176 to 186 uV on five samples), not to the quarter that was aimed for.
 
 ## Before and after
 
@@ -8,11 +8,11 @@ Model bench at fast_hot on samples 1 to 5 of CI's draw, `signoff sim signoff/sha
 
 | Figure, 5 samples | 32u/0.4u pair | 16u/0.3u pair (not kept) | 24u/0.45u pair |
 | --- | --- | --- | --- |
-| Droop in one cycle | 175.5 to 185.6 uV | 106.9 to 119.1 uV | FINAL_DROOP |
-| Worst DNL | 0.570 LSB | 0.445 LSB | FINAL_DNL |
-| Worst INL | 0.615 LSB | 0.525 LSB | FINAL_INL |
-| Worst SNDR | 58.49 dB | 58.73 dB | FINAL_SNDR |
-| Comparator noise, an estimate from .noise | 0.126 to 0.130 mV | 0.131 to 0.134 mV | FINAL_NOISE |
+| Droop in one cycle | 175.5 to 185.6 uV | 106.9 to 119.1 uV | 140.6 to 151.4 uV |
+| Worst DNL | 0.570 LSB | 0.445 LSB | 0.528 LSB |
+| Worst INL | 0.615 LSB | 0.525 LSB | 0.566 LSB |
+| Worst SNDR | 58.49 dB | 58.73 dB | 58.63 dB |
+| Comparator noise, an estimate from .noise | 0.126 to 0.130 mV | 0.131 to 0.134 mV | 0.126 to 0.129 mV |
 
 ## Cause
 
