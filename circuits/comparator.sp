@@ -79,7 +79,7 @@ xmsn4 outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 
 * wire loads
 * metal2 of minimum width: 73 af/um alone, 268 af/um beside one neighbour at minimum space
-* integration nodes along the 55 um trim capacitors, beside the trim array's plates
+* integration nodes, 55 um along the trim array beside its plates
 cwia ia vss 14.7f
 cwib ib vss 14.7f
 * latch nodes, 10 um each, cross-coupled pair side by side
