@@ -1,7 +1,11 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-PDK_ROOT ?= /opt/pdk
+# the kit comes from the environment; only clean runs without it
+ifeq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+else ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
@@ -14,6 +18,8 @@ synth: build/synth/sar_ctrl.sp
 
 build/synth/sar_ctrl.v: rtl/sar_ctrl.sv tools/synth.ys
 	mkdir -p build/synth
+	ln -sfn $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell_typ.lib
+	test -f build/synth/stdcell_typ.lib || { echo "no typical Liberty file under $(CELLS)/lib"; exit 1; }
 	yosys -q -l build/synth/yosys.log tools/synth.ys
 
 # yosys writes the json beside the verilog
@@ -84,8 +90,8 @@ clean:
 	rm -rf build
 
 # the main job: the whole converter at the typical corner, reset, calibration and eight DC conversions,
-# with the controller deck for power beside it
-adc-dc: synth cosim layout
+# with the controller deck for power and the model beside it
+adc-dc: synth cosim model layout
 	signoff sim signoff/shale_split.toml adc_dc --corner tt
 
 # the two power decks against the whole circuit over five calibration cycles; signoff reports the

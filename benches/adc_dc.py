@@ -2,7 +2,6 @@
 """Whole-circuit DC bench of shale-split: reset, calibration and eight DC conversions."""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -57,22 +56,41 @@ RAMP = 200e-9
 # so that the comparator's kickback is not in it
 RESIDUE_LEAD = 10e-9
 
-# code centres; the outer pair, codes 31 and 992 at 0.9385 V, drives the lsb node hardest
-POINTS = [(-481 + 0.5) * LSB, (-336 + 0.5) * LSB, (-128 + 0.5) * LSB, (-3 + 0.5) * LSB,
-          (2 + 0.5) * LSB, (150 + 0.5) * LSB, (400 + 0.5) * LSB, (480 + 0.5) * LSB]
-
-# The eight points run in two decks side by side, each with its own reset and calibration, so that
-# no deck simulates more than 192.5 us (note "Simulation time of the whole circuit" in doc/notes).
-# Each deck holds one point of the full-scale pair.
-HALVES = {"a": POINTS[0::2], "b": POINTS[1::2]}
+# Code centres, in the order converted. The full-scale pair (codes 31 and 992, 0.9385 V) follows
+# one another, so that any memory of the top nodes across a full-scale step shows in the second's
+# residues, and the outer pair drives the lsb node hardest.
+POINTS = [(-128 + 0.5) * LSB, (150 + 0.5) * LSB, (-336 + 0.5) * LSB, (400 + 0.5) * LSB,
+          (-481 + 0.5) * LSB, (480 + 0.5) * LSB, (-3 + 0.5) * LSB, (2 + 0.5) * LSB]
 
 # inputs change in the middle of the conversion before the one that samples them
 CHANGE_ORIGIN = 92.5e-6
 SLOT = 12 * PERIOD
+DECISIONS = 10
 
 STDCELLS = "{}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES = ["clk", "rst_n", "done", "cal_done", *(f"code{bit}" for bit in range(9, -1, -1)),
           "xadc.top_en", "xadc.topp", "xadc.topn", "xadc.lsbp", "xadc.lsbn"]
+
+
+def build_products(root=None):
+    """Every file that the bench reads from the build, with the make target that writes it."""
+    root = root or ROOT
+    return [(root / "build/synth/sar_ctrl.sp", "make synth"), (root / "build/cosim/sar_ctrl.vvp", "make cosim"),
+            (root / "build/layout/sar_cdac.gds", "make layout"), (root / "build/model/model_record", "make model")]
+
+
+def check_build(root=None):
+    """None, or what is missing or stale, before any deck starts."""
+    root = root or ROOT
+    missing = [f"{path.relative_to(root)} is missing; run {target}" for path, target in build_products(root)
+               if not path.is_file()]
+    if missing:
+        return "adc_dc: " + "; ".join(missing)
+    try:
+        model.simulator()
+    except model.ModelError as error:
+        return f"adc_dc: {error}"
+    return None
 
 
 def environment(name):
@@ -214,29 +232,20 @@ def stopped_numerically(folder, name):
     return "timestep too small" in (folder / f"{name}.log").read_text(errors="replace").lower()
 
 
-def convert(controller, folder, vdd, vref, vcm, half):
-    """Runs one conversions deck with each solver setting in turn until one is not stopped numerically."""
-    points = HALVES[half]
+def convert(controller, folder, vdd, vref, vcm):
+    """Runs the conversions deck with each solver setting in turn until one is not stopped numerically."""
     for place, (setting, options) in enumerate(SOLVER_SETTINGS, 1):
-        name = f"conversions_{half}_{setting}"
-        text = deck(controller, stop_time(points), folder / f"conversions_{half}.dat", vdd, vref, vcm, solver=options,
-                    points=points)
+        name = f"conversions_{setting}"
+        text = deck(controller, stop_time(POINTS), folder / "conversions.dat", vdd, vref, vcm, solver=options)
         failure = finish(start(name, text, folder), folder)
         if failure and stopped_numerically(folder, name):
             print(f"adc_dc: setting {setting} stopped with timestep too small, see {folder / name}.log", file=sys.stderr)
             continue
         if not failure:
-            print(f"adc_dc: conversions {half} from setting {setting}", file=sys.stderr)
-            print(f"solver_setting_{half} = {place}")
+            print(f"adc_dc: conversions from setting {setting}", file=sys.stderr)
+            print(f"solver_setting = {place}")
         return failure
-    return f"adc_dc: every solver setting stopped the conversions {half} with timestep too small"
-
-
-def convert_all(controller, folder, vdd, vref, vcm):
-    """Runs the decks of both halves side by side; the first failure, or None."""
-    with ThreadPoolExecutor(len(HALVES)) as pool:
-        failures = list(pool.map(lambda half: convert(controller, folder, vdd, vref, vcm, half), HALVES))
-    return next((failure for failure in failures if failure), None)
+    return "adc_dc: every solver setting stopped the conversions with timestep too small"
 
 
 def load(path):
@@ -257,15 +266,15 @@ def main():
     parser.add_argument("--slice", type=float, default=0.0, help="only time a transient of this many seconds")
     arguments = parser.parse_args()
 
+    failure = check_build()
+    if failure:
+        sys.exit(failure)
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
     vcm = float(environment("SIGNOFF_VCM"))
     transistor = str(ROOT / "build/synth/sar_ctrl.sp")
     cosim = str(ROOT / "benches/sar_ctrl_cosim.sp")
-    for needed in (transistor, cosim, ROOT / "build/cosim/sar_ctrl.vvp"):
-        if not Path(needed).is_file():
-            sys.exit(f"adc_dc: {needed} is missing; run make first")
 
     # the cosim model names its program relative to the run folder
     link = folder / "sar_ctrl.vvp"
@@ -296,40 +305,52 @@ def main():
         print(f"split_difference_pct = {(parts + logic - whole) / whole * 100:.3f}")
         return
 
-    # at tt the controller deck runs beside the conversions; it is the longer of the two and starts first
+    # Beside the conversions deck one more ngspice runs at a time: at tt the controller deck for power
+    # and then the model's block runs, elsewhere the block runs alone.
     power = arguments.power == "yes" and environment("SIGNOFF_CORNER") == "tt"
-    if power:
-        # the controller deck converts the first two points of half a, whose analog power it completes
-        inputs = [input_at(moment, HALVES["a"]) for moment in adc_power.sampling_instants(adc_power.CONVERSIONS)]
+    inputs = [input_at(moment) for moment in adc_power.sampling_instants(adc_power.CONVERSIONS)]
+
+    def beside():
+        power_failure = None
+        if power:
+            # the controller deck converts the first two points, whose analog power it completes
+            try:
+                text = adc_power.controller_deck(environment("SIGNOFF_HEADER"),
+                                                 STDCELLS.format(environment("PDK_ROOT")), transistor,
+                                                 folder / "controller.dat", vdd, inputs)
+                power_failure = finish(start("controller", text, folder), folder)
+            except MeasureError as error:
+                power_failure = f"adc_dc: {error}"
         try:
-            text = adc_power.controller_deck(environment("SIGNOFF_HEADER"), STDCELLS.format(environment("PDK_ROOT")),
-                                             transistor, folder / "controller.dat", vdd, inputs)
-        except MeasureError as error:
-            sys.exit(f"adc_dc: {error}")
-        power_run = start("controller", text, folder)
-    # the model's block runs go beside the conversions decks
-    blocks = ThreadPoolExecutor(1)
-    block_run = blocks.submit(model_blocks.parameters, folder / "model", environment("SIGNOFF_HEADER"),
-                              environment("SIGNOFF_NETLIST"), vdd, float(environment("SIGNOFF_TEMP")), vref, vcm)
+            blocks = model_blocks.parameters(folder / "model", environment("SIGNOFF_HEADER"),
+                                             environment("SIGNOFF_NETLIST"), vdd, float(environment("SIGNOFF_TEMP")),
+                                             vref, vcm)
+        except model_blocks.BlockError as error:
+            return power_failure, f"adc_dc: model: {error}"
+        return power_failure, blocks
+
+    side = ThreadPoolExecutor(1)
+    side_run = side.submit(beside)
     controller = transistor if arguments.controller == "transistor" else cosim
-    failure = convert_all(controller, folder, vdd, vref, vcm)
+    failure = convert(controller, folder, vdd, vref, vcm)
     if not failure:
         codes = measure_conversions(folder, vdd)
         failure = codes if isinstance(codes, str) else None
-    try:
-        parameters, _ = block_run.result()
-        if not failure:
-            compare_with_model(folder, parameters, codes)
-    except (model_blocks.BlockError, model.ModelError, MeasureError, OSError) as error:
-        failure = failure or f"adc_dc: model: {error}"
-    blocks.shutdown()
+    power_failure, blocks = side_run.result()
+    side.shutdown()
+    if isinstance(blocks, str):
+        failure = failure or blocks
+    elif not failure:
+        try:
+            compare_with_model(folder, blocks[0], codes)
+        except (model_blocks.BlockError, model.ModelError, MeasureError, OSError) as error:
+            failure = f"adc_dc: model: {error}"
 
-    # the power deck is waited for and measured even when the conversions failed
+    # the power deck is measured even when the conversions failed
     if power:
-        power_failure = finish(power_run, folder)
         if not power_failure:
             try:
-                analog, logic = adc_power.power(load(folder / "conversions_a.dat"), load(folder / "controller.dat"),
+                analog, logic = adc_power.power(load(folder / "conversions.dat"), load(folder / "controller.dat"),
                                                 vdd, vref, vcm, inputs, transistor)
                 print(f"adc_dc: analog blocks and buffers {analog * 1e6:.4f} uW, controller cells {logic * 1e6:.4f} uW",
                       file=sys.stderr)
@@ -341,21 +362,27 @@ def main():
         sys.exit(failure)
 
 
-def half_figures(waves, vdd, points):
-    """(input, code, top-node difference before the last decision) of each clean conversion, calibration
-    cycles, and the settled node ranges of one deck."""
+def decision_residues(waves, sample):
+    """topn - topp RESIDUE_LEAD before the comparator clock of each decision, the first one cycle after sampling."""
+    difference = waves["v(xadc.topn)"] - waves["v(xadc.topp)"]
+    moments = [sample + step * PERIOD - RESIDUE_LEAD for step in range(1, DECISIONS + 1)]
+    return numpy.interp(moments, waves["time"], difference)
+
+
+def deck_figures(waves, vdd, points=POINTS):
+    """(input, code, top-node differences before each decision) of each clean conversion, calibration
+    cycles, and the settled node ranges of the deck."""
     codes = []
     changes = change_times(points)
     for sample, code in conversions(waves, vdd):
         # a conversion whose tracking window holds an input step is not one of the deck's points
         if any(sample - 3 * PERIOD < change <= sample for change in changes):
             continue
-        moment = sample + 10 * PERIOD - RESIDUE_LEAD
-        difference = numpy.interp(moment, waves["time"], waves["v(xadc.topn)"] - waves["v(xadc.topp)"])
-        codes.append((input_at(sample, points), code, difference))
-    seen = {vid for vid, _, _ in codes}
-    if len(seen) != len(points):
-        raise MeasureError(f"{len(seen)} of {len(points)} inputs converted cleanly; the schedule misses the controller's timing")
+        codes.append((input_at(sample, points), code, decision_residues(waves, sample)))
+    seen = [vid for vid, _, _ in codes]
+    if sorted(set(seen)) != sorted(points) or len(seen) != len(points):
+        raise MeasureError(f"{len(set(seen))} of {len(points)} inputs converted cleanly, {len(seen)} conversions; "
+                           "the schedule misses the controller's timing")
     settled = waves["time"] > crossings(waves["time"], waves["v(cal_done)"], vdd / 2, rising=True)[0]
     ranges = {node: (waves[f"v(xadc.{node})"][settled].min(), waves[f"v(xadc.{node})"][settled].max())
               for node in ("topp", "topn", "lsbp", "lsbn")}
@@ -363,50 +390,63 @@ def half_figures(waves, vdd, points):
 
 
 def measure_conversions(folder, vdd):
-    """Prints the conversion figures of both decks and returns (input, code, top-node difference) of each
-    point, or a failure message."""
+    """Prints the conversion figures and returns (input, code, top-node differences) of each point, or a
+    failure message."""
     try:
-        codes, cycles, ranges = [], [], []
-        for half, points in HALVES.items():
-            found, counted, spans = half_figures(load(folder / f"conversions_{half}.dat"), vdd, points)
-            print(f"adc_dc: conversions {half} calibrated in {counted} cycles", file=sys.stderr)
-            codes += found
-            cycles.append(counted)
-            ranges.append(spans)
+        codes, cycles, ranges = deck_figures(load(folder / "conversions.dat"), vdd)
         for vid, code, _ in codes:
             print(f"adc_dc: vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
         vid, code, error = worst_point([(vid, code) for vid, code, _ in codes])
         print(f"adc_dc: worst point vid {vid:+.6f} V code {code} ideal {ideal_code(vid)}", file=sys.stderr)
         print(f"code_error_lsb = {error}")
         print(f"worst_input_v = {vid:.6f}")
-        print(f"cal_cycles = {max(cycles)}")
+        print(f"cal_cycles = {cycles}")
         for node in ("topp", "topn", "lsbp", "lsbn"):
-            print(f"{node}_min_v = {min(spans[node][0] for spans in ranges):.4f}")
-            print(f"{node}_max_v = {max(spans[node][1] for spans in ranges):.4f}")
+            print(f"{node}_min_v = {ranges[node][0]:.4f}")
+            print(f"{node}_max_v = {ranges[node][1]:.4f}")
     except MeasureError as error:
         return f"adc_dc: {error}"
     return codes
 
 
-def agreement(codes, model_codes, model_residues, input_gain):
-    """Largest code difference, and largest residue difference in LSB, between the transistors and the model.
+def compared_decisions(code, other):
+    """Decisions whose residues are compared: up to and including the first where the two codes differ."""
+    for step in range(DECISIONS):
+        bit = DECISIONS - 1 - step
+        if (int(code) >> bit) & 1 != (int(other) >> bit) & 1:
+            return step + 1
+    return DECISIONS
 
-    codes holds (input, code, top-node difference before the last decision) of the transistors; their
-    difference is referred to the input through the array's input gain, as the model's residues are."""
-    if not codes or len(model_codes) != len(codes) or len(model_residues) != len(codes):
-        raise MeasureError(f"{len(codes)} transistor points against {len(model_codes)} model codes "
-                           f"and {len(model_residues)} model residues")
+
+def agreement(codes, model_codes, noiseless_codes, model_residues, input_gain):
+    """Largest code difference (model with noise), and largest residue difference in LSB before any decision
+    up to and including the first where the noise-free model decides otherwise than the transistors.
+
+    codes holds (input, code, top-node differences before each decision) of the transistors; their
+    differences are referred to the input through the array's input gain, as the model's residues are."""
+    count = len(codes)
+    if not count or len(model_codes) != count or len(noiseless_codes) != count or len(model_residues) != count:
+        raise MeasureError(f"{count} transistor points against {len(model_codes)} model codes, "
+                           f"{len(noiseless_codes)} noise-free codes and {len(model_residues)} model residue rows")
     if not input_gain > 0:
         raise MeasureError(f"input gain {input_gain} is not positive")
     worst_code, worst_residue = 0, 0.0
-    for (vid, code, difference), model_code, residue in zip(codes, model_codes, model_residues):
-        transistor_residue = difference / input_gain
-        if not (math.isfinite(transistor_residue) and math.isfinite(residue)):
+    for (vid, code, differences), model_code, noiseless, residues in zip(codes, model_codes, noiseless_codes,
+                                                                          model_residues):
+        transistor = numpy.asarray(differences, float) / input_gain
+        residues = numpy.asarray(residues, float)
+        if transistor.shape != (DECISIONS,) or residues.shape != (DECISIONS,):
+            raise MeasureError(f"residues at {vid:+.6f} V do not hold one value a decision")
+        if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(residues))):
             raise MeasureError(f"a residue at {vid:+.6f} V is not a number")
-        print(f"adc_dc: vid {vid:+.6f} V code {code} model {model_code}, residue {transistor_residue * 1e3:+.4f} mV "
-              f"model {residue * 1e3:+.4f} mV", file=sys.stderr)
+        steps = compared_decisions(code, noiseless)
+        gaps = numpy.abs(residues[:steps] - transistor[:steps]) / LSB
+        step = int(numpy.argmax(gaps))
+        print(f"adc_dc: vid {vid:+.6f} V code {code} model {model_code} noise-free {noiseless}, {steps} decisions "
+              f"compared, largest residue difference {gaps[step]:.4f} LSB before decision {step + 1} "
+              f"({transistor[step] * 1e3:+.4f} mV against {residues[step] * 1e3:+.4f} mV)", file=sys.stderr)
         worst_code = max(worst_code, abs(int(model_code) - int(code)))
-        worst_residue = max(worst_residue, abs(residue - transistor_residue) / LSB)
+        worst_residue = max(worst_residue, float(gaps[step]))
     return worst_code, worst_residue
 
 
@@ -418,8 +458,9 @@ def compare_with_model(folder, parameters, codes):
     model_blocks.write_parameters(path, parameters)
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     noisy = model.convert(directory, "points", points, path, seed)
-    _, residues = model.convert(directory, "points_noiseless", points, path, seed, noiseless=True, residues=True)
-    worst_code, worst_residue = agreement(codes, noisy, residues, parameters["input_gain"])
+    noiseless, residues = model.convert(directory, "points_noiseless", points, path, seed, noiseless=True,
+                                        residues=True)
+    worst_code, worst_residue = agreement(codes, noisy, noiseless, residues, parameters["input_gain"])
     print(f"model_agreement_lsb = {worst_code}")
     print(f"residue_difference_lsb = {worst_residue:.4f}")
 

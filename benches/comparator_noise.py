@@ -34,6 +34,7 @@ DECADE = 10
 POINTS_PER_DECADE = 10
 FLATNESS = 0.10
 TRANSRESISTANCE = 1e6
+FIRE_HOLD = "vholdfire"
 
 
 class BenchError(Exception):
@@ -179,20 +180,24 @@ def integration_band(integration):
 
 
 def noise_deck(header, netlist, vdd, bias):
-    # nodesets start the operating point in the integrating state: latch precharged, detector
-    # armed, tail on. Without them the held point settled with the detector fired and the latch
-    # balanced at mid-rail.
+    # With the clock held high and ia, ib held below the detector's threshold, the detector's armed
+    # node has two stable states, and on some mismatch samples the operating point took the fired
+    # one, in which the latch resolves and its ready signal turns the tail off. fire is therefore
+    # held low by a source on the comparator's own node, as it is all through integration, so the
+    # latch stays precharged and the tail on whatever the sample.
     lines = ["comparator_noise: white input-referred density of the comparator at its mid-integration bias"]
     lines += include_lines(header, netlist)
     lines += circuit_lines("vclock clocksource 0 dc {vdd}")
     lines += drive_lines() + readout_lines(bias["held_a"], bias["held_b"])
     lines += [
-        "* integrating state",
-        ".nodeset v(xcomp.armed)={vdd} v(xcomp.trip)=0 v(xcomp.fire)=0 v(xcomp.lp)={vdd} v(xcomp.ln)={vdd}",
+        "* integrating state: detector held before it fires",
+        f"{FIRE_HOLD} xcomp.fire 0 dc 0",
+        ".nodeset v(xcomp.armed)={vdd} v(xcomp.trip)=0 v(xcomp.lp)={vdd} v(xcomp.ln)={vdd}",
         ".nodeset v(xcomp.setp)=0 v(xcomp.setn)=0 v(xcomp.ready)={vdd} v(xcomp.tailg)=0",
         "",
     ]
-    probes = [("tailgate", "v(xcomp.tailg)"), ("fire", "v(xcomp.fire)")]
+    probes = [("tailgate", "v(xcomp.tailg)"), ("fire", "v(xcomp.fire)"), ("latchp", "v(xcomp.lp)"),
+              ("latchn", "v(xcomp.ln)")]
     return "\n".join(lines + noise_control(integration_band(bias["integration"]), *probes))
 
 
@@ -296,10 +301,14 @@ def noise_per_decision(density, integration):
 
 
 def check_held_point(bias, results, vdd):
-    # The latch may settle released at this point (the sense devices see ia and ib held at their
-    # mid-integration level for ever), which leaves the held currents alone as long as the tail stays on.
-    # fire is printed for the log, and the tail and the currents are what is checked.
-    current_a, current_b, tail_gate = need(results, "holda", "holdb", "tailgate")
+    """The held point must be the integrating one: detector not fired, latch precharged, tail on, and the
+    held currents those of the transient at mid-integration."""
+    current_a, current_b, tail_gate, fire, latch_p, latch_n = need(
+        results, "holda", "holdb", "tailgate", "fire", "latchp", "latchn")
+    if fire > vdd / 2:
+        raise BenchError(f"fire at {fire:.3g} V at the held point: the detector is not held")
+    if min(latch_p, latch_n) < vdd / 2:
+        raise BenchError(f"latch nodes at {latch_p:.3g} V and {latch_n:.3g} V at the held point: the latch is released")
     if tail_gate > vdd / 2:
         raise BenchError(f"tail gate at {tail_gate:.3g} V at the held point: the tail is off")
     current = current_a + current_b

@@ -24,6 +24,7 @@ HITS_PER_CODE = 72
 SINE_RECORD = 4096
 RATE = 50e3
 SINE_TARGET = 1e3
+DECISIONS = 10
 
 
 class ModelError(Exception):
@@ -48,7 +49,8 @@ def simulator():
 
 
 def convert(directory, name, inputs, parameters, seed, noiseless=False, residues=False):
-    """Codes of the model for one record of differential inputs (and the residues before the last decision)."""
+    """Codes of the model for one record of differential inputs (and the residues before each decision, a row
+    of ten for each input)."""
     input_path = directory / f"{name}_inputs.txt"
     code_path = directory / f"{name}_codes.txt"
     residue_path = directory / f"{name}_residues.txt"
@@ -72,9 +74,12 @@ def convert(directory, name, inputs, parameters, seed, noiseless=False, residues
         raise ModelError(f"{name}: {len(codes)} codes for {len(inputs)} inputs")
     if not residues:
         return codes
-    found = numpy.loadtxt(residue_path, ndmin=1)
-    if found.size != len(inputs) or not numpy.all(numpy.isfinite(found)):
-        raise ModelError(f"{name}: {found.size} residues for {len(inputs)} inputs")
+    try:
+        found = numpy.loadtxt(residue_path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{name}: unreadable residues: {error}") from None
+    if found.shape != (len(inputs), DECISIONS) or not numpy.all(numpy.isfinite(found)):
+        raise ModelError(f"{name}: residues of shape {found.shape} for {len(inputs)} inputs of {DECISIONS} decisions")
     return codes, found
 
 
@@ -128,7 +133,7 @@ def main():
     print(f"model_trim_word = {search['trim_word']:.0f}")
     print(f"model_offset_trimmed_mv = {search['offset_trimmed_mv']:.4f}")
     print(f"comparator_noise_mv = {values['comparator_noise'] * 1e3:.4f}")
-    for name in ("offset_untrimmed_mv", "trim_closure_mv", "weight_error_lsb", "weight_error_diff_lsb",
+    for name in ("offset_untrimmed_mv", "weight_error_lsb", "weight_error_diff_lsb",
                  "integration_ns", "density_nv", "pair_current_ua", "droop_loss_uv"):
         print(f"{name} = {figures[name]:.5g}")
     print(f"offset_setting = {figures['offset_setting']}")

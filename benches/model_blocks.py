@@ -3,7 +3,6 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,26 +12,83 @@ import comparator_noise  # noqa: E402
 import comparator_trim  # noqa: E402
 import sar_cdac_weights  # noqa: E402
 
-FREQUENCY = sar_cdac_weights.FREQUENCY
 MSB_PLATES = ["8", "7", "6", "5", "4", "s"]
 TRIM_BITS = 6
+
+# The floating nodes need a dc path for the operating point. The comparator's input pair leaks
+# through its gates, so the top nodes get 100 MOhm, which that leakage moves by a few mV, and the
+# ac runs go to 1 MHz, where both paths change a gain by less than 1e-5.
+FREQUENCY = 1e6
+TOP_PATH = 1e8
+LSB_PATH = 1e9
 
 
 class BlockError(Exception):
     pass
 
 
-# array
+# array, loaded as in the converter
 
-def capacitance_deck(header, netlist, vdd):
-    """The weight deck's circuit with a 1 A ac current into each top node in turn: C = -1 / (w Im V)."""
-    circuit = sar_cdac_weights.deck_text(header, netlist, vdd).split("\n.control")[0]
-    return f"""{circuit}
+def loaded_circuit(header, netlist, vdd, vcm):
+    """The array with its four top switches, and the comparator with both trim arrays at word 31 on the
+    top nodes, as the converter holds them. Plates, top-switch enable and comparator clock are left to
+    the deck."""
+    return f""".include "{header}"
+.include "{netlist}"
+.include "{comparator_trim.STDCELLS}"
+
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+
+xdac topp topn lsbp lsbn bp8 bp7 bp6 bp5 bp4 bps bp3 bp2 bp1 bp0
++ bn8 bn7 bn6 bn5 bn4 bns bn3 bn2 bn1 bn0 vcm 0 sar_cdac
+xswtp topp vcm enable vdd 0 top_switch
+xswtn topn vcm enable vdd 0 top_switch
+xswlp lsbp vcm enable vdd 0 top_switch
+xswln lsbn vcm enable vdd 0 top_switch
+
+* comparator: inp on the n side, as in the converter
+xclock clk clockin vdd 0 sg13g2_buf_2
+xcomp topn topp clk outp outn ia ib vdd 0 comparator
+xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array
+xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array
+xloadp loadp outp vdd 0 sg13g2_inv_1
+xloadn loadn outn vdd 0 sg13g2_inv_1
+"""
+
+
+def array_deck(header, netlist, vdd, vcm):
+    """Gain from each bus to both top nodes, then a 1 A ac current into each top node in turn:
+    C = -1 / (w Im V). The comparator is in reset, as it is while the plates move."""
+    buses = sar_cdac_weights.BUSES
+    sources = "\n".join(f"v{bus} {bus} vcm dc 0 ac 0" for bus in buses)
+    return f"""model blocks: sar_cdac weights and top-node capacitance with the comparator and trim arrays loading it
+{loaded_circuit(header, netlist, vdd, vcm)}
+venable enable 0 0
+vclock clockin 0 0
+.nodeset v(outp)=0 v(outn)={vdd}
+
+* dc paths of the floating nodes
+rdctp topp vcm {TOP_PATH:g}
+rdctn topn vcm {TOP_PATH:g}
+rdclp lsbp vcm {LSB_PATH:g}
+rdcln lsbn vcm {LSB_PATH:g}
+
+* bottom-plate buses, held at vcm but one
+{sources}
 itopp vcm topp dc 0 ac 0
 itopn vcm topn dc 0 ac 0
 
 .control
 set num_threads=1
+foreach bus {" ".join(buses)}
+  alter v$bus acmag=1
+  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+  let gp = real(v(topp))
+  let gn = real(v(topn))
+  echo "WEIGHT $bus $&gp $&gn"
+  alter v$bus acmag=0
+end
 foreach node topp topn
   alter i$node acmag=1
   ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
@@ -77,16 +133,22 @@ def input_gain(gains):
     return total
 
 
-def array(directory, header, netlist, vdd):
-    """Weights of every plate at both top nodes, on the array that $SIGNOFF_NETLIST holds, and the top-node capacitances."""
+def differential_gain(gains):
+    """Change of topn - topp for every p plate lowered and every n plate raised by 1 V."""
+    total = 0.0
+    for bus, (to_p, to_n) in gains.items():
+        total += to_p - to_n if bus.startswith("bp") else to_n - to_p
+    return total
+
+
+def array(directory, header, netlist, vdd, vcm):
+    """Weights of every plate at both top nodes and the top-node capacitances, on the array that
+    $SIGNOFF_NETLIST holds, loaded by the comparator and trim arrays of the same netlist."""
     try:
-        gains = sar_cdac_weights.parse_log(sar_cdac_weights.run_deck(directory, sar_cdac_weights.deck_text(header, netlist, vdd)))
-    except sar_cdac_weights.BenchError as error:
+        log = comparator_trim.run_deck(directory, "sar_cdac_loaded", array_deck(header, netlist, vdd, vcm))
+        gains = sar_cdac_weights.parse_log(log)
+    except (comparator_trim.BenchError, sar_cdac_weights.BenchError) as error:
         raise BlockError(f"sar_cdac weights: {error}") from None
-    try:
-        log = comparator_trim.run_deck(directory, "sar_cdac_capacitance", capacitance_deck(header, netlist, vdd))
-    except comparator_trim.BenchError as error:
-        raise BlockError(f"sar_cdac capacitance: {error}") from None
     capacitance = parse_capacitance(log)
     values = {}
     for bus in sar_cdac_weights.BUSES:
@@ -94,7 +156,7 @@ def array(directory, header, netlist, vdd):
     values["capacitance_topp"] = capacitance["topp"]
     values["capacitance_topn"] = capacitance["topn"]
     values["input_gain"] = input_gain(gains)
-    return values, sar_cdac_weights.figures(gains)
+    return values, sar_cdac_weights.figures(gains), differential_gain(gains)
 
 
 # comparator offset against the trim word
@@ -106,8 +168,6 @@ def offset_control(vdd, ceiling):
     lines += search.offset_search("t32", 32, "offset_t31", search.NEAR_SPAN, search.NEAR_HALVINGS)
     lines += ["let stride = 31 * (offset_t32 - offset_t31)"]
     lines += search.offset_search("t0", 0, "offset_t31 - stride", search.END_SPAN, search.END_HALVINGS)
-    lines += ["let stride = (offset_t31 - offset_t0) * 32 / 31"]
-    lines += search.offset_search("t63", 63, "offset_t31 + stride", search.NEAR_SPAN * 2, search.NEAR_HALVINGS + 1)
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -119,40 +179,35 @@ def trim_steps(low, below, above):
 
 
 def comparator(directory, header, netlist, vdd):
-    """Input offset at trim words 0, 31, 32 and 63 on transistors, under the numerical-stop rule."""
+    """Input offset at trim words 0, 31 and 32 on transistors, under the numerical-stop rule."""
     def deck_for(setting):
         return comparator_trim.deck_text(header, netlist, vdd, setting) + offset_control(vdd, setting.ceiling)
 
     try:
         place, setting, log = comparator_trim.run_settings(directory, "comparator_offset", deck_for,
                                                            comparator_trim.SETTINGS)
-        low, below, above, high = comparator_trim.need(comparator_trim.parse_log(log),
-                                                       "offset_t0", "offset_t31", "offset_t32", "offset_t63")
+        low, below, above = comparator_trim.need(comparator_trim.parse_log(log),
+                                                 "offset_t0", "offset_t31", "offset_t32")
     except comparator_trim.BenchError as error:
         raise BlockError(f"comparator offset: {error}") from None
     steps = trim_steps(low, below, above)
     values = {"offset_t0": low, **{f"trim_step_{bit}": step for bit, step in enumerate(steps)}}
-    figures = {
-        "offset_untrimmed_mv": abs(below + above) / 2 * 1e3,
-        # how far word 63 lies from the bit steps' sum, a check on the binary split of bits 0 to 4
-        "trim_closure_mv": (high - low - sum(steps)) * 1e3,
-        "offset_setting": place,
-    }
+    figures = {"offset_untrimmed_mv": abs(below + above) / 2 * 1e3, "offset_setting": place}
     return values, figures
 
 
 # droop of the floating top nodes
 
-# Each segment holds both top nodes at vcm through their top switches, opens them, steps their
-# plates apart, and reads the difference over two clock cycles with the comparator clocked as in a
-# conversion. The comparator's input pair and the switches leak, so at fast_hot the difference
-# shrinks by about 0.1 mV a cycle at 0.33 V apart, which adds up to several tenths of an LSB over a
-# conversion.
+# The top switches open once, and the plates then set the top nodes apart by each level in turn,
+# for three clock cycles each, with the comparator clocked. The loss of the difference over the
+# last two cycles of a level, halved, is its loss a cycle. The twelve cycles cover a conversion's
+# ten. At fast_hot the comparator's input pair and the switches take about 0.1 mV a cycle at
+# 0.33 V apart, which adds up to several tenths of an LSB over a conversion.
 DROOP_LEVELS = (0.7, 0.35, 0.15, 0.04)
 PERIOD = 1 / 600e3
 HIGH = PERIOD / 2 - 5e-9
 FIRST_RISE = 300e-9
-SEGMENT_CYCLES = 4
+LEVEL_CYCLES = 3
 READ_LEAD = 10e-9
 
 
@@ -160,73 +215,58 @@ def rise(cycle):
     return FIRST_RISE + cycle * PERIOD
 
 
-def segment_start(segment):
-    return rise(SEGMENT_CYCLES * segment)
+def level_step(index):
+    """The plates move to a level just before a clock rise, as they do after a decision."""
+    return rise(LEVEL_CYCLES * index) + 0.95 * PERIOD
 
 
-def droop_deck(header, netlist, vdd, vcm, capacitance, setting):
-    """Comparator, both trim arrays at word 31 and two top switches to vcm, each top node on the measured
-    top-node capacitance to a plate that steps once its switch has opened, as in a conversion."""
-    enable, plus, minus = [(0.0, 0.0)], [(0.0, vcm)], [(0.0, vcm)]
-    for segment, level in enumerate(DROOP_LEVELS):
-        start = segment_start(segment)
-        settle, close, open_, step = start + 20e-9, start + 50e-9, start + 0.9 * PERIOD, start + 0.95 * PERIOD
-        if segment:
-            previous = DROOP_LEVELS[segment - 1]
-            plus += [(settle, vcm + previous / 2), (settle + 5e-9, vcm)]
-            minus += [(settle, vcm - previous / 2), (settle + 5e-9, vcm)]
-        enable += [(close, 0.0), (close + 5e-9, vdd), (open_, vdd), (open_ + 5e-9, 0.0)]
-        plus += [(step, vcm), (step + 5e-9, vcm + level / 2)]
-        minus += [(step, vcm), (step + 5e-9, vcm - level / 2)]
+def droop_deck(header, netlist, vdd, vcm, gain, setting):
+    """The loaded array with every p plate lowered and every n plate raised by level / gain, gain being
+    the change of topn - topp for 1 V on every plate pair."""
+    opening = rise(0) + 0.9 * PERIOD
+    enable = [(0.0, 0.0), (50e-9, 0.0), (55e-9, vdd), (opening, vdd), (opening + 5e-9, 0.0)]
+    plus, minus = [(0.0, vcm)], [(0.0, vcm)]
+    before = 0.0
+    for index, level in enumerate(DROOP_LEVELS):
+        moment = level_step(index)
+        plus += [(moment, vcm - before / gain), (moment + 5e-9, vcm - level / gain)]
+        minus += [(moment, vcm + before / gain), (moment + 5e-9, vcm + level / gain)]
+        before = level
 
     def pwl(points):
         return "pwl(" + " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points) + ")"
 
-    reads = ["let difference = v(inp) - v(inn)"]
-    for segment, level in enumerate(DROOP_LEVELS):
-        first = segment_start(segment) + PERIOD - READ_LEAD
-        last = segment_start(segment) + 3 * PERIOD - READ_LEAD
-        reads += [f"meas tran first{segment} find difference at={first:.6e}",
-                  f"meas tran last{segment} find difference at={last:.6e}",
-                  f"let loss = (first{segment} - last{segment}) / 2",
-                  f"echo \"DROOP {level:g} $&first{segment} $&loss\""]
-    stop = segment_start(len(DROOP_LEVELS))
+    reads = ["let difference = v(topn) - v(topp)"]
+    for index, level in enumerate(DROOP_LEVELS):
+        first = rise(LEVEL_CYCLES * index + 1) - READ_LEAD
+        last = rise(LEVEL_CYCLES * index + 3) - READ_LEAD
+        reads += [f"meas tran first{index} find difference at={first:.6e}",
+                  f"meas tran last{index} find difference at={last:.6e}",
+                  f"let loss = (first{index} - last{index}) / 2",
+                  f"echo \"DROOP {level:g} $&first{index} $&loss\""]
+    stop = rise(LEVEL_CYCLES * len(DROOP_LEVELS))
+    plates = [f"vplate{bus} {bus} {'platep' if bus.startswith('bp') else 'platen'} 0" for bus in sar_cdac_weights.BUSES]
     lines = [
         "droop of the floating top nodes with the comparator clocked and the top switches open",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {comparator_trim.STDCELLS}",
-        f".include {ROOT}/circuits/top_switch.sp",
+        loaded_circuit(header, netlist, vdd, vcm),
         setting.options,
         "",
-        f"vsup vdd 0 {vdd}",
-        f"vcmsource vcm 0 {vcm}",
-        "",
-        "* top nodes held at vcm by their top switches, then moved apart by their plates",
+        "* top and lsb nodes held at vcm by their top switches, then moved apart by their plates",
         f"venable enable 0 {pwl(enable)}",
-        "xswitchp inp vcm enable vdd 0 top_switch",
-        "xswitchn inn vcm enable vdd 0 top_switch",
         f"vplatep platep 0 {pwl(plus)}",
         f"vplaten platen 0 {pwl(minus)}",
-        f"ctopp inp platep {capacitance['topn']:.6e}",
-        f"ctopn inn platen {capacitance['topp']:.6e}",
-        "* from the operating point the floating top nodes sat near ground, and the top switches, in weak",
+        *plates,
+        "* from the operating point the floating nodes sat near ground, and the top switches, in weak",
         "* inversion at slow_cold, took over a microsecond to pull them to vcm",
-        f".ic v(inp)={vcm} v(inn)={vcm}",
+        f".ic v(topp)={vcm} v(topn)={vcm} v(lsbp)={vcm} v(lsbn)={vcm}",
         "",
         "* clock through the kit buffer, as comp_clk reaches the comparator",
         f"vclock clocksource 0 pulse(0 {vdd} {FIRST_RISE - 2.5e-9:.6e} 5n 5n {HIGH:.6e} {PERIOD:.6e})",
         "rclock clocksource clockin 1k",
-        "xclock clk clockin vdd 0 sg13g2_buf_2",
-        "",
-        "xcomp inp inn clk outp outn ia ib vdd 0 comparator",
-        "xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array",
-        "xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array",
-        "xloadp loadp outp vdd 0 sg13g2_inv_1",
-        "xloadn loadn outn vdd 0 sg13g2_inv_1",
         "",
         ".control",
         "set num_threads=1",
+        "save v(topp) v(topn)",
         comparator_trim.tran(stop, setting.ceiling),
         *reads,
         "echo DONE",
@@ -263,9 +303,9 @@ def parse_droop(text):
     return found
 
 
-def droop(directory, header, netlist, vdd, vcm, capacitance):
+def droop(directory, header, netlist, vdd, vcm, gain):
     def deck_for(setting):
-        return droop_deck(header, netlist, vdd, vcm, capacitance, setting)
+        return droop_deck(header, netlist, vdd, vcm, gain, setting)
 
     try:
         place, _, log = comparator_trim.run_settings(directory, "top_droop", deck_for, comparator_trim.SETTINGS)
@@ -291,16 +331,12 @@ def noise(directory, header, netlist, vdd):
 
 
 def parameters(directory, header, netlist, vdd, temp, vref, vcm):
-    """Every model parameter and the block figures behind them. The droop deck takes the array's top-node
-    capacitance, and the three transistor runs go side by side."""
+    """Every model parameter and the block figures behind them, one ngspice run at a time. The droop
+    deck sets its levels through the array's measured gain."""
     directory.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(comparator, directory, header, netlist, vdd),
-                pool.submit(noise, directory, header, netlist, vdd)]
-        found, reported = array(directory, header, netlist, vdd)
-        capacitance = {"topp": found["capacitance_topp"], "topn": found["capacitance_topn"]}
-        runs.append(pool.submit(droop, directory, header, netlist, vdd, vcm, capacitance))
-        results = [(found, reported)] + [run.result() for run in runs]
+    found, reported, gain = array(directory, header, netlist, vdd, vcm)
+    results = [(found, reported), comparator(directory, header, netlist, vdd), noise(directory, header, netlist, vdd),
+               droop(directory, header, netlist, vdd, vcm, gain)]
     values = {"temperature_k": temp + 273.15, "vref": vref, "vcm": vcm}
     figures = {}
     for found, reported in results:

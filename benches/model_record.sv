@@ -66,12 +66,12 @@ module model_record;
       apply(inputs[next]);
     end
 
-  // residue before the last decision, the top-node difference referred to the input
+  // residue before each of the ten decisions, the top-node difference referred to the input, a line a conversion
   always @(posedge converter.comp_clk)
     if (cal_done) begin
       decisions++;
-      if (decisions == 10 && residue_file != 0)
-        $fwrite(residue_file, "%.9e\n", (converter.topn - converter.topp) / input_gain);
+      if (decisions <= 10 && residue_file != 0)
+        $fwrite(residue_file, "%.9e%s", (converter.topn - converter.topp) / input_gain, decisions == 10 ? "\n" : " ");
     end
 
   always @(posedge done) begin

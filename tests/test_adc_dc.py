@@ -31,20 +31,20 @@ def scripted(monkeypatch, folder, logs):
 
 def test_numerical_stop_takes_the_next_setting(monkeypatch, tmp_path, capsys):
     ran = scripted(monkeypatch, tmp_path, [STOPPED, "done\n"])
-    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5, "a") is None
-    assert ran == ["conversions_a_klu_1pa", "conversions_a_klu"]
-    assert "solver_setting_a = 2" in capsys.readouterr().out
+    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5) is None
+    assert ran == ["conversions_klu_1pa", "conversions_klu"]
+    assert "solver_setting = 2" in capsys.readouterr().out
 
 
 def test_other_failure_takes_no_rerun(monkeypatch, tmp_path):
     ran = scripted(monkeypatch, tmp_path, ["Error: unknown subckt\n", "done\n"])
-    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5, "a")
-    assert ran == ["conversions_a_klu_1pa"]
+    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5)
+    assert ran == ["conversions_klu_1pa"]
 
 
 def test_every_setting_stopped_fails(monkeypatch, tmp_path):
     ran = scripted(monkeypatch, tmp_path, [STOPPED] * len(adc_dc.SOLVER_SETTINGS))
-    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5, "a")
+    assert adc_dc.convert("controller.sp", tmp_path, 1.2, 1.0, 0.5)
     assert len(ran) == len(adc_dc.SOLVER_SETTINGS)
 
 
@@ -58,31 +58,27 @@ def test_full_scale_pair():
     assert 0.935 < max(adc_dc.POINTS) < 0.945
 
 
-def test_halves_hold_every_point_once():
-    held = [vid for points in adc_dc.HALVES.values() for vid in points]
-    assert sorted(held) == sorted(adc_dc.POINTS)
+def test_full_scale_step_pair_is_consecutive():
+    largest = max(abs(vid) for vid in adc_dc.POINTS)
+    pairs = [(before, after) for before, after in zip(adc_dc.POINTS, adc_dc.POINTS[1:])
+             if abs(before) == largest and after == -before]
+    assert len(pairs) == 1
+    # a point converted before the pair, so the step comes from a conversion and not from calibration
+    assert adc_dc.POINTS.index(pairs[0][0]) > 0
 
 
-def test_each_half_holds_one_of_the_full_scale_pair():
-    for points in adc_dc.HALVES.values():
-        assert sum(abs(vid) == max(adc_dc.POINTS) for vid in points) == 1
-
-
-@pytest.mark.parametrize("failed", ["a", "b"])
-def test_a_failed_half_fails_both(monkeypatch, tmp_path, failed):
-    monkeypatch.setattr(adc_dc, "convert", lambda *arguments: f"half {failed}" if arguments[-1] == failed else None)
-    assert adc_dc.convert_all("controller.sp", tmp_path, 1.2, 1.0, 0.5) == f"half {failed}"
+def test_eight_distinct_points():
+    assert len(set(adc_dc.POINTS)) == 8
 
 
 def test_each_input_holds_through_its_slot():
-    points = adc_dc.HALVES["b"]
-    for index, vid in enumerate(points):
+    for index, vid in enumerate(adc_dc.POINTS):
         moment = adc_dc.CHANGE_ORIGIN + index * adc_dc.SLOT + adc_dc.SLOT / 2
-        assert adc_dc.input_at(moment, points) == vid
+        assert adc_dc.input_at(moment) == vid
 
 
 def test_breakpoints_cover_every_decision_window():
-    stop = adc_dc.stop_time(adc_dc.HALVES["a"])
+    stop = adc_dc.stop_time(adc_dc.POINTS)
     times = adc_dc.window_breakpoints(stop)
     falls = int(stop / adc_dc.PERIOD)
     assert len(times) == falls * 81
@@ -104,3 +100,46 @@ def test_deck_carries_the_breakpoint_source(monkeypatch):
     corners = " ".join(line[1:] for line in source.splitlines()[1:] if line.startswith("+")).replace(")", "").split()
     assert len(corners) == 2 * len(adc_dc.window_breakpoints(stop))
     assert "rwindow window 0 1meg" in text
+
+
+# build products, checked before any deck
+
+def built(root, leave_out=None):
+    for path, _ in adc_dc.build_products(root):
+        if path.name != leave_out:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("")
+    return root
+
+
+def test_complete_build_passes(monkeypatch, tmp_path):
+    monkeypatch.setattr(adc_dc.model, "simulator", lambda: None)
+    assert adc_dc.check_build(built(tmp_path)) is None
+
+
+@pytest.mark.parametrize("leave_out, target", [("model_record", "make model"), ("sar_ctrl.vvp", "make cosim"),
+                                               ("sar_ctrl.sp", "make synth"), ("sar_cdac.gds", "make layout")])
+def test_missing_product_fails_with_its_target(monkeypatch, tmp_path, leave_out, target):
+    monkeypatch.setattr(adc_dc.model, "simulator", lambda: None)
+    failure = adc_dc.check_build(built(tmp_path, leave_out))
+    assert leave_out in failure and target in failure
+
+
+def test_stale_model_fails(monkeypatch, tmp_path):
+    def stale():
+        raise adc_dc.model.ModelError("build/model/model_record is older than sar_cdac.sv; run make model")
+    monkeypatch.setattr(adc_dc.model, "simulator", stale)
+    assert "older than" in adc_dc.check_build(built(tmp_path))
+
+
+def test_missing_model_stops_the_bench_before_any_deck(monkeypatch, tmp_path):
+    """The bench, run as signoff runs it, must stop at once on a missing model binary."""
+    built(tmp_path, "model_record")
+    monkeypatch.setattr(adc_dc, "ROOT", tmp_path)
+    started = []
+    monkeypatch.setattr(adc_dc, "start", lambda *arguments: started.append(arguments))
+    monkeypatch.setattr(sys, "argv", ["adc_dc.py"])
+    with pytest.raises(SystemExit) as stop:
+        adc_dc.main()
+    assert "model_record is missing; run make model" in str(stop.value)
+    assert not started

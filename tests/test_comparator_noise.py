@@ -16,7 +16,7 @@ BIAS = {
     "pairb": 1.4e-6,
 }
 
-HELD = {"holda": 1.5e-6, "holdb": 1.4e-6, "tailgate": 1e-6, "fire": 1e-7}
+HELD = {"holda": 1.5e-6, "holdb": 1.4e-6, "tailgate": 1e-6, "fire": 0.0, "latchp": 1.2, "latchn": 1.2}
 
 
 def log_with(results, points=(), tail="DONE\n"):
@@ -131,8 +131,27 @@ def test_held_point_with_the_tail_off_fails():
         bench.check_held_point(bench.bias_point(BIAS), dict(HELD, tailgate=1.1), 1.2)
 
 
-def test_released_latch_with_the_tail_on_passes():
-    bench.check_held_point(bench.bias_point(BIAS), dict(HELD, fire=1.1), 1.2)
+@pytest.mark.parametrize("state", [{"fire": 1.1}, {"latchp": 0.0}, {"latchn": 0.1}, {"latchp": 0.5, "latchn": 0.5}])
+def test_fired_or_released_held_point_fails(state):
+    with pytest.raises(bench.BenchError, match="fire at|latch is released"):
+        bench.check_held_point(bench.bias_point(BIAS), dict(HELD, **state), 1.2)
+
+
+@pytest.mark.parametrize("name", ["fire", "latchp", "latchn", "tailgate"])
+def test_held_point_without_its_state_fails(name):
+    with pytest.raises(bench.BenchError, match=f"missing results: {name}"):
+        bench.check_held_point(bench.bias_point(BIAS), {key: value for key, value in HELD.items() if key != name}, 1.2)
+
+
+def test_noise_deck_holds_the_detector_whatever_the_latch():
+    """The bias point must not depend on the latch's state: fire is held low by a source on the comparator's
+    own node, so that no operating point with the detector fired exists."""
+    bias = dict(bench.bias_point(BIAS))
+    text = bench.noise_deck("header", "netlist", 1.2, bias)
+    assert f"{bench.FIRE_HOLD} xcomp.fire 0 dc 0" in text
+    assert "v(xcomp.fire)=" not in text
+    for probe in ("v(xcomp.tailg)", "v(xcomp.fire)", "v(xcomp.lp)", "v(xcomp.ln)"):
+        assert probe in text
 
 
 # parse failures

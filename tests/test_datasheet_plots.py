@@ -60,3 +60,10 @@ def test_missing_model_run_fails(tmp_path, capsys):
     folder, _ = signoff_folder(tmp_path / "run")
     assert main([str(folder), "--only", "linearity", "--run", "fast_hot sample 4"]) == 1
     assert "fast_hot_sample_4" in capsys.readouterr().err
+
+
+def test_footer_names_the_run_and_no_folder(tmp_path):
+    from datasheet_plots import run_label
+    label = run_label(tmp_path / "out" / "spec" / "model" / "fast_hot_sample_20")
+    assert label == "model, fast_hot sample 20"
+    assert str(tmp_path) not in label

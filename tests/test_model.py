@@ -128,9 +128,24 @@ def test_ideal_model_converts_code_centres_and_leaves_half_an_lsb(tmp_path):
     points = [(code - 512 + 0.5) * LSB for code in codes]
     found, residues = model.convert(tmp_path, "points", points, IDEAL, 1, noiseless=True, residues=True)
     assert list(found) == codes
+    assert residues.shape == (len(codes), 10)
     # before the last decision an odd code lies half an lsb above the dac level and an even one below
     expected = [LSB / 2 if code % 2 else -LSB / 2 for code in codes]
-    assert residues == pytest.approx(expected, abs=0.01 * LSB)
+    assert residues[:, -1] == pytest.approx(expected, abs=0.01 * LSB)
+
+
+def test_ideal_model_residue_before_each_decision(tmp_path):
+    """Before decision k the residue of an ideal array is the input less the dac level of the k - 1 bits
+    decided so far, each bit k worth 2^(9 - k) LSB up or down from the mid-scale of the remaining bits."""
+    code = 777
+    vid = (code - 512 + 0.5) * LSB
+    _, residues = model.convert(tmp_path, "one", [vid], IDEAL, 1, noiseless=True, residues=True)
+    level = 0.0
+    for step in range(10):
+        assert residues[0, step] == pytest.approx(vid - level, abs=0.01 * LSB)
+        bit = 9 - step
+        if step < 9:
+            level += (1 if (code >> bit) & 1 else -1) * 2 ** (bit - 1) * LSB
 
 
 def test_model_without_parameters_fails(tmp_path):
@@ -142,31 +157,58 @@ def test_model_without_parameters_fails(tmp_path):
 
 # transistors against the model on the dc points
 
+def rows(*last):
+    """Residue rows that are zero before every decision but the last."""
+    return numpy.array([[0.0] * 9 + [value] for value in last])
+
+
 def test_agreement_known_answer():
     gain = 0.8
-    codes = [(0.1, 563, 0.5 * LSB * gain), (-0.3, 358, -0.4 * LSB * gain)]
-    worst_code, worst_residue = adc_dc.agreement(codes, [563, 360], [0.45 * LSB, -0.4 * LSB], gain)
+    codes = [(0.1, 563, rows(0.5 * LSB * gain)[0]), (-0.3, 358, rows(-0.4 * LSB * gain)[0])]
+    worst_code, worst_residue = adc_dc.agreement(codes, [563, 360], [563, 358], rows(0.45 * LSB, -0.4 * LSB), gain)
     assert worst_code == 2
     assert worst_residue == pytest.approx(0.05, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_agreement_worst_in_either_order(order):
-    codes = [(0.1, 563, 0.0), (-0.3, 358, 0.0)][::order]
+    codes = [(0.1, 563, rows(0.0)[0]), (-0.3, 358, rows(0.0)[0])][::order]
     model_codes = [562, 358][::order]
-    residues = [0.0, -0.3 * LSB][::order]
-    assert adc_dc.agreement(codes, model_codes, residues, 1.0) == (1, pytest.approx(0.3))
+    residues = rows(0.0, -0.3 * LSB)[::order]
+    assert adc_dc.agreement(codes, model_codes, [563, 358][::order], residues, 1.0) == (1, pytest.approx(0.3))
 
 
-@pytest.mark.parametrize("model_codes, residues, gain", [
-    ([563], [0.0, 0.0], 1.0),
-    ([563, 358], [0.0], 1.0),
-    ([563, 358], [0.0, float("nan")], 1.0),
-    ([563, 358], [0.0, 0.0], 0.0),
+def test_agreement_reads_every_decision():
+    transistor = numpy.zeros(10)
+    model_rows = numpy.zeros((1, 10))
+    model_rows[0, 2] = 0.25 * LSB
+    assert adc_dc.agreement([(0.1, 563, transistor)], [563], [563], model_rows, 1.0)[1] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("noiseless, compared", [(563, 10), (562, 10), (531, 5), (51, 1)])
+def test_agreement_stops_after_the_first_other_decision(noiseless, compared):
+    """563 and 531 part at the fifth decision, 563 and 51 at the first: residues beyond are not compared."""
+    assert adc_dc.compared_decisions(563, noiseless) == compared
+    assert adc_dc.compared_decisions(noiseless, 563) == compared
+    transistor = numpy.zeros(10)
+    model_rows = numpy.zeros((1, 10))
+    model_rows[0, compared - 1] = 0.2 * LSB
+    if compared < 10:
+        model_rows[0, compared] = 3 * LSB
+    assert adc_dc.agreement([(0.1, 563, transistor)], [563], [noiseless], model_rows, 1.0)[1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("model_codes, noiseless, residues, gain", [
+    ([563], [563, 358], rows(0.0, 0.0), 1.0),
+    ([563, 358], [563, 358], rows(0.0), 1.0),
+    ([563, 358], [563], rows(0.0, 0.0), 1.0),
+    ([563, 358], [563, 358], rows(0.0, float("nan")), 1.0),
+    ([563, 358], [563, 358], rows(0.0, 0.0)[:, :9], 1.0),
+    ([563, 358], [563, 358], rows(0.0, 0.0), 0.0),
 ])
-def test_agreement_garbled_inputs_fail(model_codes, residues, gain):
+def test_agreement_garbled_inputs_fail(model_codes, noiseless, residues, gain):
     with pytest.raises(MeasureError):
-        adc_dc.agreement([(0.1, 563, 0.0), (-0.3, 358, 0.0)], model_codes, numpy.asarray(residues), gain)
+        adc_dc.agreement([(0.1, 563, rows(0.0)[0]), (-0.3, 358, rows(0.0)[0])], model_codes, noiseless, residues, gain)
 
 
 # droop of the floating top nodes
@@ -206,7 +248,7 @@ def test_droop_known_answer(tmp_path, code):
     fraction = 1e-3
     _, residues = model.convert(tmp_path, "droop", [vid], droop_parameters(tmp_path, fraction), 1,
                                 noiseless=True, residues=True)
-    assert residues[0] == pytest.approx(expected_residue(vid, fraction), abs=0.01 * LSB)
+    assert residues[0, -1] == pytest.approx(expected_residue(vid, fraction), abs=0.01 * LSB)
     # large enough to be seen against the residue without droop
     assert abs(expected_residue(vid, fraction) - expected_residue(vid, 0.0)) > 0.1 * LSB
 
@@ -240,13 +282,50 @@ def test_droop_bad_logs_fail(text):
         blocks.parse_droop(text)
 
 
-def test_droop_deck_reads_two_cycles_after_each_opening():
+def test_droop_deck_reads_the_last_two_cycles_of_each_level():
     from comparator_trim import SETTINGS
-    text = blocks.droop_deck("header", "netlist", 1.2, 0.5, {"topp": 1e-12, "topn": 1e-12}, SETTINGS[0])
+    text = blocks.droop_deck("header", "netlist", 1.2, 0.5, 2.0, SETTINGS[0])
     assert text.count("meas tran first") == len(blocks.DROOP_LEVELS)
-    first = blocks.rise(1) - blocks.READ_LEAD
-    last = blocks.rise(3) - blocks.READ_LEAD
-    assert f"meas tran first0 find difference at={first:.6e}" in text
-    assert f"meas tran last0 find difference at={last:.6e}" in text
+    for index in range(len(blocks.DROOP_LEVELS)):
+        first = blocks.rise(3 * index + 1) - blocks.READ_LEAD
+        last = blocks.rise(3 * index + 3) - blocks.READ_LEAD
+        assert blocks.level_step(index) < first
+        assert f"meas tran first{index} find difference at={first:.6e}" in text
+        assert f"meas tran last{index} find difference at={last:.6e}" in text
     assert "let loss = (first0 - last0) / 2" in text
-    assert "xswitchp inp vcm enable vdd 0 top_switch" in text
+    # the lsb nodes' top switches and the comparator load the array, and the top nodes float once
+    assert "xswlp lsbp vcm enable vdd 0 top_switch" in text
+    assert "xcomp topn topp clk outp outn ia ib vdd 0 comparator" in text
+    assert text.count("venable") == 1
+
+
+def test_droop_deck_plates_set_each_level_through_the_gain():
+    from comparator_trim import SETTINGS
+    text = blocks.droop_deck("header", "netlist", 1.2, 0.5, 2.0, SETTINGS[0])
+    plus = text[text.index("vplatep platep 0 pwl(") + 21:].split(")")[0].split()
+    levels = [float(value) for value in plus[1::2]]
+    # every p plate sits at vcm - level / gain once the plates have moved to each level
+    assert levels[-1] == pytest.approx(0.5 - blocks.DROOP_LEVELS[-1] / 2.0)
+    assert 0.5 - blocks.DROOP_LEVELS[0] / 2.0 in [pytest.approx(level) for level in levels]
+
+
+# the array loaded as in the converter
+
+def test_differential_gain_of_the_ideal_array():
+    assert blocks.differential_gain(ideal_gains()) == pytest.approx(2 * sum(WEIGHTS.values()) / 33, rel=1e-12)
+
+
+def test_differential_gain_sign():
+    gains = ideal_gains()
+    gains["bp8"] = (0.0, 16 * UNIT)
+    # bp8 now pulls topn up as it falls, so its 16 units count against the rest
+    assert blocks.differential_gain(gains) == pytest.approx((2 * sum(WEIGHTS.values()) - 32) / 33, rel=1e-12)
+
+
+def test_array_deck_loads_the_top_nodes_as_the_converter():
+    text = blocks.array_deck("header", "netlist", 1.2, 0.5)
+    assert "xcomp topn topp clk outp outn ia ib vdd 0 comparator" in text
+    assert "xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array" in text
+    assert "xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array" in text
+    assert text.count("top_switch") == 4
+    assert f"ac lin 1 {blocks.FREQUENCY:g}" in text

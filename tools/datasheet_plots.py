@@ -83,6 +83,11 @@ def read_cycles(run):
     return int(found.pop())
 
 
+def run_label(run):
+    """The model run as signoff names it (bench, corner and sample), never the folder of this machine."""
+    return "model, " + re.sub(r"_sample_(\d+)$", r" sample \1", run.name)
+
+
 def finish(figure, source, path):
     figure.text(0.01, 0.01, f"from {source}", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -108,7 +113,7 @@ def plot_linearity(run, out):
     lower.set_xlabel("code")
     upper.set_title(f"DNL {result['dnl_lsb']:.3f} LSB, end-point INL {result['inl_lsb']:.3f} LSB, "
                     f"{result['hits_per_code']:.1f} hits a code", fontsize=9)
-    return finish(figure, run, out / "linearity.png")
+    return finish(figure, run_label(run), out / "linearity.png")
 
 
 def plot_spectrum(run, out):
@@ -126,7 +131,7 @@ def plot_spectrum(run, out):
     axes.grid(alpha=0.3)
     axes.set_title(f"{record}-point spectrum, no window, {cycles * RATE / record:.1f} Hz at "
                    f"{result['signal_dbfs']:.2f} dBFS, SNDR {result['sndr_db']:.2f} dB", fontsize=9)
-    return finish(figure, run, out / "spectrum.png")
+    return finish(figure, run_label(run), out / "spectrum.png")
 
 
 def plot_offset(folder, values, out):
@@ -154,7 +159,7 @@ def plot_offset(folder, values, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, ncol=4, loc="upper right")
     axes.set_title("Comparator offset after the trim search", fontsize=9)
-    return finish(figure, folder / "spec" / "values.csv", out / "offset_trimmed.png")
+    return finish(figure, "comparator_trim, " + ", ".join(f"{corner} samples" for corner in corners), out / "offset_trimmed.png")
 
 
 def main(argv=None):
