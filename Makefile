@@ -10,7 +10,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim model layout layout-rules plots clean
+.PHONY: all test adc-dc split-check trim-drift crossings synth test-rtl test-gate cosim model layout layout-rules plots clean
 
 all: synth cosim model layout
 
@@ -110,6 +110,15 @@ trim-drift:
 		-D hold=--hold-from=-20 --out build/trim-drift/warmed
 	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
 		-D hold=--hold-from=85 --out build/trim-drift/cooled
+
+# the short benches at the crossings of benches/crossings.toml and at slow_cold, outside CI; five
+# mismatch samples of comparator_trim at each (note "Crossings of process, temperature, supply and passives")
+CROSSING_CORNERS := slow_cold,ff_low,ff_wcs,ss_bcs
+CROSSING_BENCHES := bit_driver sample_switch comparator_trim
+
+crossings: layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 5 -j 2 \
+		--out build/crossings | tee build/crossings.log
 
 test: synth cosim model layout layout-rules test-rtl test-gate
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from write_sar_cdac import BRIDGE_W_UM, UNIT_UM  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("sar_cdac: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from netlist_to_spice import NetlistError, convert, read_json, read_spice_cells, subckt  # noqa: E402
 
 CASES = ROOT / "tests/cases"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 EXPECTED = """\
 .subckt small clk sel1 sel0 word1 word0 flag vdd vss

@@ -16,7 +16,9 @@ def main():
     parser.add_argument("--height", type=int, default=700)
     arguments = parser.parse_args()
 
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("layout_plot: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     for needed in (arguments.gds, properties):
         if not needed.is_file():
             sys.exit(f"layout_plot: {needed} is missing")

@@ -1,20 +1,5 @@
 bit_driver settling of the 16-unit plate
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
-.temp -20
-.param vdd=1.08
-.param vref=1.0 vcm=0.5
-
-.include circuits/sar_cdac.sp
-.include circuits/bit_driver.sp
-
 * supplies, the array's own vcm and one reference pair per case
 vvdd vdd 0 {vdd}
 vvref vrefsrc 0 {vref}

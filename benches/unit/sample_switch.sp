@@ -1,21 +1,5 @@
 sample_switch tracking of the 16-unit plate
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
-.temp -20
-.param vdd=1.08
-.param vref=1.0 vcm=0.5
-
-.include circuits/sar_cdac.sp
-.include circuits/top_switch.sp
-.include circuits/sample_switch.sp
-
 * supplies and controls
 vvdd vdd 0 {vdd}
 vvcm vcmsrc 0 {vcm}

@@ -30,13 +30,13 @@ The readout was checked on two resistors of value R, from inp to ia and from inn
 
 ## Results
 
-Schematic comparator and trim arrays, nominal devices, `python3 benches/comparator_noise.py` run by `signoff sim ... --corner C --samples 0 --out /work/runs/hC/C` on 2026-12-25 through a bench entry of its own that was not kept in signoff/shale_split.toml (the model bench calls the same module for every sample). Each corner took about 4 s. The figures are estimates from .noise.
+Schematic comparator and trim arrays, nominal devices, `python3 benches/comparator_noise.py` run by `signoff sim ... --corner C --samples 0` on 2026-12-25 through a bench entry of its own that was not kept in signoff/shale_split.toml (the model bench calls the same module for every sample). Each corner took about 4 s. The figures are estimates from .noise.
 
-| Corner | T_int | Pair current at T_int / 2 | Density | Noise per decision | Solver setting | Run folder |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 50.26 ns | 2.887 uA | 29.86 nV/sqrt(Hz) | 0.094 mV | 1 | /work/runs/hC/tt |
-| slow_cold | 109.92 ns | 1.602 uA | 33.37 nV/sqrt(Hz) | 0.071 mV | 1 | /work/runs/hC/slow_cold |
-| fast_hot | 27.97 ns | 4.077 uA | 30.19 nV/sqrt(Hz) | 0.128 mV | 1 | /work/runs/hC/fast_hot |
+| Corner | T_int | Pair current at T_int / 2 | Density | Noise per decision | Solver setting |
+| --- | --- | --- | --- | --- | --- |
+| tt | 50.26 ns | 2.887 uA | 29.86 nV/sqrt(Hz) | 0.094 mV | 1 |
+| slow_cold | 109.92 ns | 1.602 uA | 33.37 nV/sqrt(Hz) | 0.071 mV | 1 |
+| fast_hot | 27.97 ns | 4.077 uA | 30.19 nV/sqrt(Hz) | 0.128 mV | 1 |
 
 Every figure is below the architecture's 0.30 mV for comparator noise. Each of the three solver settings, run alone at each corner, gave the same figures within 0.02 %. At tt a 0.2 ns step ceiling moved T_int by 0.06 %.
 

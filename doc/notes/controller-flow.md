@@ -3,8 +3,8 @@
 benches/flow.py takes rtl/sar_ctrl.sv through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) with `make finish`, from synthesis to the final report, and prints the three figures of the flow rows. The design configuration, the SDC and the flow's hook scripts are in flow/sar_ctrl/. The flow runs in the folder orfs/ of the run folder ($SIGNOFF_DIR, or the one given by `--work`), which is emptied first, and nothing is written into the repository or into $FLOW_HOME. The flow's own `make lvs` fails as installed and is not called.
 
 ```
-signoff sim signoff/shale_split.toml flow --out /work/runs/NAME
-python3 benches/flow.py --work /work/runs/NAME
+signoff sim signoff/shale_split.toml flow --out build/flow
+python3 benches/flow.py --work build/flow
 ```
 
 The flow synthesizes the RTL with its own Yosys script through the slang front end. Its netlist enables flops with multiplexers and holds no kit clock gate (the platform lists sg13g2_lgcp_1 among the cells not to be used), so it is not the netlist that `make synth` writes for the transistor-level benches.
@@ -51,7 +51,7 @@ The DAC settles in the half cycle after each rising edge, and the comparator dec
 
 ## Results
 
-The run of 2026-12-25 in /work/runs/hA/sim (`signoff sim signoff/shale_split.toml flow --out /work/runs/hA/sim`) met all three rows. It took 81 s of wall time with NUM_CORES = 2, of which the detailed router took 32 s. Three earlier runs on the same day, one of them through signoff sim and two in /work/runs/hA/flow1 and /work/runs/hA/flow2, gave the same figures and the same databases from 1_synth.odb on.
+The run of 2026-12-25 (`signoff sim signoff/shale_split.toml flow`) met all three rows. It took 81 s of wall time with NUM_CORES = 2, of which the detailed router took 32 s. Three earlier runs on the same day, one of them through signoff sim and two of `python3 benches/flow.py`, gave the same figures and the same databases from 1_synth.odb on.
 
 | Corner | Setup slack | Endpoint | Hold slack | Endpoint |
 | --- | --- | --- | --- | --- |
