@@ -22,6 +22,11 @@ FREQUENCY = 1e6
 TOP_PATH = 1e8
 LSB_PATH = 1e9
 
+# The comparator's input capacitance follows the top-node voltages, so the array's gain does too. The
+# input gain is measured again with the top nodes held apart by each of these differences (topn - topp),
+# through their dc paths, and the model bends its top-node difference to match.
+GAIN_DIFFERENCES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9)
+
 
 class BlockError(Exception):
     pass
@@ -68,9 +73,11 @@ venable enable 0 0
 vclock clockin 0 0
 .nodeset v(outp)=0 v(outn)={vdd}
 
-* dc paths of the floating nodes
-rdctp topp vcm {TOP_PATH:g}
-rdctn topn vcm {TOP_PATH:g}
+* dc paths of the floating nodes, the top nodes' through sources that can hold them apart
+vbiasp biasp 0 {vcm}
+vbiasn biasn 0 {vcm}
+rdctp topp biasp {TOP_PATH:g}
+rdctn topn biasn {TOP_PATH:g}
 rdclp lsbp vcm {LSB_PATH:g}
 rdcln lsbn vcm {LSB_PATH:g}
 
@@ -96,11 +103,62 @@ foreach node topp topn
   echo "CAPACITANCE $node $&reactance"
   alter i$node acmag=0
 end
+{bias_loops(vcm)}
 echo DONE
 quit
 .endc
 .end
 """
+
+
+# ngspice's notes on stderr can split a long log's lines, so these go to a file of their own
+BIAS_GAINS = "sar_cdac_bias_gains.txt"
+
+
+def bias_loops(vcm):
+    buses = " ".join(f"b{side}{bit}" for side in "pn" for bit in MSB_PLATES)
+    lines = []
+    for difference in GAIN_DIFFERENCES:
+        if difference == 0.0:
+            continue
+        lines += [f"alter vbiasp dc = {vcm - difference / 2:.6g}", f"alter vbiasn dc = {vcm + difference / 2:.6g}",
+                  f"foreach bus {buses}", "  alter v$bus acmag=1", f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  "  let gp = real(v(topp))", "  let gn = real(v(topn))",
+                  f"  echo \"BIASGAIN {difference:g} $bus $&gp $&gn\" >> {BIAS_GAINS}", "  alter v$bus acmag=0", "end"]
+    return "\n".join(lines)
+
+
+def parse_bias_gains(text, gains):
+    """Input gain at each difference of GAIN_DIFFERENCES against that at zero, from the BIASGAIN lines and the
+    gains at zero."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("BIASGAIN"):
+            continue
+        fields = line.split()
+        try:
+            difference, bus, values = float(fields[1]), fields[2], (float(fields[3]), float(fields[4]))
+        except (IndexError, ValueError):
+            raise BlockError(f"unreadable line: {line}") from None
+        if len(fields) != 5 or not all(math.isfinite(value) for value in values):
+            raise BlockError(f"unreadable line: {line}")
+        found.setdefault(difference, {})[bus] = values
+    ratios = []
+    zero = input_gain(gains)
+    for difference in GAIN_DIFFERENCES:
+        if difference == 0.0:
+            ratios.append(1.0)
+            continue
+        measured = found.get(difference, {})
+        missing = [f"b{side}{bit}" for side in "pn" for bit in MSB_PLATES if f"b{side}{bit}" not in measured]
+        if missing:
+            raise BlockError(f"no gain at {difference:g} V for {' '.join(missing)}")
+        ratio = input_gain(measured) / zero
+        # a few tenths of a percent; more would mean a top node driven into a junction
+        if not abs(ratio - 1) < 0.02:
+            raise BlockError(f"input gain at {difference:g} V is {ratio:.4f} of that at zero")
+        ratios.append(ratio)
+    return ratios
 
 
 def parse_capacitance(text):
@@ -144,6 +202,8 @@ def differential_gain(gains):
 def array(directory, header, netlist, vdd, vcm):
     """Weights of every plate at both top nodes and the top-node capacitances, on the array that
     $SIGNOFF_NETLIST holds, loaded by the comparator and trim arrays of the same netlist."""
+    bias_gains = directory / BIAS_GAINS
+    bias_gains.unlink(missing_ok=True)
     try:
         log = comparator_trim.run_deck(directory, "sar_cdac_loaded", array_deck(header, netlist, vdd, vcm))
         gains = sar_cdac_weights.parse_log(log)
@@ -156,6 +216,12 @@ def array(directory, header, netlist, vdd, vcm):
     values["capacitance_topp"] = capacitance["topp"]
     values["capacitance_topn"] = capacitance["topn"]
     values["input_gain"] = input_gain(gains)
+    if not bias_gains.is_file():
+        raise BlockError(f"{bias_gains} was not written")
+    ratios = parse_bias_gains(bias_gains.read_text(), gains)
+    for index, (difference, ratio) in enumerate(zip(GAIN_DIFFERENCES, ratios)):
+        values[f"gain_difference_{index}"] = difference
+        values[f"gain_ratio_{index}"] = ratio
     return values, sar_cdac_weights.figures(gains), differential_gain(gains)
 
 

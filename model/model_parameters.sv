@@ -19,6 +19,24 @@ package model_parameters;
     return 0.0;
   endfunction
 
+  // a parameter that older parameter files may lack
+  function automatic real parameter_or(input string name, input real fallback);
+    string path, key;
+    real value;
+    int file;
+
+    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters= file");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: can't open %s", path);
+    while ($fscanf(file, "%s %f\n", key, value) == 2)
+      if (key == name) begin
+        $fclose(file);
+        return value;
+      end
+    $fclose(file);
+    return fallback;
+  endfunction
+
   // unit normal value from two uniform draws (Box and Muller)
   function automatic real gaussian(input int first, input int second);
     real u1, u2;

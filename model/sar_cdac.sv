@@ -23,6 +23,11 @@ module sar_cdac (
   real sampled_p, sampled_n;
   real droop_difference [0:3], droop_loss [0:3];
   real kt_c_p, kt_c_n;
+  // top-node difference against its linear value, from the gain measured at several top-node biases
+  localparam int GAIN_POINTS = 7;
+  real gain_difference [0:GAIN_POINTS-1], linear_difference [0:GAIN_POINTS-1];
+  real ratio [0:GAIN_POINTS-1];
+  real center, difference;
   int  stream;
   bit  quiet;
   real lost;
@@ -41,7 +46,32 @@ module sar_cdac (
     end
     stream = seed(1);
     quiet = !noisy();
+
+    // The incremental gain of topn - topp at difference D is ratio(D) times that at zero, so the linear
+    // sum X of the plate steps reaches D where X = integral from 0 to D of dD' / ratio(D'). Without the
+    // parameters the ratio is 1 and the array linear.
+    for (int k = 0; k < GAIN_POINTS; k++) begin
+      gain_difference[k] = parameter_or($sformatf("gain_difference_%0d", k), (k - GAIN_POINTS / 2) * 0.3);
+      ratio[k] = parameter_or($sformatf("gain_ratio_%0d", k), 1.0);
+    end
+    linear_difference[GAIN_POINTS / 2] = 0.0;
+    for (int k = GAIN_POINTS / 2 + 1; k < GAIN_POINTS; k++)
+      linear_difference[k] = linear_difference[k - 1] + (gain_difference[k] - gain_difference[k - 1]) *
+          (1.0 / ratio[k] + 1.0 / ratio[k - 1]) / 2.0;
+    for (int k = GAIN_POINTS / 2 - 1; k >= 0; k--)
+      linear_difference[k] = linear_difference[k + 1] - (gain_difference[k + 1] - gain_difference[k]) *
+          (1.0 / ratio[k] + 1.0 / ratio[k + 1]) / 2.0;
   end
+
+  // the difference that a linear sum x reaches, interpolated in the table and extended by the end slopes
+  function automatic real bent(input real x);
+    int k;
+
+    k = 0;
+    while (k < GAIN_POINTS - 2 && x > linear_difference[k + 1]) k++;
+    return gain_difference[k] + (x - linear_difference[k]) * (gain_difference[k + 1] - gain_difference[k]) /
+        (linear_difference[k + 1] - linear_difference[k]);
+  endfunction
 
   // sampling instant: the top switches open and the charge on each top node is frozen
   always @(negedge top_en) begin
@@ -85,6 +115,10 @@ module sar_cdac (
         topp += weight_p[j] * (plate[j] - held[j]);
         topn += weight_n[j] * (plate[j] - held[j]);
       end
+      center = (topp + topn) / 2.0;
+      difference = bent(topn - topp);
+      topp = center - difference / 2.0;
+      topn = center + difference / 2.0;
     end
   end
 

@@ -8,7 +8,9 @@ benches/comparator_noise.py takes the two terms from two ordinary ngspice runs o
 
 The transient runs three cycles of the 300 ns search clock (225 ns high) through the kit buffer, with the inputs at vcm = 0.5 V and 0.5 mV apart, each through 1 kOhm with 0.85 pF to vcm. T_int runs from v(clk) rising through half the supply to v(xcomp.fire) rising through half the supply in the third cycle, and the second cycle must agree within 2 %. Fire is taken as the end of integration because it switches on the latch foot, and the latch then regenerates from the difference of ia and ib. The detector's own node (armed) falls about 0.6 ns earlier at tt. At T_int / 2 the bench reads v(ia), v(ib) and the drain current of each pair device.
 
-The .noise run holds the clock high and holds ia and ib at those voltages with DC sources. A current-controlled voltage source of 1 MOhm turns each source's current into a voltage, and the output is the difference of the two. Voltage sources and controlled sources make no noise in ngspice, so the output density is that of the pair's differential current alone. The input is a differential source split onto inp and inn by two voltage-controlled sources, without the 1 kOhm resistors, because their noise is not the comparator's and the model adds the sampled kT/C of the top nodes on its own. Node sets start the operating point in the integrating state (latch precharged, detector armed, tail on). The run fails unless the tail gate is low there and the held currents add up to the transient's pair current within 5 %. Without the node sets the operating point settled with fire high and the latch balanced at mid-rail. With the node sets, slow_cold sample 6 of the model bench (2026-12-25) still settled with fire high, because the sense devices see ia and ib held at their mid-integration level for ever, but with the tail on and the held currents within 0.1 % of the transient's. The latch's state leaves the held currents alone while the tail is on, so fire is printed and not checked.
+The .noise run holds the clock high and holds ia and ib at those voltages with DC sources. A current-controlled voltage source of 1 MOhm turns each source's current into a voltage, and the output is the difference of the two. Voltage sources and controlled sources make no noise in ngspice, so the output density is that of the pair's differential current alone. The input is a differential source split onto inp and inn by two voltage-controlled sources, without the 1 kOhm resistors, because their noise is not the comparator's and the model adds the sampled kT/C of the top nodes on its own. A source of 0 V on the comparator's fire node holds the detector before it fires, as it is all through integration, so the latch stays precharged, ready stays high and the tail stays on (design review R4-10). Node sets start the rest of the operating point in the integrating state. The run fails unless fire is low, both latch nodes are above half the supply, the tail gate is low and the held currents add up to the transient's pair current within 5 %.
+
+Without the source, the held point depended on the latch. With the clock high and ia and ib held below the detector's threshold, the detector's armed node has two stable states, and node sets alone only pick the starting guess. The operating point settled with fire high on slow_cold sample 6 of the model bench (2026-12-25), where the tail stayed on, and on a fresh draw of 20 samples at slow_cold it settled so on 4 samples with the latch resolved, ready low and the tail off, so that the run refused them ("the tail is off"). The source draws the fire inverter's current when that inverter would pull fire high, and sits outside the path of the pair's current, so it adds no noise to the readout.
 
 The density is read over the decade from 1 / (10 T_int) to 1 / T_int, where the integration's sinc response weighs it, at 10 points a decade. The power density must stay within 10 % over that decade, or the run fails, and the figure is its rms mean. The .noise run uses ngspice's own solver, because KLU breaks .noise. A transient that stops with "timestep too small" runs again with the next of comparator_trim's three solver settings, and the bench prints the setting of its figures.
 

@@ -14,16 +14,18 @@ The comparator's inp is the n-side top node, as in the circuit, and the n-side d
 
 ## Parameters
 
-benches/model_blocks.py runs four block simulations, the array first and then three transistor runs side by side, on the netlist that signoff gives the bench, which holds the extracted array and the schematic top switch, comparator and trim arrays of the sample.
+benches/model_blocks.py runs four block simulations one after another, on the netlist that signoff gives the bench, which holds the extracted array and the schematic top switch, comparator and trim arrays of the sample. The array is simulated as the converter loads it: with its four top switches open and the comparator, with both trim arrays at word 31, on its top nodes (design review R4-3).
 
 | Parameters | Block simulation |
 | --- | --- |
-| weight_topp_* and weight_topn_* of the 20 plates | the AC run of benches/sar_cdac_weights.py on the extracted array with its four top switches open, the run that judges sar_cdac's weight_error row: the gain from each bottom-plate bus to each top node at 100 kHz |
-| capacitance_topp, capacitance_topn | the same circuit with a 1 A AC current into each top node in turn, C = -1 / (w Im V), every plate held |
+| weight_topp_* and weight_topn_* of the 20 plates | an AC run at 1 MHz of the extracted array with its four top switches open and the comparator in reset (clock low) on the top nodes: the gain from each bottom-plate bus to each top node. The floating nodes reach vcm through 100 MOhm (top nodes) and 1 GOhm (LSB nodes) for the operating point, which changes no gain by more than 1e-5 at 1 MHz |
+| capacitance_topp, capacitance_topn | the same circuit and run, with a 1 A AC current into each top node in turn, C = -1 / (w Im V), every plate held |
 | input_gain | half the sum, over the six sampling plates of both sides, of each plate's gain to its own top node less its gain to the other |
-| offset_t0, trim_step_0 to trim_step_5 | comparator_trim's bisections of the input offset at trim words 0, 31, 32 and 63, on transistors under its numerical-stop rule. Bits 0 to 4 share the step from word 0 to 31 in binary proportion and bit 5 takes the step from word 0 to 32, so the carry from 31 to 32 is the transistors' own. Word 63 is printed against the bits' sum as trim_closure_mv |
+| offset_t0, trim_step_0 to trim_step_5 | comparator_trim's bisections of the input offset at trim words 0, 31 and 32, on transistors under its numerical-stop rule. Bits 0 to 4 share the step from word 0 to 31 in binary proportion and bit 5 takes the step from word 0 to 32, so the carry from 31 to 32 is the transistors' own |
 | comparator_noise | benches/comparator_noise.py, the estimate from .noise of the note "Comparator noise" |
-| droop_difference_0 to 3, droop_loss_0 to 3 | a transient of the comparator with both trim arrays at word 31 and two top switches to vcm, each top node on the capacitance measured above to a plate. For each of four differences (nominally 0.7, 0.35, 0.15 and 0.04 V) the switches open, the plates step apart, and the loss of the difference over two clock cycles, with the comparator clocked as in a conversion, is halved. The model interpolates the loss linearly between these points and zero, and in proportion above the largest |
+| droop_difference_0 to 3, droop_loss_0 to 3 | a transient of the same loaded array with the comparator clocked through its kit buffer. The four top switches hold the top and LSB nodes at vcm and open once, and all p plates then fall and all n plates rise together, so that topn - topp takes each of four levels (nominally 0.7, 0.35, 0.15 and 0.04 V, set through the array's measured gain) for three clock cycles. The loss of the difference from 10 ns before the first clock rise of a level to 10 ns before the third, halved, is the loss a cycle. The twelve floating cycles cover the ten of a conversion. The model interpolates the loss linearly between these points and zero, and in proportion above the largest |
+
+The offset search at word 63, which gave only a check figure (trim_closure_mv), was dropped to save eight comparator cycles a run.
 
 The trim search itself runs in the model, in the controller's RTL with the model's noise on every decision, so the trim word and the trimmed offset that the model prints (model_trim_word, model_offset_trimmed_mv) include the search noise.
 
@@ -35,7 +37,7 @@ The records run in a binary that Verilator builds from the model, the controller
 
 ## Results
 
-`signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 2` on 2026-12-25, in /work/runs/lead/f20tt, /work/runs/lead/f20slow_cold and /work/runs/lead/f20fast_hot, with adc_dc's three corners running beside them. Weights from the extracted array, the other blocks on schematic transistors, noise from .noise.
+`signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 2` on 2026-12-25, with adc_dc's three corners running beside them, before the model was loaded by the comparator (R4-3). Weights from the extracted array, the other blocks on schematic transistors, noise from .noise.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -51,21 +53,21 @@ The records run in a binary that Verilator builds from the model, the controller
 | Hits a code in the histogram | 64 | 71.99 to 72.01 | 71.98 to 72.00 | 72.04 to 72.06 |
 | Time of 20 samples on 2 cores, machine loaded | | 388 s | 479 s | 365 s |
 
-The weight errors here include the cap_cmim mismatch of each sample, while sar_cdac's own row (0.1 LSB) is judged on nominal devices. The worst SNDR at every corner is that of sample 20, and the largest weight error that of sample 17. At fast_hot the droop raises the worst DNL from 0.417 LSB and the worst INL from 0.504 LSB, and lowers the worst SNDR from 58.61 dB, against a run without it (/work/runs/lead/m20fast_hot). At slow_cold the comparator offset decks of six samples stopped with "timestep too small" and completed on the second setting (three samples) or the third (three), and one droop deck at slow_cold and one noise and one droop deck at tt completed on the second. Every other deck completed on the first.
+The weight errors here include the cap_cmim mismatch of each sample, while sar_cdac's own row (0.1 LSB) is judged on nominal devices. The worst SNDR at every corner is that of sample 20, and the largest weight error that of sample 17. At fast_hot the droop raises the worst DNL from 0.417 LSB and the worst INL from 0.504 LSB, and lowers the worst SNDR from 58.61 dB, against a run without it. At slow_cold the comparator offset decks of six samples stopped with "timestep too small" and completed on the second setting (three samples) or the third (three), and one droop deck at slow_cold and one noise and one droop deck at tt completed on the second. Every other deck completed on the first.
 
-A first slow_cold run without the droop (/work/runs/lead/m20slow_cold) failed on sample 6: the operating point of the noise deck settled with the latch released, and the noise bench refused it, although the tail was on and the held currents matched the transient's within 0.1 %. The noise bench now checks the tail and the currents, as the note "Comparator noise" says. A first droop deck set its top nodes through switches from sources that then returned to vcm, which moved the n-well of each switch's PMOS and kicked the nodes by 60 mV at tt; the plates now move the nodes, as in a conversion. Its largest difference was first 0.75 V, which put the top nodes beyond the range that they reach in a conversion (0.14 V to 0.86 V at slow_cold), and from the operating point the nodes started near ground, which the switches in weak inversion could not correct in time at slow_cold; the largest difference is now 0.7 V and the nodes start at vcm.
+A first slow_cold run without the droop failed on sample 6: the operating point of the noise deck settled with the latch released, and the noise bench refused it, although the tail was on and the held currents matched the transient's within 0.1 %. The noise bench now checks the tail and the currents, as the note "Comparator noise" says. A first droop deck set its top nodes through switches from sources that then returned to vcm, which moved the n-well of each switch's PMOS and kicked the nodes by 60 mV at tt; the plates now move the nodes, as in a conversion. Its largest difference was first 0.75 V, which put the top nodes beyond the range that they reach in a conversion (0.14 V to 0.86 V at slow_cold), and from the operating point the nodes started near ground, which the switches in weak inversion could not correct in time at slow_cold; the largest difference is now 0.7 V and the nodes start at vcm.
 
 ## Transistors against the model
 
 adc_dc runs the same block simulations beside its conversions decks, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residue before the last decision. The transistors' residue is v(topn) - v(topp) read 10 ns before the comparator clock of the last decision, ten cycles after the sampling instant, referred to the input through input_gain. The model's residue is the same difference at the same decision. residue_difference_lsb is the largest difference of the two over the eight points (design review R3-10).
 
-The first model had no droop. `signoff sim signoff/shale_split.toml adc_dc --corner C` on 2026-12-25 (/work/runs/lead/dc1 at tt with `-D power=no`, dc2 at slow_cold, dc3 at fast_hot) gave model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.052, 0.024 and 1.563. At fast_hot the transistors read -0.93848 V as code 32 and that model as 31, so their bit 1 went the other way, and on the other points the residues differed by up to 0.281 LSB.
+The first model had no droop. `signoff sim signoff/shale_split.toml adc_dc --corner C` on 2026-12-25 (at tt with `-D power=no`) gave model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.052, 0.024 and 1.563. At fast_hot the transistors read -0.93848 V as code 32 and that model as 31, so their bit 1 went the other way, and on the other points the residues differed by up to 0.281 LSB.
 
-The waveforms of those runs showed where this comes from. Read 10 ns before each decision, each DAC step of the transistors is a fixed fraction of the model's weight at tt (0.9587 to 0.9595) and at slow_cold (0.9620 to 0.9627). The 4 % that is missing is top-node capacitance that the AC run of the array leaves out, mostly the comparator's input pair, and it scales signal and DAC alike. At fast_hot the fraction scattered from 0.9515 to 0.9575 from one step to the next. A scratch deck (/work/runs/lead/kick) held the comparator's inputs on 1 pF floating capacitors, 300 mV apart, behind switches that leak nothing. Their difference fell by 108 uV each clock cycle at fast_hot and 20 uV at tt, and by 73 uV a cycle at fast_hot with the comparator not clocked, so the comparator's input pair leaks through its gates, in proportion to the difference, at every corner and most at fast_hot. Over a conversion this adds up to several tenths of a millivolt at the input.
+The waveforms of those runs showed where this comes from. Read 10 ns before each decision, each DAC step of the transistors is a fixed fraction of the model's weight at tt (0.9587 to 0.9595) and at slow_cold (0.9620 to 0.9627). The 4 % that is missing is top-node capacitance that the AC run of the array leaves out, mostly the comparator's input pair, and it scales signal and DAC alike. At fast_hot the fraction scattered from 0.9515 to 0.9575 from one step to the next. A scratch deck held the comparator's inputs on 1 pF floating capacitors, 300 mV apart, behind switches that leak nothing. Their difference fell by 108 uV each clock cycle at fast_hot and 20 uV at tt, and by 73 uV a cycle at fast_hot with the comparator not clocked, so the comparator's input pair leaks through its gates, in proportion to the difference, at every corner and most at fast_hot. Over a conversion this adds up to several tenths of a millivolt at the input.
 
 The model now takes this droop from its own block run and applies it at each rising clock edge while the top nodes float. The droop deck of the block runs holds both top switches to vcm, so their leakage is in the figure too. Measured at 0.67 V, 0.33 V, 0.14 V and 0.04 V apart, the loss at fast_hot is 179, 97, 67 and 26 uV a cycle. At tt and slow_cold the difference grows slightly at 0.67 V apart (by 12 to 15 uV and 30 to 31 uV a cycle over the samples), where the switches' leakage outweighs the comparator's, which on its own took 20 uV a cycle at tt in the scratch deck. An earlier set of differences (0.75, 0.35, 0.15 and 0.04 V) set negative at fast_hot on nominal devices gave losses 7 to 9 % smaller than set positive, so the model takes the loss as odd in the difference.
 
-`signoff sim signoff/shale_split.toml adc_dc --corner C` with the droop, on 2026-12-25 (/work/runs/lead/ett, eslow_cold and efast_hot, each corner's decks side by side, about 20 minutes):
+`signoff sim signoff/shale_split.toml adc_dc --corner C` with the droop, on 2026-12-25 (each corner's two decks side by side, about 20 minutes):
 
 | Corner | model_agreement_lsb | residue_difference_lsb | Largest on the other seven points |
 | --- | --- | --- | --- |
@@ -77,4 +79,4 @@ The noise-free model now reads -0.93848 V as 32 at fast_hot, as the transistors 
 
 ## Planted fault
 
-tests/faults/top_switch_wide_nmos.patch widens the top switch's NMOS from 1 um to 24 um without resizing the bridge. The model bench at tt on nominal devices with it applied (/work/runs/lead/fault1, 2026-12-25) gave dnl_lsb = 0.724 and inl_lsb = 1.297, and weight_error_lsb = 0.695 against 0.032 without it. The fault is aimed at the row inl. signoff's own fault check, run on 2026-12-25 on the model before the droop was added with a scratch configuration that held only the model bench and this fault (`signoff run ... --only faults -j 4`, 554 s), failed the row inl at all 60 runs of the three corners, from 1.128 to 1.516 LSB, the largest at fast_hot sample 18.
+tests/faults/top_switch_wide_nmos.patch widens the top switch's NMOS from 1 um to 24 um without resizing the bridge. The model bench at tt on nominal devices with it applied (2026-12-25) gave dnl_lsb = 0.724 and inl_lsb = 1.297, and weight_error_lsb = 0.695 against 0.032 without it. The fault is aimed at the row inl. signoff's own fault check, run on 2026-12-25 on the model before the droop was added with a scratch configuration that held only the model bench and this fault (`signoff run ... --only faults -j 4`, 554 s), failed the row inl at all 60 runs of the three corners, from 1.128 to 1.516 LSB, the largest at fast_hot sample 18.
