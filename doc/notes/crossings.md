@@ -11,18 +11,19 @@ The specification's corners tie slow devices to cold, low supply and wcs passive
 
 The last two keep the temperature and supply of the corner whose devices they share, so that only the passives cross.
 
-## Benches and how they were run
+## Configuration
 
-The unit decks in benches/unit (bit_driver, sample_switch and top_switch) carry their corner in their `.lib`, `.temp` and `.param vdd` lines. For each crossing a copy was made with those lines changed and the includes made absolute, and ngspice ran it in batch mode with one thread and the kit's OSDI modules loaded from a `.spiceinit` in the folder named by SPICE_USERINIT_DIR. For the fast and hot crossing at low supply of top_switch, for example:
+benches/crossings.toml includes signoff/shale_split.toml and adds the three crossings that are not corners of the specification (ff_low for fast and hot at 1.08 V, ff_wcs and ss_bcs), so signoff supplies the kit, the corner's passives, temperature, supply, vref and vcm, and the cells to every bench. It lives outside signoff/, so CI's `signoff run` on signoff/*.toml does not pick it up. `make crossings` runs the short benches there at slow_cold and the three crossings, with five mismatch samples of comparator_trim at each:
 
-    sed -e 's/mos_[a-z]*$/mos_ff/' -e 's/dio_[a-z]*$/dio_ff/' -e 's/\(res\|cap\|hbt\)_[a-z]*$/\1_bcs/' \
-        -e 's/^\.temp .*/.temp 85/' -e 's/^\.param vdd=.*/.param vdd=1.08/' \
-        -e "s#^\.include circuits/#.include $PWD/circuits/#" benches/unit/top_switch.sp > RUN/top_switch.sp
-    cd RUN && SPICE_USERINIT_DIR=INIT ngspice -b top_switch.sp
+    signoff sim benches/crossings.toml bit_driver sample_switch comparator_trim --corner slow_cold,ff_low,ff_wcs,ss_bcs --samples 5 -j 2
 
-Every run completed with no ngspice error.
+The unit decks benches/unit/bit_driver.sp and benches/unit/sample_switch.sp are plain-deck benches of signoff/shale_split.toml, with the rows driver_settle (833 ns) and sample_settle (2500 ns) at its three corners, so they hold no kit path, corner or supply of their own and simulate the extracted array. The top switch's unit deck joins them as a bench of its own.
 
-comparator_trim ran through signoff over samples 1 to 5 and its nominal run. The slow and cold crossing is the slow_cold corner itself, where all 20 samples ran. The fast and hot crossing at low supply is fast_hot with `--at vdd=1.08`. The two crossings of passives need corners that the project's configuration does not hold, so they ran from a configuration kept outside the project, which includes signoff/shale_split.toml and adds two corners, ss_bcs and ff_wcs, as in the table above.
+## Earlier runs by hand
+
+The runs below, of 2026-12-25, came before that configuration. The unit decks then carried their corner in their `.lib`, `.temp` and `.param vdd` lines, and a copy of each was edited for each crossing and run with ngspice in batch mode, with the kit's OSDI modules loaded from a `.spiceinit`. Every run completed with no ngspice error.
+
+comparator_trim ran through signoff over samples 1 to 5 and its nominal run. The slow and cold crossing is the slow_cold corner itself, where all 20 samples ran. The fast and hot crossing at low supply is fast_hot with `--at vdd=1.08`. The two crossings of passives ran from a configuration kept outside the project, which included signoff/shale_split.toml and added the corners ss_bcs and ff_wcs of the table above, as benches/crossings.toml now does.
 
 ## Unit decks
 
@@ -61,7 +62,7 @@ The commands were:
     signoff sim CROSSINGS comparator_trim --corner ff_wcs --samples 5 -j 3
     signoff sim CROSSINGS comparator_trim --corner ss_bcs --samples 5 -j 1
 
-with CROSSINGS the outside configuration described above. One sample at fast and hot with 1.08 V and three at slow_cold took the second solver setting.
+with CROSSINGS the outside configuration of that day. One sample at fast and hot with 1.08 V and three at slow_cold took the second solver setting.
 
 Miss: at ss with bcs passives, sample 4 left a search decision unresolved 210 ns after the clock edge, with the input within about 0.016 mV of its offset (note "Comparator decisions in ngspice"). The case stays open in signoff/pending. At ff with wcs passives the trim step is 0.401 to 0.407 mV, just above the architecture's nominal step of 0.4 mV. The step budget serves the residual after the search, and there the largest carry step was 0.398 mV and the largest trimmed offset 0.383 mV.
 

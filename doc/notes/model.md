@@ -59,7 +59,7 @@ A first slow_cold run without the droop failed on sample 6: the operating point 
 
 ## Transistors against the model
 
-adc_dc runs the same block simulations beside its conversions decks, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residue before the last decision. The transistors' residue is v(topn) - v(topp) read 10 ns before the comparator clock of the last decision, ten cycles after the sampling instant, referred to the input through input_gain. The model's residue is the same difference at the same decision. residue_difference_lsb is the largest difference of the two over the eight points (design review R3-10).
+adc_dc runs the same block simulations beside its conversions deck, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residues. The transistors' residue before decision k is v(topn) - v(topp) read 10 ns before the comparator clock of that decision, k cycles after the sampling instant, referred to the input through input_gain. The model writes the same difference at the same decision, for all ten. For each point the residues are compared before every decision up to and including the first where the noise-free model decides otherwise than the transistors (the first bit in which their codes differ), since after it the two follow different paths. residue_difference_lsb is the largest difference over the eight points (design review R3-10 and R4-9). Until the third attempt only the residue before the last decision was compared.
 
 The first model had no droop. `signoff sim signoff/shale_split.toml adc_dc --corner C` on 2026-12-25 (at tt with `-D power=no`) gave model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.052, 0.024 and 1.563. At fast_hot the transistors read -0.93848 V as code 32 and that model as 31, so their bit 1 went the other way, and on the other points the residues differed by up to 0.281 LSB.
 
@@ -76,6 +76,18 @@ The model now takes this droop from its own block run and applies it at each ris
 | fast_hot | 1 | 0.125 | 0.044 LSB (-0.65527 V) |
 
 The noise-free model now reads -0.93848 V as 32 at fast_hot, as the transistors do; the model with noise read 31, which is the 1 LSB of model_agreement_lsb. Its bit 5 comes from a difference of about 1 mV, where the noise and the trimmed offset decide. On that point the residues still differ by 0.125 LSB (-2.103 mV against -2.347 mV), so the residue row stays open at fast_hot. Two attempts are recorded: the first model (1.563 LSB) and the droop (0.125 LSB).
+
+### Third attempt: the array loaded by the comparator
+
+adc_dc divided the transistors' top-node difference by the model's input_gain, which came from the array without the comparator, so the two residues were scaled differently (design review R4-3). The block runs now measure weights, top-node capacitance and input_gain with the comparator and both trim arrays on the top nodes (section "Parameters"). At tt sample 1 input_gain fell from 0.7743 to 0.7425 (0.959 of the old value, the fraction that the waveforms showed) and the top-node capacitance rose to 1.051 pF. The droop run floats the loaded array once, with all four top switches, for twelve cycles.
+
+The first run of this attempt, `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1` on 2026-12-25 with every decision compared, gave residue_difference_lsb = 0.194. Every point converted on both with the same decisions, and the largest differences lay before the first decision, on the largest inputs, in proportion to more than their size: 0.064 LSB at -0.655 V, 0.115 LSB at +0.782 V, and 0.183 and 0.194 LSB on the full-scale pair (the transistors' -938.83 mV against the model's -938.48 mV). The transistors' gain thus grows with the top-node difference. The same AC run with the top nodes held apart through their DC paths confirmed it: at fast_hot input_gain was 0.024 % higher at 0.3 V apart, 0.048 % at 0.6 V and 0.054 % at 0.9 V, the same either way round, because the comparator's input capacitance follows the top-node voltages.
+
+The block runs therefore also measure input_gain at top-node differences of ±0.3, ±0.6 and ±0.9 V, and the model bends its top-node difference so that its incremental gain follows those ratios (gain_difference_* and gain_ratio_* in the parameter file, linear between the points). Recomputed with these parameters on the waveforms of that same run, the figure was 0.074 LSB, the largest before the last decision at -0.0049 V (0.454 mV against 0.309 mV), and the full-scale pair came to 0.071 LSB. The bench runs with the bent model are in the table below.
+
+| Run, 2026-12-26 | model_agreement_lsb | residue_difference_lsb | Where |
+| --- | --- | --- | --- |
+RESIDUE_ROWS
 
 ## Planted fault
 

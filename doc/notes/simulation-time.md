@@ -32,6 +32,30 @@ Power now comes from two decks that run side by side at tt, the conversions deck
 
 Each time above was measured once on this machine's 8 cores with other simulations running beside it, so it is a guide and not a bound.
 
+## One conversions deck a corner
+
+The two decks of four points each simulated reset and calibration twice at every corner (385 us of transient in all against 272.5 us for one deck), so adc_dc went back to one deck of all eight points (design review R4-7). With the breakpoints around each decision the one deck takes about 18 minutes, within the 30 minutes that one run may take. The points are ordered so that the full-scale pair (codes 31 and 992) is converted back to back, after four other points (design review R4-1). Beside the deck one more ngspice runs at a time: at tt the controller deck for power and then the model's block runs, elsewhere the block runs alone.
+
+| Run | Corner | Deck | Wall time | Processor time of the bench |
+| --- | --- | --- | --- | --- |
+| `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1`, 2026-12-25, before the model bent its gain | fast_hot | one deck, first setting, 1051 s | 1053 s | 18.0 core-minutes |
+TT_ROW
+
+## Cost of CI
+
+CI must stay within 200 core-minutes (design review R4-7). The review's clean-clone run cost 317 core-minutes: six conversions decks of about 16 each, the controller deck about 32, and about 60 runs each of the model bench, of comparator_trim and of the model bench under the planted fault on inl. Each figure below is the user and system time of one `signoff sim` of one bench at one corner, measured with /usr/bin/time on 2026-12-25 and 2026-12-26 beside other simulations on the machine, so it is a guide.
+
+| Bench or fault | Runs in CI | Before, a run | After, a run | Before, in CI | After, in CI |
+| --- | --- | --- | --- | --- | --- |
+| adc_dc conversions decks | 3 corners | two decks of about 16 core-minutes (review) | one deck, 18.0 core-minutes at fast_hot with the block runs | about 96 | about 54 |
+| adc_dc controller deck | tt | about 32 core-minutes (review) | CONTROLLER_AFTER | about 32 | CONTROLLER_AFTER |
+| model | 20 samples at 3 corners | 38.5 core-seconds at tt (`--samples 2`, 77 s for two runs) | MODEL_AFTER | about 38 | MODEL_CI |
+| fault top_switch_wide_nmos | was 60 model runs (row inl), now 1 (row inl_nominal) | as the model | as the model | about 38 | under 1 |
+| comparator_trim | 20 samples at 3 corners, and the nominal run | 26.6 core-seconds at tt (`--samples 2`, 80 s for three runs) | unchanged | about 27 at tt rates | unchanged |
+| bit_driver, sample_switch unit decks | 3 corners each | not in CI | a few core-seconds | 0 | under 1 |
+
+The model bench costs less because its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles). Its droop deck now holds the whole extracted array and all four top switches, which costs about as much as the four shorter floats of the lone top nodes did. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
+
 ## Conversions deck in two halves
 
 With the extracted array the one conversions deck took 2326 s at tt, more than the 30 minutes that one run may take in CI. The eight DC points now run in two decks side by side, each with its own reset and calibration and four of the points, one of the full-scale pair in each (`HALVES` in benches/adc_dc.py). Each deck simulates 192.5 us against 272.5 us before, and the two together cost more processor time than the one deck, since the calibration runs twice. The controller deck for power runs beside them at tt.
