@@ -103,7 +103,10 @@ def transient_deck(header, netlist, vdd, setting=SETTINGS[0]):
         "set noaskquit",
         f"let halfsupply = {vdd} / 2",
         "save v(clk) v(ia) v(ib) v(xcomp.fire) @n.xcomp.xmina.nsg13_lv_pmos[ids] @n.xcomp.xminb.nsg13_lv_pmos[ids]",
-        comparator_trim.tran(stop, setting.ceiling),
+        # The transient starts from zero on every node but the sources' (uic), because on some mismatch
+        # samples at slow_cold the operating point failed gmin and source stepping and ngspice's
+        # transient operating point then ran for more than ten minutes. The first cycle is not measured.
+        comparator_trim.tran(stop, setting.ceiling) + " uic",
     ]
     # integration ends when fire switches the latch foot on and the latch starts to regenerate from
     # ia - ib. The detector's own trip, armed falling, comes about 0.6 ns earlier at tt

@@ -266,3 +266,12 @@ def test_noise_deck_holds_the_transient_bias():
     assert "vclock clocksource 0 dc {vdd}" in text
     assert "noise v(reada, readb) vdiff dec 10 2e+06 2e+07" in text
     assert " klu" not in text
+
+
+def test_transient_starts_without_an_operating_point():
+    """On some slow_cold samples the operating point failed and ngspice's transient operating point ran for
+    more than ten minutes; the transient starts from the sources alone and measures only cycles 2 and 3."""
+    text = bench.transient_deck("header", "netlist", 1.08)
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0].endswith(" uic")
+    assert bench.CYCLES - 1 >= 2
