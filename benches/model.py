@@ -137,6 +137,7 @@ def main():
                  "integration_ns", "density_nv", "pair_current_ua", "droop_loss_uv"):
         print(f"{name} = {figures[name]:.5g}")
     print(f"offset_setting = {figures['offset_setting']}")
+    print(f"offset_unresolved = {figures['offset_unresolved']}")
     print(f"noise_setting = {figures['noise_setting']}")
     print(f"droop_setting = {figures['droop_setting']}")
     return 0

@@ -227,15 +227,46 @@ def array(directory, header, netlist, vdd, vcm):
 
 # comparator offset against the trim word
 
+def near_decision():
+    """comparator_trim's read of a decision, counting the latch left undecided at the read instead of failing.
+    A bisection only lands there with its input within microvolts of the offset, and whichever way it
+    then goes, the offset stays inside its last interval."""
+    return [
+        "let last = length(time) - 1",
+        "let swing = v(outp)[last] - v(outn)[last]",
+        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+        "let decision = swing gt 0",
+        "if (abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq decision) eq 0)",
+        "  let unresolved = unresolved + 1",
+        "end",
+    ]
+
+
+def counting_unresolved(lines):
+    block = comparator_trim.read_decision()
+    found, index, replaced = [], 0, 0
+    while index < len(lines):
+        if lines[index:index + len(block)] == block:
+            found += near_decision()
+            index += len(block)
+            replaced += 1
+        else:
+            found.append(lines[index])
+            index += 1
+    if not replaced:
+        raise BlockError("comparator_trim's search no longer reads its decisions as the offset run expects")
+    return found
+
+
 def offset_control(vdd, ceiling):
     search = comparator_trim
-    lines = [".control", "set noaskquit", f"let supply = {vdd}", "let halfsupply = supply / 2"]
+    lines = [".control", "set noaskquit", f"let supply = {vdd}", "let halfsupply = supply / 2", "let unresolved = 0"]
     lines += search.search_start(ceiling=ceiling) + search.offset_search("t31", 31)
     lines += search.offset_search("t32", 32, "offset_t31", search.NEAR_SPAN, search.NEAR_HALVINGS)
     lines += ["let stride = 31 * (offset_t32 - offset_t31)"]
     lines += search.offset_search("t0", 0, "offset_t31 - stride", search.END_SPAN, search.END_HALVINGS)
-    lines += ["echo DONE", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += ["echo RESULT offset_unresolved $&unresolved", "echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(counting_unresolved(lines))
 
 
 def trim_steps(low, below, above):
@@ -252,13 +283,14 @@ def comparator(directory, header, netlist, vdd):
     try:
         place, setting, log = comparator_trim.run_settings(directory, "comparator_offset", deck_for,
                                                            comparator_trim.SETTINGS)
-        low, below, above = comparator_trim.need(comparator_trim.parse_log(log),
-                                                 "offset_t0", "offset_t31", "offset_t32")
+        low, below, above, unresolved = comparator_trim.need(comparator_trim.parse_log(log), "offset_t0", "offset_t31",
+                                                             "offset_t32", "offset_unresolved")
     except comparator_trim.BenchError as error:
         raise BlockError(f"comparator offset: {error}") from None
     steps = trim_steps(low, below, above)
     values = {"offset_t0": low, **{f"trim_step_{bit}": step for bit, step in enumerate(steps)}}
-    figures = {"offset_untrimmed_mv": abs(below + above) / 2 * 1e3, "offset_setting": place}
+    figures = {"offset_untrimmed_mv": abs(below + above) / 2 * 1e3, "offset_setting": place,
+               "offset_unresolved": int(unresolved)}
     return values, figures
 
 

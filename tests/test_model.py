@@ -329,3 +329,19 @@ def test_array_deck_loads_the_top_nodes_as_the_converter():
     assert "xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array" in text
     assert text.count("top_switch") == 4
     assert f"ac lin 1 {blocks.FREQUENCY:g}" in text
+
+
+# offset search of the block runs
+
+def test_offset_search_counts_an_undecided_latch_instead_of_failing():
+    text = blocks.offset_control(1.08, "")
+    assert "UNRESOLVED" not in text
+    assert text.count("let unresolved = unresolved + 1") == 5
+    assert "echo RESULT offset_unresolved $&unresolved" in text
+    # the bisections still stop on a window edge
+    assert "BOUND" in text
+
+
+def test_offset_search_fails_when_the_read_changes():
+    with pytest.raises(blocks.BlockError, match="no longer reads"):
+        blocks.counting_unresolved([".control", "let decision = v(outp) gt v(outn)", ".endc"])

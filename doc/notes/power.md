@@ -43,3 +43,5 @@ The whole circuit with the controller on transistors ran 3.4 us in 88 s at tt wh
 So the two decks neither miss nor double-count a supply current to within 0.5 % over those cycles. The conversions deck and the controller deck ran at KLU with 100 pA and Sparse at ngspice's default abstol, so part of the 0.5 % may come from the settings and not from the split. adc_dc's list of solver settings changed after this run (note "Comparator decisions in ngspice"), and the conversions decks gained a source of breakpoints around each comparator decision; the check was not run again with either.
 
 adc_dc at tt (`signoff sim signoff/shale_split.toml adc_dc --corner tt`, 2026-12-25, both conversions decks and the controller deck on their first setting) gave power_uw = 0.8945: 0.3039 uW for the analog blocks and kit buffers from the conversions deck and 0.5907 uW for the controller from its deck, against the limit of 4 uW. The controller deck took 1054 s and the bench 1055 s.
+
+With the eight points in one conversions deck (note "Simulation time of the whole circuit"), the controller deck converts the first two points of that deck, -0.249 V and +0.294 V. `signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1` on 2026-12-26 gave power_uw = 0.916: 0.3072 uW for the analog blocks and kit buffers and 0.6088 uW for the controller. The controller deck took 1127 s (1122 s of analysis), and the block runs of the model followed it.

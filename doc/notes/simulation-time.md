@@ -39,7 +39,7 @@ The two decks of four points each simulated reset and calibration twice at every
 | Run | Corner | Deck | Wall time | Processor time of the bench |
 | --- | --- | --- | --- | --- |
 | `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1`, 2026-12-25, before the model bent its gain | fast_hot | one deck, first setting, 1051 s | 1053 s | 18.0 core-minutes |
-TT_ROW
+| `signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1`, 2026-12-26 | tt | one deck, first setting, 1202 s, beside the controller deck (1127 s) and then the block runs | 1204 s | 38.6 core-minutes |
 
 ## Cost of CI
 
@@ -47,8 +47,8 @@ CI must stay within 200 core-minutes (design review R4-7). The review's clean-cl
 
 | Bench or fault | Runs in CI | Before, a run | After, a run | Before, in CI | After, in CI |
 | --- | --- | --- | --- | --- | --- |
-| adc_dc conversions decks | 3 corners | two decks of about 16 core-minutes (review) | one deck, 18.0 core-minutes at fast_hot with the block runs | about 96 | about 54 |
-| adc_dc controller deck | tt | about 32 core-minutes (review) | CONTROLLER_AFTER | about 32 | CONTROLLER_AFTER |
+| adc_dc conversions decks | 3 corners | two decks of about 16 core-minutes (review) | one deck, 18.0 core-minutes at fast_hot and about 20 at tt, with the block runs | about 96 | about 57 |
+| adc_dc controller deck | tt | about 32 core-minutes (review) | 18.7 core-minutes (1122 s of analysis, unchanged deck) | about 32 | about 19 |
 | model | 20 samples at 3 corners | 38.5 core-seconds at tt (`--samples 2`, 77 s for two runs) | MODEL_AFTER | about 38 | MODEL_CI |
 | fault top_switch_wide_nmos | was 60 model runs (row inl), now 1 (row inl_nominal) | as the model | as the model | about 38 | under 1 |
 | comparator_trim | 20 samples at 3 corners, and the nominal run | 26.6 core-seconds at tt (`--samples 2`, 80 s for three runs) | unchanged | about 27 at tt rates | unchanged |
