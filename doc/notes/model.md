@@ -57,6 +57,19 @@ The weight errors here include the cap_cmim mismatch of each sample, while sar_c
 
 A first slow_cold run without the droop failed on sample 6: the operating point of the noise deck settled with the latch released, and the noise bench refused it, although the tail was on and the held currents matched the transient's within 0.1 %. The noise bench now checks the tail and the currents, as the note "Comparator noise" says. A first droop deck set its top nodes through switches from sources that then returned to vcm, which moved the n-well of each switch's PMOS and kicked the nodes by 60 mV at tt; the plates now move the nodes, as in a conversion. Its largest difference was first 0.75 V, which put the top nodes beyond the range that they reach in a conversion (0.14 V to 0.86 V at slow_cold), and from the operating point the nodes started near ground, which the switches in weak inversion could not correct in time at slow_cold; the largest difference is now 0.7 V and the nodes start at vcm.
 
+## Second draw of mismatch samples
+
+CI's samples are one fixed draw, and on a fresh draw at slow_cold the noise block run refused 4 of 20 samples (design review R4-10). With the detector held for the noise run (note "Comparator noise"), the model bench ran on a second draw, `--seed 7` (samples 70001 to 70020), on 2026-12-26:
+
+| Run | Samples with figures | DNL, worst | INL, worst | SNDR, worst | Comparator noise |
+| --- | --- | --- | --- | --- | --- |
+| `signoff sim signoff/shale_split.toml model --corner slow_cold --samples 20 --seed 7 -j 1` | 19 of 20 | 0.361 LSB | 0.453 LSB | 59.49 dB | 0.0707 to 0.0743 mV |
+DRAW_ROWS
+
+The noise run held its bias on every sample that reached it. At slow_cold sample 70015 stopped earlier, in the offset search: one bisection step landed within microvolts of the offset and the latch had not resolved at the read, which comparator_trim's read counts as a failure. The model's offset search now counts such a step (offset_unresolved) and goes on, because whichever way the bisection then goes, the offset stays inside its last interval. Rerun alone with that change, the sample's offsets at words 0, 31 and 32 were those that the failed run had printed, with offset_unresolved = 1. A first run of the same draw also had the noise transient of sample 70011 stopped at a clock edge with the first solver setting, and the second setting's operating point then ran until the bench's 10-minute limit. The noise transient now starts from the sources alone (uic) and measures only cycles 2 and 3; it gave that sample 0.0729 mV on the first setting, and on sample 70001 the same figures as with an operating point.
+
+The figures of CI's own draw in section "Results" come from the model before the comparator loaded the array, so the two draws are not compared figure by figure.
+
 ## Transistors against the model
 
 adc_dc runs the same block simulations beside its conversions deck, on its own netlist of the corner, and converts its eight DC points in the model twice: with noise, for model_agreement_lsb, and without, for the residues. The transistors' residue before decision k is v(topn) - v(topp) read 10 ns before the comparator clock of that decision, k cycles after the sampling instant, referred to the input through input_gain. The model writes the same difference at the same decision, for all ten. For each point the residues are compared before every decision up to and including the first where the noise-free model decides otherwise than the transistors (the first bit in which their codes differ), since after it the two follow different paths. residue_difference_lsb is the largest difference over the eight points (design review R3-10 and R4-9). Until the third attempt only the residue before the last decision was compared.
@@ -87,7 +100,11 @@ The block runs therefore also measure input_gain at top-node differences of ±0.
 
 | Run, 2026-12-26 | model_agreement_lsb | residue_difference_lsb | Where |
 | --- | --- | --- | --- |
-RESIDUE_ROWS
+| `signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1` | 0 | 0.1265, missed | +0.938 V before decision 1 (+938.918 mV against +938.671 mV); the other points 0.055 to 0.096 |
+| `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1` | 1 (+0.0049 V, 514 against 515) | 0.0742 | -0.0049 V before decision 10 (0.454 mV against 0.309 mV); the full-scale pair 0.071 |
+SLOW_ROW
+
+At tt the transistors' gain at full scale still exceeds the bent model's: before the first decision the transistors read 0.147 mV more than the model on -0.938 V and 0.247 mV more on +0.938 V, while the AC runs gave a gain only 0.04 % higher at 0.9 V apart. The AC runs hold the LSB nodes at vcm and measure the small-signal gain at each difference, which gives about half of the large-signal excess seen on the transistors, so a further attempt would measure the gain from a transient of the loaded array stepped by the sampling plates. The residue row stays open at tt with its best figure, 0.1265 LSB; the pending row needs that figure and the corners at which it is met. The 0.247 mV is not memory of the previous full-scale point, which would pull +0.938 V toward -0.938 V.
 
 ## Planted fault
 
