@@ -19,6 +19,20 @@ benches/crossings.toml includes signoff/shale_split.toml and adds the three cros
 
 The unit decks benches/unit/bit_driver.sp and benches/unit/sample_switch.sp are plain-deck benches of signoff/shale_split.toml, with the rows driver_settle (833 ns) and sample_settle (2500 ns) at its three corners, so they hold no kit path, corner or supply of their own and simulate the extracted array. The top switch's unit deck joins them as a bench of its own.
 
+`signoff sim benches/crossings.toml bit_driver sample_switch --corner slow_cold,ff_low,ff_wcs,ss_bcs -j 1` on 2026-12-26 (5.8 s in all), on the extracted array:
+
+| Figure | Budget | slow and cold | fast and hot, 1.08 V | ff, wcs | ss, bcs |
+| --- | --- | --- | --- | --- | --- |
+| bit_driver `settle_ns` | 833 | 200.6 | 26.9 | 24.4 | 172.6 |
+| bit_driver `settle_error_uv` | | 0.005 | 3.80 | 2.39 | 0.005 |
+| sample_switch `settle_ns` | 2500 | 984.1 | 76.8 | 65.0 | 815.1 |
+| sample_switch `track_error_uv` | | 0.050 | 0.28 | 0.85 | 0.013 |
+| sample_switch `leak_fa` | | 668 | 4.93e6 | 3.61e6 | 668 |
+
+The slow settling of a plate from vref back to vcm, 200.6 ns at slow and cold against 155.8 ns on the schematic array below, is the extracted array's own load. Every figure stays within its budget.
+
+`signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 1` on 2026-12-26 (195 s) repeats the miss of the runs by hand below from the configuration: sample 4 stopped with a search decision unresolved at its read, and samples 1, 2, 3, 5 and the nominal run met offset_trimmed (at most 0.258 mV), with trim_range 8.23 mV and trim_carry 0.258 mV on nominal devices. The other crossings of comparator_trim were not run again from the configuration.
+
 ## Earlier runs by hand
 
 The runs below, of 2026-12-25, came before that configuration. The unit decks then carried their corner in their `.lib`, `.temp` and `.param vdd` lines, and a copy of each was edited for each crossing and run with ngspice in batch mode, with the kit's OSDI modules loaded from a `.spiceinit`. Every run completed with no ngspice error.

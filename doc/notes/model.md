@@ -64,7 +64,8 @@ CI's samples are one fixed draw, and on a fresh draw at slow_cold the noise bloc
 | Run | Samples with figures | DNL, worst | INL, worst | SNDR, worst | Comparator noise |
 | --- | --- | --- | --- | --- | --- |
 | `signoff sim signoff/shale_split.toml model --corner slow_cold --samples 20 --seed 7 -j 1` | 19 of 20 | 0.361 LSB | 0.453 LSB | 59.49 dB | 0.0707 to 0.0743 mV |
-DRAW_ROWS
+| `signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 --seed 7 -j 1` | 20 of 20 | 0.598 LSB | 0.654 LSB | 58.56 dB | 0.1256 to 0.1344 mV |
+| `signoff sim signoff/shale_split.toml model --corner tt --samples 20 --seed 7 -j 1` | 20 of 20 | 0.472 LSB | 0.478 LSB | 59.31 dB | 0.0929 to 0.0986 mV |
 
 The noise run held its bias on every sample that reached it. At slow_cold sample 70015 stopped earlier, in the offset search: one bisection step landed within microvolts of the offset and the latch had not resolved at the read, which comparator_trim's read counts as a failure. The model's offset search now counts such a step (offset_unresolved) and goes on, because whichever way the bisection then goes, the offset stays inside its last interval. Rerun alone with that change, the sample's offsets at words 0, 31 and 32 were those that the failed run had printed, with offset_unresolved = 1. A first run of the same draw also had the noise transient of sample 70011 stopped at a clock edge with the first solver setting, and the second setting's operating point then ran until the bench's 10-minute limit. The noise transient now starts from the sources alone (uic) and measures only cycles 2 and 3; it gave that sample 0.0729 mV on the first setting, and on sample 70001 the same figures as with an operating point.
 
@@ -102,9 +103,11 @@ The block runs therefore also measure input_gain at top-node differences of ±0.
 | --- | --- | --- | --- |
 | `signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1` | 0 | 0.1265, missed | +0.938 V before decision 1 (+938.918 mV against +938.671 mV); the other points 0.055 to 0.096 |
 | `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1` | 1 (+0.0049 V, 514 against 515) | 0.0742 | -0.0049 V before decision 10 (0.454 mV against 0.309 mV); the full-scale pair 0.071 |
-SLOW_ROW
+| `signoff sim signoff/shale_split.toml adc_dc --corner slow_cold -j 1` | 1 (-0.938 V read 32, +0.938 V read 991) | 1.0137, missed | the full-scale pair before decision 2: +0.938 V after -0.938 V, +436.61 mV against +438.59 mV, and -0.938 V after +0.782 V, 0.596 LSB; +0.782 V after -0.655 V, 0.211 LSB; the other four points 0.057 to 0.068 |
 
 At tt the transistors' gain at full scale still exceeds the bent model's: before the first decision the transistors read 0.147 mV more than the model on -0.938 V and 0.247 mV more on +0.938 V, while the AC runs gave a gain only 0.04 % higher at 0.9 V apart. The AC runs hold the LSB nodes at vcm and measure the small-signal gain at each difference, which gives about half of the large-signal excess seen on the transistors, so a further attempt would measure the gain from a transient of the loaded array stepped by the sampling plates. The residue row stays open at tt with its best figure, 0.1265 LSB; the pending row needs that figure and the corners at which it is met. The 0.247 mV is not memory of the previous full-scale point, which would pull +0.938 V toward -0.938 V.
+
+At slow_cold the row sees the memory of design review R4-1, which the codes only partly show: each point that follows a large step reads toward the previous input, by 1.98 mV (1.01 LSB) on +0.938 V after -0.938 V, by 1.16 mV on -0.938 V after +0.782 V and by 0.41 mV on +0.782 V after -0.655 V, and the two full-scale points read 991 and 32 against the model's 992 and 31. The four points that follow small steps agree within 0.07 LSB. The top switch, which can't reset a top node above vcm in time at slow_cold, is the cause, and the row is expected to close at slow_cold only with the top switch's fix.
 
 ## Planted fault
 

@@ -40,6 +40,8 @@ The two decks of four points each simulated reset and calibration twice at every
 | --- | --- | --- | --- | --- |
 | `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1`, 2026-12-25, before the model bent its gain | fast_hot | one deck, first setting, 1051 s | 1053 s | 18.0 core-minutes |
 | `signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1`, 2026-12-26 | tt | one deck, first setting, 1202 s, beside the controller deck (1127 s) and then the block runs | 1204 s | 38.6 core-minutes |
+| `signoff sim signoff/shale_split.toml adc_dc --corner fast_hot -j 1`, 2026-12-26 | fast_hot | one deck, first setting, 1249 s | 1251 s | 21.3 core-minutes |
+| `signoff sim signoff/shale_split.toml adc_dc --corner slow_cold -j 1`, 2026-12-26 | slow_cold | one deck, first setting, 1048 s | 1050 s | 18.0 core-minutes |
 
 ## Cost of CI
 
@@ -47,16 +49,16 @@ CI must stay within 200 core-minutes (design review R4-7). The review's clean-cl
 
 | Bench or fault | Runs in CI | Before, a run | After, a run | Before, in CI | After, in CI |
 | --- | --- | --- | --- | --- | --- |
-| adc_dc conversions decks | 3 corners | two decks of about 16 core-minutes (review) | one deck, 18.0 core-minutes at fast_hot and about 20 at tt, with the block runs | about 96 | about 57 |
+| adc_dc conversions decks | 3 corners | two decks of about 16 core-minutes (review) | one deck, 18.0 to 21.3 core-minutes with the block runs | about 96 | about 59 |
 | adc_dc controller deck | tt | about 32 core-minutes (review) | 18.7 core-minutes (1122 s of analysis, unchanged deck) | about 32 | about 19 |
-| model | 20 samples at 3 corners | 38.5 core-seconds at tt (`--samples 2`, 77 s for two runs) | 31.4 core-seconds at tt (`--samples 2`, before the gain runs at held-apart top nodes were added); 43 core-seconds at slow_cold (`--samples 20 --seed 7`, 905 s for 21 runs) | about 38 at tt rates | about 31 at tt rates |
+| model | 20 samples at 3 corners | 38.5 core-seconds at tt (`--samples 2`, 77 s for two runs) | 38.1 core-seconds at tt (`--samples 20 --seed 7`, 801 s for 21 runs), 32.6 at fast_hot, 43 at slow_cold | about 38 at tt rates | about 38 at tt rates |
 | fault top_switch_wide_nmos | was 60 model runs (row inl), now 1 (row inl_nominal) | as the model | as the model | about 38 | under 1 |
 | comparator_trim | 20 samples at 3 corners, and the nominal run | 26.6 core-seconds at tt (`--samples 2`, 80 s for three runs) | unchanged | about 27 at tt rates | unchanged |
 | bit_driver, sample_switch unit decks | 3 corners each | not in CI | a few core-seconds | 0 | under 1 |
 
-Summed at these rates, the cuts take about 95 core-minutes off the review's 317: about 39 from the conversions decks, 13 from the controller deck (partly the machine's load at the review), 37 from the fault and 7 from the model bench. That leaves about 220 core-minutes, still above the 200 of the architecture. The largest single run left is the controller deck (about 19 core-minutes, of which the calibration at 10 MHz is about two thirds of its clock edges), and the largest bench comparator_trim with the model bench. A controller deck that starts from the state after calibration (node sets on each flop's storage nodes, taken from a gate-level simulation of the same comparator pattern) would save about 12 more; three of the 52 flops drive nets without a name in the synthesised netlist, so their state can't yet be matched to the RTL. No whole .ci/run was timed here.
+Summed at these rates, the cuts take about 87 core-minutes off the review's 317: about 37 from the conversions decks, 13 from the controller deck (partly the machine's load at the review) and 37 from the fault. That leaves about 230 core-minutes, still above the 200 of the architecture. The largest single run left is the controller deck (about 19 core-minutes, of which the calibration at 10 MHz is about two thirds of its clock edges), and the largest bench comparator_trim with the model bench. A controller deck that starts from the state after calibration (node sets on each flop's storage nodes, taken from a gate-level simulation of the same comparator pattern) would save about 12 more; three of the 52 flops drive nets without a name in the synthesised netlist, so their state can't yet be matched to the RTL. No whole .ci/run was timed here.
 
-The model bench costs less because its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles). Its droop deck now holds the whole extracted array and all four top switches, which costs about as much as the four shorter floats of the lone top nodes did. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
+The model bench costs about what it did. Its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles, about 5 core-seconds), which pays for the AC runs of the loaded array at seven top-node differences and for a droop deck that now holds the whole extracted array and all four top switches. At tt two runs took 31.4 core-seconds each before the runs at held-apart top nodes were added. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
 
 ## Conversions deck in two halves
 
