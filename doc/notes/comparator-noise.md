@@ -12,6 +12,8 @@ The .noise run holds the clock high and holds ia and ib at those voltages with D
 
 Without the source, the held point depended on the latch. With the clock high and ia and ib held below the detector's threshold, the detector's armed node has two stable states, and node sets alone only pick the starting guess. The operating point settled with fire high on slow_cold sample 6 of the model bench (2026-12-25), where the tail stayed on, and on a fresh draw of 20 samples at slow_cold it settled so on 4 samples with the latch resolved, ready low and the tail off, so that the run refused them ("the tail is off"). The source draws the fire inverter's current when that inverter would pull fire high, and sits outside the path of the pair's current, so it adds no noise to the readout.
 
+The second draw of the note "Real-number model" (`--seed 7`, samples 70001 to 70020 at slow_cold, 2026-12-26) did not reproduce the released held point. Run through the first solver setting alone, the noise run without the source and with it gave the same figure on the 18 samples whose transient completed (0.0704 to 0.0743 mV, within 0.0001 mV of each other). The transient of samples 70002 and 70011 stopped at a clock edge with that setting when it started from an operating point, and both completed when it started from the sources (uic), as it now does.
+
 The density is read over the decade from 1 / (10 T_int) to 1 / T_int, where the integration's sinc response weighs it, at 10 points a decade. The power density must stay within 10 % over that decade, or the run fails, and the figure is its rms mean. The .noise run uses ngspice's own solver, because KLU breaks .noise. A transient that stops with "timestep too small" runs again with the next of comparator_trim's three solver settings, and the bench prints the setting of its figures.
 
 Integrating the same output density from 1 kHz to 1 GHz gives 0.69 mV at tt, 0.70 mV at slow_cold and 0.73 mV at fast_hot, about six to ten times the figures below.
