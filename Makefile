@@ -1,12 +1,16 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-PDK_ROOT ?= /opt/pdk
+# the kit comes from the environment; only clean runs without it
+ifeq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+else ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 PYTHON ?= python3
 
-.PHONY: all test adc-dc split-check trim-drift synth test-rtl test-gate cosim model layout layout-rules plots clean
+.PHONY: all test adc-dc split-check trim-drift crossings synth test-rtl test-gate cosim model layout layout-rules plots clean
 
 all: synth cosim model layout
 
@@ -14,6 +18,8 @@ synth: build/synth/sar_ctrl.sp
 
 build/synth/sar_ctrl.v: rtl/sar_ctrl.sv tools/synth.ys
 	mkdir -p build/synth
+	ln -sfn $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell_typ.lib
+	test -f build/synth/stdcell_typ.lib || { echo "no typical Liberty file under $(CELLS)/lib"; exit 1; }
 	yosys -q -l build/synth/yosys.log tools/synth.ys
 
 # yosys writes the json beside the verilog
@@ -84,8 +90,8 @@ clean:
 	rm -rf build
 
 # the main job: the whole converter at the typical corner, reset, calibration and eight DC conversions,
-# with the controller deck for power beside it
-adc-dc: synth cosim layout
+# with the controller deck for power and the model beside it
+adc-dc: synth cosim model layout
 	signoff sim signoff/shale_split.toml adc_dc --corner tt
 
 # the two power decks against the whole circuit over five calibration cycles; signoff reports the
@@ -104,6 +110,15 @@ trim-drift:
 		-D hold=--hold-from=-20 --out build/trim-drift/warmed
 	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
 		-D hold=--hold-from=85 --out build/trim-drift/cooled
+
+# the short benches at the crossings of benches/crossings.toml and at slow_cold, outside CI; five
+# mismatch samples of comparator_trim at each (note "Crossings of process, temperature, supply and passives")
+CROSSING_CORNERS := slow_cold,ff_low,ff_wcs,ss_bcs
+CROSSING_BENCHES := bit_driver sample_switch comparator_trim
+
+crossings: layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 5 -j 2 \
+		--out build/crossings | tee build/crossings.log
 
 test: synth cosim model layout layout-rules test-rtl test-gate
 	$(PYTHON) -m pytest -q tests
