@@ -45,20 +45,22 @@ def loaded_circuit(header, netlist, vdd, vcm):
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 
-xdac topp topn lsbp lsbn bp8 bp7 bp6 bp5 bp4 bps bp3 bp2 bp1 bp0
-+ bn8 bn7 bn6 bn5 bn4 bns bn3 bn2 bn1 bn0 vcm 0 sar_cdac
-xswtp topp vcm enable vdd 0 top_switch
-xswtn topn vcm enable vdd 0 top_switch
-xswlp lsbp vcm enable vdd 0 top_switch
-xswln lsbn vcm enable vdd 0 top_switch
-
 * comparator: inp on the n side, as in the converter
+* it comes first, in the order of the offset and noise decks, because ngspice draws mismatch instance
+* by instance and the three runs must see the same comparator
 xclock clk clockin vdd 0 sg13g2_buf_2
 xcomp topn topp clk outp outn ia ib vdd 0 comparator
 xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array
 xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
+
+xdac topp topn lsbp lsbn bp8 bp7 bp6 bp5 bp4 bps bp3 bp2 bp1 bp0
++ bn8 bn7 bn6 bn5 bn4 bns bn3 bn2 bn1 bn0 vcm 0 sar_cdac
+xswtp topp vcm enable vdd 0 top_switch
+xswtn topn vcm enable vdd 0 top_switch
+xswlp lsbp vcm enable vdd 0 top_switch
+xswln lsbn vcm enable vdd 0 top_switch
 """
 
 
