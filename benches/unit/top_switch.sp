@@ -1,45 +1,74 @@
-top_switch droop, settling and charge injection
+top_switch reset after a full-scale step, droop and leakage
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ff
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
-.temp 85
-.param vdd=1.32
-.param vref=1.0 vcm=0.5
-
-.include circuits/sar_cdac.sp
-.include circuits/top_switch.sp
-
-* supplies
+* supplies and vcm through the bench's source resistance
 vvdd vdd 0 {vdd}
 vvcm vcmsrc 0 {vcm}
-rvcma vcmsrc vcma 1k
-rvcmb vcmsrc vcmb 1k
+rvcm vcmsrc vcm 1k
+rvcmh vcmsrc vcmh 1k
+
+* step: three conversions of full-scale inputs, +1.0 V, -1.0 V and +1.0 V, 20 us apart
+* each conversion starts at its t0 with the plates leaving the last code for the input, tracks with
+* top_en high for 2.5 us and jumps to the end state of its code at t2, in place of the bit decisions
+.param tc=1.6667u
+.param hi={vcm+0.5} lo={vcm-0.5}
+.param t1=20u t2=40u
+vten tenin 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0
++ {t1} 0 {t1+5n} {vdd} {t1+2.5u} {vdd} {t1+2.505u} 0
++ {t2} 0 {t2+5n} {vdd} {t2+2.5u} {vdd} {t2+2.505u} 0)
+rten tenin tenbuf 1k
+xbten ten tenbuf vdd 0 sg13g2_buf_4
+
+* plate groups of each side: bits 8 to 4 (31 units), the sampling unit and the lsb segment
+* p side: 1023 is up on every bit and 0 down on every bit
+vpmsb pmsbs 0 pwl(0 {hi} {2*tc} {hi} {2*tc+5n} {vref}
++ {t1} {vref} {t1+5n} {lo} {t1+2*tc} {lo} {t1+2*tc+5n} 0
++ {t2} 0 {t2+5n} {hi})
+vpsamp psamps 0 pwl(0 {hi} {2*tc} {hi} {2*tc+5n} {vcm}
++ {t1} {vcm} {t1+5n} {lo} {t1+2*tc} {lo} {t1+2*tc+5n} {vcm}
++ {t2} {vcm} {t2+5n} {hi})
+vplsb plsbs 0 pwl(0 {vcm} {2*tc} {vcm} {2*tc+5n} {vref}
++ {t1} {vref} {t1+5n} {vcm} {t1+2*tc} {vcm} {t1+2*tc+5n} 0
++ {t2} 0 {t2+5n} {vcm})
+rpmsb pmsbs pmsb 1k
+rpsamp psamps psamp 1k
+rplsb plsbs plsb 1k
+
+* n side: the mirror image
+vnmsb nmsbs 0 pwl(0 {lo} {2*tc} {lo} {2*tc+5n} 0
++ {t1} 0 {t1+5n} {hi} {t1+2*tc} {hi} {t1+2*tc+5n} {vref}
++ {t2} {vref} {t2+5n} {lo})
+vnsamp nsamps 0 pwl(0 {lo} {2*tc} {lo} {2*tc+5n} {vcm}
++ {t1} {vcm} {t1+5n} {hi} {t1+2*tc} {hi} {t1+2*tc+5n} {vcm}
++ {t2} {vcm} {t2+5n} {lo})
+vnlsb nlsbs 0 pwl(0 {vcm} {2*tc} {vcm} {2*tc+5n} 0
++ {t1} 0 {t1+5n} {vcm} {t1+2*tc} {vcm} {t1+2*tc+5n} {vref}
++ {t2} {vref} {t2+5n} {vcm})
+rnmsb nmsbs nmsb 1k
+rnsamp nsamps nsamp 1k
+rnlsb nlsbs nlsb 1k
+
+xdac topp topn lsbp lsbn pmsb pmsb pmsb pmsb pmsb psamp plsb plsb plsb plsb
++ nmsb nmsb nmsb nmsb nmsb nsamp nlsb nlsb nlsb nlsb vcm 0 sar_cdac
+xtp topp vcm ten vdd 0 top_switch
+xtn topn vcm ten vdd 0 top_switch
+xtlp lsbp vcm ten vdd 0 top_switch
+xtln lsbn vcm ten vdd 0 top_switch
+xsm topp topn ten vdd 0 top_short
+
+* comparator on the top nodes, idle as while tracking, trim word 32
+xcmp topn topp 0 outp outn ia ib vdd 0 comparator
+xtrima ia vdd 0 0 0 0 0 vdd 0 trim_array
+xtrimb ib 0 vdd vdd vdd vdd vdd vdd 0 trim_array
 
 * hold: switches open for ten cycles with the nodes at their extremes
-xdaca toppa topna lsbpa lsbna vcma vcma vcma vcma vcma vcma vcma vcma vcma vcma
-+ vcma vcma vcma vcma vcma vcma vcma vcma vcma vcma vcma 0 sar_cdac
-xhtp toppa vcma 0 vdd 0 top_switch
-xhtn topna vcma 0 vdd 0 top_switch
-xhlp lsbpa vcma 0 vdd 0 top_switch
-xhln lsbna vcma 0 vdd 0 top_switch
-
-* track: switches close at 100 ns and open 2.5 us later
-ven en 0 pwl(0 0 100n 0 105n {vdd} 2.6u {vdd} 2.605u 0)
-xdacb toppb topnb lsbpb lsbnb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb
-+ vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb vcmb 0 sar_cdac
-xttp toppb vcmb en vdd 0 top_switch
-xttn topnb vcmb en vdd 0 top_switch
-xtlp lsbpb vcmb en vdd 0 top_switch
-xtln lsbnb vcmb en vdd 0 top_switch
-
+xdach toppa topna lsbpa lsbna vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh
++ vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh 0 sar_cdac
+xhtp toppa vcmh 0 vdd 0 top_switch
+xhtn topna vcmh 0 vdd 0 top_switch
+xhlp lsbpa vcmh 0 vdd 0 top_switch
+xhln lsbna vcmh 0 vdd 0 top_switch
+xhsm toppa topna 0 vdd 0 top_short
 .ic v(toppa)=1.0 v(topna)=0 v(lsbpa)=0.94 v(lsbna)=0.06
-.ic v(toppb)=1.0 v(topnb)=0 v(lsbpb)=0.94 v(lsbnb)=0.06
 
 * open switch with its node held at each extreme
 vlk1 lk1 0 0
@@ -49,44 +78,79 @@ xlk2 lk2 vcmsrc 0 vdd 0 top_switch
 
 .control
 set noaskquit
+set num_threads=1
+save vdd ten topp topn lsbp lsbn toppa topna vcmsrc i(vlk1) i(vlk2)
 * input-referred scale: signal gain of the array from the sar_cdac bench at tt
 let sample_gain = 0.939
-tran 20n 16.8u
+let lsb = 2.0 / 1024
+tran 10n 43u 0 20n
 
-let diff = v(toppa) - v(topna)
-let last = length(time) - 1
-let droop_mv = abs(diff[0] - diff[last]) / sample_gain * 1e3
-let droop_topp_mv = (v(toppa)[last] - v(toppa)[0]) * 1e3
-let droop_topn_mv = (v(topna)[last] - v(topna)[0]) * 1e3
-let leak_low_fa = abs(i(vlk1)[last]) * 1e15
-let leak_high_fa = abs(i(vlk2)[last]) * 1e15
+* droop over ten floating cycles
+meas tran hold_start find v(toppa) at=0
+meas tran hold_start_n find v(topna) at=0
+meas tran hold_end find v(toppa) at=16.8u
+meas tran hold_end_n find v(topna) at=16.8u
+let droop_mv = abs((hold_start - hold_start_n) - (hold_end - hold_end_n)) / sample_gain * 1e3
+let droop_lsb = droop_mv * 1e-3 / lsb
+let droop_topp_mv = (hold_end - hold_start) * 1e3
+let droop_topn_mv = (hold_end_n - hold_start_n) * 1e3
+meas tran leak_low find i(vlk1) at=16.8u
+meas tran leak_high find i(vlk2) at=16.8u
+let leak_low_fa = abs(leak_low) * 1e15
+let leak_high_fa = abs(leak_high) * 1e15
 
-* a measure that fails keeps the preset value, which reads as a miss
-let settle_p = 1e9
-let settle_n = 1e9
-let errp = abs(v(toppb) - v(vcmsrc))
-let errn = abs(v(topnb) - v(vcmsrc))
-meas tran settle_p when errp=0.2m fall=last from=100n to=2.6u
-meas tran settle_n when errn=0.2m fall=last from=100n to=2.6u
-let settle_ns = settle_p
-if settle_n > settle_ns
-  let settle_ns = settle_n
+* top-node difference at each sampling instant, where the buffered top_en falls through vdd/2
+let half = v(vdd)[0] / 2
+meas tran sample_a when v(ten)=half fall=1
+meas tran sample_b when v(ten)=half fall=2
+meas tran sample_c when v(ten)=half fall=3
+let diff = v(topp) - v(topn)
+meas tran diff_a find diff at=sample_a
+meas tran diff_b find diff at=sample_b
+meas tran diff_c find diff at=sample_c
+let diffl = v(lsbp) - v(lsbn)
+meas tran lsb_b find diffl at=sample_b
+meas tran lsb_c find diffl at=sample_c
+let settled_lsb = abs(diff_a) / sample_gain / lsb
+let reset_down_lsb = abs(diff_b) / sample_gain / lsb
+let reset_up_lsb = abs(diff_c) / sample_gain / lsb
+let top_reset_lsb = reset_down_lsb
+if reset_up_lsb > top_reset_lsb
+  let top_reset_lsb = reset_up_lsb
 end
-let settle_ns = (settle_ns - 100n) * 1e9
+let lsb_node_mv = abs(lsb_b) * 1e3
+if abs(lsb_c) * 1e3 > lsb_node_mv
+  let lsb_node_mv = abs(lsb_c) * 1e3
+end
 
-meas tran before_p find v(toppb) at=2.55u
-meas tran after_p find v(toppb) at=3.6u
-meas tran before_n find v(topnb) at=2.55u
-meas tran after_n find v(topnb) at=3.6u
+* kick of topp at each step, from vcm
+meas tran kick_low min v(topp) from=20u to=20.2u
+meas tran kick_high max v(topp) from=40u to=40.2u
+let common = v(vcmsrc)[0]
+let kick_down_mv = (kick_low - common) * 1e3
+let kick_up_mv = (kick_high - common) * 1e3
+
+* charge injection of the first opening, which starts from a settled node
+meas tran before_p find v(topp) at=2.45u
+meas tran after_p find v(topp) at=3.3u
+meas tran before_n find v(topn) at=2.45u
+meas tran after_n find v(topn) at=3.3u
 let injection_p_mv = (after_p - before_p) * 1e3
 let injection_n_mv = (after_n - before_n) * 1e3
 
+echo "top_reset_lsb = $&top_reset_lsb"
+echo "reset_down_lsb = $&reset_down_lsb"
+echo "reset_up_lsb = $&reset_up_lsb"
+echo "settled_lsb = $&settled_lsb"
+echo "lsb_node_mv = $&lsb_node_mv"
+echo "kick_down_mv = $&kick_down_mv"
+echo "kick_up_mv = $&kick_up_mv"
 echo "droop_mv = $&droop_mv"
+echo "droop_lsb = $&droop_lsb"
 echo "droop_topp_mv = $&droop_topp_mv"
 echo "droop_topn_mv = $&droop_topn_mv"
 echo "leak_low_fa = $&leak_low_fa"
 echo "leak_high_fa = $&leak_high_fa"
-echo "settle_ns = $&settle_ns"
 echo "injection_p_mv = $&injection_p_mv"
 echo "injection_n_mv = $&injection_n_mv"
 .endc

@@ -7,3 +7,7 @@ Cause: with the node at 0 V the off NMOS has zero gate-source voltage, and sg13_
 Fix: the top switch is an NMOS on the top node in series with a PMOS on the vcm side. When it is open, the node between them floats to where both devices are off with reverse gate drive. The PMOS sits in its own n-well tied to vcm, so it has no body effect and still passes vcm at slow_cold. Droop at fast_hot fell to 0.374 mV (0.240 mV at ff, 85 C, 1.08 V). This departs from a transmission gate in form, and the design review table ("Design review" in doc) records it.
 
 Two further trials failed. A half-size dummy against charge injection cut injection to -0.23 mV, but its gate leakage with the gate at vdd raised droop to 3.3 mV. A PMOS of 1.5 um leaked 10 pA/um through its gate into the node (0.45 mV), while 1.0 um settled too slowly at slow_cold (2.17 us), so the PMOS is 1.2 um.
+
+## Droop with top_short
+
+benches/unit/top_switch.sp is now the bench top_switch of signoff/shale_split.toml, which supplies the kit, corner and cells, and it holds top_short across the top nodes of its droop group (note "Top nodes after a full-scale step"). In that deck at fast_hot, `signoff sim signoff/shale_split.toml top_switch --corner fast_hot` on 2026-12-26 gave 0.302 mV (0.154 LSB) of droop with the top switches alone and 0.386 mV (0.198 LSB) with top_short, against the budget of 0.49 mV (0.25 LSB). The node held at 0 V takes most of it (0.299 mV of single-ended droop on topn, against 0.064 mV on topp at 1.0 V).

@@ -1,0 +1,46 @@
+# Top nodes after a full-scale step
+
+The top nodes are brought back to vcm during tracking by the four top switches and by top_short, a switch between topp and topn. All five close with top_en at t0 and open at the sampling instant, 2.5 us later.
+
+## Failure
+
+At t0 the plates leave the last code for the new input. After a full-scale step each MSB top node is kicked by about 0.75 V, one up and the other down. The top switch is an NMOS on the top node in series with a PMOS on the vcm side (note "Top switch leakage at fast_hot"), and near vcm each device has only about 0.5 V of gate drive at slow_cold (1.08 V). A node above vcm can't lift the middle node above about vdd - Vth, so both devices stay in weak inversion. A node below vcm is pulled up through the PMOS, which slews at its weak-inversion saturation current, about 0.4 V/us on 0.86 pF. At slow_cold the top switches alone left 1.14 LSB of top-node difference at the sampling instant.
+
+## Fix
+
+top_short (circuits/top_short.sp) holds two chains between the top nodes, each a PMOS on one node in series with an NMOS on the other. After a step, the high node is the source of the PMOS and the low node the source of the NMOS in one of the chains, so both devices have full gate drive. At slow_cold the difference falls from 1.33 V to 0.36 V in 100 ns, to 20 mV in 0.75 us and to 0.24 mV in 1.5 us, and the top switches finish the settling of each node. top_short is driven by top_en, so the controller needs no new line, and it opens with the top switches at the sampling instant. Its channel charge then splits between two nodes at the same voltage and lands in the common mode.
+
+Every device is of minimum width, because an sg13_lv PMOS with its gate at 1.32 V leaks about 16.5 pA/um from a terminal at 0 V at fast_hot (gate-induced drain leakage, independent of length from 0.13 to 1 um), and a node near 0 V takes this current from the PMOS on it and, through the NMOS on it, from the PMOS of the same chain, whose middle node floats down to that node. While open, each chain behaves like the top switch, with its middle node floating to where both devices are off.
+
+## Bench
+
+benches/unit/top_switch.sp is the bench top_switch of signoff/shale_split.toml, and the row top_reset holds its figure top_reset_lsb to 0.1 LSB at every corner. It runs three conversions of +1.0 V, -1.0 V and +1.0 V, 20 us apart, on the extracted array. Each conversion tracks with top_en from a kit sg13g2_buf_4, and its plates jump to the end state of its code (1023 or 0) at t2 in place of the decisions. The bench drives each plate group through 1 kOhm, and the comparator with both trim arrays (word 32) loads the top nodes. top_reset_lsb is the larger top-node difference at the two sampling instants that follow a step, taken where the buffered top_en falls through vdd/2 and divided by the array's signal gain (0.939) and the LSB (1.953 mV). settled_lsb is the same at the first sampling instant, which follows no step. The kick figures are the peak excursion of topp from vcm. The droop group of the note "Top switch leakage at fast_hot" runs in the same deck, with top_short across its top nodes.
+
+## Results
+
+All runs are `signoff sim signoff/shale_split.toml top_switch --corner C` on 2026-12-26. The rows without top_short come from the same deck with its two top_short lines removed for that run.
+
+| Figure | Switches | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| top_reset_lsb | top switches alone | 0.0058 | 1.140 | 0.0062 |
+| top_reset_lsb | with top_short | 0.0066 | 0.0046 | 0.0029 |
+| Kick of topp, down and up | top switches alone | -722, +707 mV | -749, +746 mV | -666, +611 mV |
+| Kick of topp, down and up | with top_short | -623, +612 mV | -664, +664 mV | -557, +511 mV |
+| Droop over ten floating cycles, input-referred | top switches alone | 0.031 mV (0.016 LSB) | 0.006 mV (0.003 LSB) | 0.302 mV (0.154 LSB) |
+| Droop over ten floating cycles, input-referred | with top_short | 0.036 mV (0.019 LSB) | 0.006 mV (0.003 LSB) | 0.386 mV (0.198 LSB) |
+| Injection at the first opening, each node | with top_short | -0.95 mV | -0.65 mV | -1.42 mV |
+
+Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_reset_lsb was 0.0004 to 0.0195 LSB and settled_lsb 0.0005 to 0.0131 LSB. The droop stays within its budget of 0.25 LSB at fast_hot, but top_short takes 0.044 LSB of it. The droop in this deck counts the switches alone, while the comparator's input gates leak onto the same nodes in the converter.
+
+## Attempts
+
+| Change | slow_cold top_reset_lsb | fast_hot droop | Result |
+| --- | --- | --- | --- |
+| PMOS of 0.3 um across the top switch's NMOS, no comparator load | 0.376 LSB | 0.243 LSB | the high node settles, the low node still slews through the vcm-side PMOS, and the new drain on the top node leaks |
+| top_short of 0.3 um devices, no comparator load | 0.0043 LSB | 0.258 LSB | over the droop budget |
+| top_short of 0.15 um, top switch PMOS narrowed from 1.2 to 0.8 um to win back the droop | 0.025 LSB nominal, up to 0.227 LSB over 4 samples | 0.157 LSB | once the difference falls below about 0.3 V the short's PMOS has little drive and the low node slews through the narrow PMOS again |
+| the same with a 1.0 um PMOS | up to 0.034 LSB over 4 samples | not run | kept at 1.2 um for margin |
+
+## Not covered
+
+The model's block runs of the droop and of the weights hold the top switches but not top_short, so they miss its leakage (about 5 pA on a node near 0 V at fast_hot) and its small capacitance. adc_dc does not yet convert a full-scale step pair in consecutive conversions of one deck. The crossings (slow and cold, fast and hot at 1.08 V) were not run for top_short.
