@@ -100,6 +100,9 @@ xtn topn vcm top_en vdd vss top_switch
 xtlp lsbp vcm top_en vdd vss top_switch
 xtln lsbn vcm top_en vdd vss top_switch
 
+* top nodes to each other while tracking, against the memory of a full-scale step
+xts topp topn top_en vdd vss top_short
+
 * bottom-plate drivers, p side: up raises the plate
 xdp8 bp8 vref vcm up8 mid8 dn8 vdd vss bit_driver
 xdp7 bp7 vref vcm up7 mid7 dn7 vdd vss bit_driver
