@@ -54,7 +54,9 @@ def controller(kind):
     stale = [source for source in NETLIST_SOURCES if (ROOT / source).stat().st_mtime > netlist.stat().st_mtime]
     if stale:
         raise LogicError(f"{NETLIST} is older than {', '.join(stale)}; run make synth")
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    if not os.environ.get("PDK_ROOT"):
+        raise LogicError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     models = [cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"]
     for model in models:
         if not model.is_file():

@@ -261,6 +261,24 @@ module logic_tb;
     if (v === 1'b0 && !near(t, last_rise) && !near(t, last_reset)) fail("comp_clk fell off a rising clock edge");
   end
 
+  // up and dn of a pair never high together, at every clock edge and after every change
+  task automatic check_pairs(input string when);
+    logic [8:0] both;
+    both = converter.up & converter.dn;
+    if (both !== 9'h000) fail($sformatf("up and dn both high or unknown %s (pairs %b)", when, both));
+  endtask
+
+  always @(posedge clk or negedge clk) begin
+    check_pairs("at a clock edge");
+    #(EDGE_TOL);
+    check_pairs("after a clock edge");
+  end
+
+  always @(converter.up or converter.dn) begin
+    #0.001;
+    check_pairs("after a change");
+  end
+
   // controls a quarter and three quarters into every cycle
   task automatic check_controls(input bit second_half);
     logic [8:0] up, dn, mid;

@@ -103,8 +103,12 @@ module sar_ctrl (
       done     <= last_cycle;
     end
 
-  // bit pairs in three groups, each clocked at its own decisions and at the start of tracking
-  logic [8:0] decide;
+  // one decision bit and one decided flag a bit pair, in three groups, each clocked at its own
+  // decisions and at the start of tracking
+  // up and dn are gates of the two, so they can't both be high after a decision that resolves at the
+  // edge. A decision unlike the pair's last one can pulse the other output for the skew between the
+  // two flops, which the kit buffer ahead of the bit driver does not pass
+  logic [8:0] decide, bits, decided;
 
   always_comb
     for (int k = 0; k < 9; k++) decide[k] = cal_done && count == 4'(10 - k);
@@ -116,25 +120,28 @@ module sar_ctrl (
 
     always_ff @(posedge clk or negedge run_n)
       if (!run_n) begin
-        up[3*group+:3] <= '0;
-        dn[3*group+:3] <= '0;
+        bits[3*group+:3]    <= '0;
+        decided[3*group+:3] <= '0;
       end else if (load)
         for (int k = 3 * group; k < 3 * group + 3; k++) begin
-          up[k] <= !start && (decide[k] ? comp : up[k]);
-          dn[k] <= !start && (decide[k] ? !comp : dn[k]);
+          bits[k]    <= decide[k] ? comp : bits[k];
+          decided[k] <= !start && (decide[k] || decided[k]);
         end
   end
 
+  assign up = decided & bits;
+  assign dn = decided & ~bits;
+
   // plates at vcm unless decided; the msb segment tracks instead
   always_comb
-    for (int k = 0; k < 9; k++) mid[k] = !(up[k] || dn[k] || (k >= 4 && samp_en));
+    for (int k = 0; k < 9; k++) mid[k] = !(decided[k] || (k >= 4 && samp_en));
 
   assign mid_s = !samp_en;
 
   // code register, loaded once a conversion
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) code <= '0;
-    else if (last_cycle) code <= {up, comp};
+    else if (last_cycle) code <= {bits, comp};
 
   // sampling edge
   // top_late is clocked on the falling edge and covers t0 + T/2 to t1 + T/2, so the

@@ -83,6 +83,13 @@ def test_missing_cell_models_fail(tmp_path, monkeypatch):
         bench.controller("gate")
 
 
+def test_unset_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", project_with_netlist(tmp_path, 2000))
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(bench.LogicError, match="PDK_ROOT is not set"):
+        bench.controller("gate")
+
+
 def test_compile_error_fails(tmp_path):
     source = tmp_path / "broken.sv"
     source.write_text("module broken;\n  initial $display(\"failures = 0\")\nendmodule\n")

@@ -39,6 +39,7 @@ In search_noise, the offset lies exactly at the threshold of trial word 32, so t
 | done | high for exactly one cycle, first one whole conversion (12 cycles) after cal_done, then every 12 cycles, never without cal_done |
 | Reset | every control at its reset state 1 ns after rst_n falls, and held there while rst_n is low |
 | Controls | top_en, samp_en, comp_clk, done, up, dn, mid, mid_s and trim in every half cycle of calibration and of each conversion cycle, trim_n the complement of trim, no bit pair driven two ways |
+| One decision a pair | up[k] and dn[k] never both high (nor unknown together) at every rising and falling clock edge, 0.5 ns after it, and 1 ps after any change of up or dn |
 | Edges | top_en rises on a rising edge and falls on the falling edge of the second cycle, samp_en moves on rising edges, comp_clk rises on falling edges and falls on rising edges, each also at reset |
 
 The bench prints every failed check with its time and ends with `failures = N`.
@@ -53,12 +54,22 @@ tests/faults/logic_vote_four_of_nine.patch keeps a trim bit on four of its nine 
 
 ## Runs of 2026-12-25
 
-| Command | Run folder | Result |
-| --- | --- | --- |
-| `signoff sim signoff/shale_split.toml logic --out /work/runs/hB/sim` | /work/runs/hB/sim | failures = 0, reset_unknown_outputs = 0, both rows met, 17 s |
-| the same in a clone with the patch applied and `make synth` | /work/runs/hB/fault-sim | failures = 2656 (368 in search_noise and 960 in fair_votes, on each controller), reset_unknown_outputs = 0 |
-| `signoff run /work/runs/hB/logic-fault-only.toml --only faults -j 2`, from the project root, with a configuration that holds only this bench and this fault | /work/runs/hB/fault-run | caught by spec:logic_bench, 32 s |
+| Command | Result |
+| --- | --- |
+| `signoff sim signoff/shale_split.toml logic` | failures = 0, reset_unknown_outputs = 0, both rows met, 17 s |
+| the same in a clone with the patch applied and `make synth` | failures = 2656 (368 in search_noise and 960 in fair_votes, on each controller), reset_unknown_outputs = 0 |
+| `signoff run` with `--only faults -j 2`, from the project root, on a configuration that holds only this bench and this fault | caught by spec:logic_bench, 32 s |
 
 In search_noise, 130 of the 2214 trim decisions went against the majority of their vote, and votes of four and of five came 8 and 7 times. In fair_votes, 794 of 2214 decisions went against their vote, with 61 votes of four and 52 of five. Slips tried on scratch copies of the RTL were all caught: the vote counter saturating at four, the first decision of each vote dropped, done one cycle early, the trim word cleared at the end of the search, a reset synchronizer of one flop, a settling phase one cycle short, and the trim MSB never tried.
 
 The bench replaced the controller's own testbench, tests/sar_ctrl_tb.sv, which drove the bare controller with a behavioural comparator. Its checks of controls, edges, calibration, codes and reset moved into benches/logic_tb.sv, and its count of unknown outputs into benches/logic_reset.sv. Its trim decisions flipped at chosen places are replaced by the fair_votes run.
+
+## One decision bit a pair
+
+The controller drives up[k] and dn[k] from one decision bit and one decided flag of the pair (architecture, "Blocks"), so the two can't both be high, as they could when they were two flops loaded from comp and its inverse. Since the bench's comparator is never metastable, the two-flop controller passed the new check as well. With dn tied to the decided flag in a scratch copy of the RTL, `python3 benches/logic.py --controller rtl` counted 654754 failures, the first at 107.5 us ("up and dn both high or unknown after a change").
+
+| Command, 2026-12-26 | Result |
+| --- | --- |
+| `make test-rtl`, `make test-gate` | failures = 0, reset_unknown_outputs = 0 on each |
+| `signoff sim signoff/shale_split.toml logic` | failures = 0, reset_unknown_outputs = 0, rows logic_bench and logic_reset met |
+| tests/faults/logic_vote_four_of_nine.patch applied to a copy, `make synth` and `python3 benches/logic.py` there | failures = 2656 (368 in search_noise and 960 in fair_votes, on each controller), reset_unknown_outputs = 0 |
