@@ -98,12 +98,19 @@ split-check: synth cosim layout
 		found = re.search(r"split_difference_pct\D*?(-?[0-9.]+)", text); \
 		sys.exit(0 if found and abs(float(found.group(1))) <= 1.0 else "split check: no figure, or more than 1 % apart")'
 
-# trim word held across the temperature range, the rows' 20 mismatch samples at the typical process
+# trim word held across the temperature range, the rows' 20 mismatch samples at the process and supply
+# of one corner (CORNER=tt, slow_cold or fast_hot)
+# A held run prints no figure of comparator_trim's own rows, so signoff exits non-zero on each
+# direction; both directions run, and the held figures are read from their tables.
+CORNER ?= tt
+
 trim-drift:
-	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=85 \
-		-D hold=--hold-from=-20 --out build/trim-drift/warmed
-	signoff sim signoff/shale_split.toml comparator_trim --corner tt --samples 20 --at temp=-20 \
-		-D hold=--hold-from=85 --out build/trim-drift/cooled
+	status=0; \
+	signoff sim signoff/shale_split.toml comparator_trim --corner $(CORNER) --samples 20 -j 2 --at temp=85 \
+		-D hold=--hold-from=-20 --out build/trim-drift/$(CORNER)/warmed || status=1; \
+	signoff sim signoff/shale_split.toml comparator_trim --corner $(CORNER) --samples 20 -j 2 --at temp=-20 \
+		-D hold=--hold-from=85 --out build/trim-drift/$(CORNER)/cooled || status=1; \
+	exit $$status
 
 test: synth cosim model layout layout-rules test-rtl test-gate
 	$(PYTHON) -m pytest -q tests

@@ -106,8 +106,8 @@ module sar_ctrl (
   // one decision bit and one decided flag a bit pair, in three groups, each clocked at its own
   // decisions and at the start of tracking
   // up and dn are gates of the two, so they can't both be high after a decision that resolves at the
-  // edge. A decision unlike the pair's last one can pulse the other output for the skew between the
-  // two flops, which the kit buffer ahead of the bit driver does not pass
+  // edge. A one sets both flops on the same edge, so dn can pulse for the skew between them
+  // bits clears at the start of tracking like decided, so that both share the group's clock gate
   logic [8:0] decide, bits, decided;
 
   always_comb
@@ -124,7 +124,7 @@ module sar_ctrl (
         decided[3*group+:3] <= '0;
       end else if (load)
         for (int k = 3 * group; k < 3 * group + 3; k++) begin
-          bits[k]    <= decide[k] ? comp : bits[k];
+          bits[k]    <= !start && (decide[k] ? comp : bits[k]);
           decided[k] <= !start && (decide[k] || decided[k]);
         end
   end

@@ -10,17 +10,18 @@ The first controller registered every output and clocked all 68 flops on every e
 | ones | 3 | gated, while a trim bit is searched |
 | trim_bit, trim | 3 + 6 | gated, once a trim bit |
 | cal_done, top_hold, samp_en, comp_en, done | 5 | gated, on three edges of a conversion and four of calibration |
-| up, dn | 9 + 9 | three gates of three bit pairs, at their decisions and at the start of tracking |
+| bits, decided | 9 + 9 | three gates of three bit pairs, at their decisions and at the start of tracking |
 | code | 10 | gated, once a conversion |
 
-The mode register is gone. trim_bit counts down through the calibration steps (6 settles and discards, 5 to 0 search, 7 holds) and cal_done marks the conversions. The vote counter saturates at five, so it needs three bits. mid and mid_s follow from up, dn and samp_en (mid is high where neither up nor dn is and, on the MSB segment, the plate does not track), so they are gates and not flops. A NOR of registered signals changes once per edge at most, except at the start of tracking, where up may fall before samp_en rises and an MSB plate can be driven to vcm for a gate delay while its sample switch closes. Yosys's clockgate pass turns every group of at least two flops with a shared enable into one lgcp_1, and the enables are written as shared signals in rtl/sar_ctrl.sv so that the groups stay few. No enable depends on comp, and each gate latches its enable while the clock is low, as the kit cell does.
+The mode register is gone. trim_bit counts down through the calibration steps (6 settles and discards, 5 to 0 search, 7 holds) and cal_done marks the conversions. The vote counter saturates at five, so it needs three bits. up, dn, mid and mid_s follow from bits, decided and samp_en (up is a decided one, dn a decided zero, and mid is high where the pair is undecided and, on the MSB segment, the plate does not track), so they are gates and not flops. A NOR of registered signals changes once per edge at most, except at the start of tracking, where decided may fall before samp_en rises and an MSB plate can be driven to vcm for a gate delay while its sample switch closes. Likewise, a decision of one sets bits and decided on the same edge, and dn can pulse for the skew between the two flops. up and dn can never be high together, which two flops loaded from comp and its inverse could not promise after a decision that resolves at the clock edge. Yosys's clockgate pass turns every group of at least two flops with a shared enable into one lgcp_1, and the enables are written as shared signals in rtl/sar_ctrl.sv so that the groups stay few. No enable depends on comp, and each gate latches its enable while the clock is low, as the kit cell does.
 
 `make test-rtl test-gate` passes with the same testbench as before (reset release near both clock edges, reset mid-conversion and mid-calibration, no unknown output after reset, four of nine flipped trim decisions keeping the word and five changing it, 60 calibration cycles). The Verilog models of the kit's clock gate run in Icarus unchanged.
 
 | Controller | Cells | MOSFETs | Flops | Clock gates | Run |
 | --- | --- | --- | --- | --- | --- |
 | first build | 316 | 3506 | 68 | 0 | `make synth` at the commit before the change |
-| present | 221 | 2720 | 52 | 7 | `make synth`, 2026-12-25 |
+| clock gates | 221 | 2720 | 52 | 7 | `make synth`, 2026-12-25 |
+| one decision bit a pair | 234 | 2708 | 52 | 7 | `make synth`, 2026-12-26 |
 
 Power was measured with the controller deck of the note "Power of the converter" at tt, clocked at the bench's 600 kHz throughout, over the nine cycles that search trim bit 5 (rising edges 5 to 14 after reset release). It counts the controller's cells from vdd and the charge of its clock, reset and comparator input pins.
 
