@@ -41,4 +41,4 @@ since its last calibration.
 | 16, 47 | 25 C |
 | 0, 63 | 14 C |
 
-Every run above is inside this rule, since its drift over 105 C is within the fit and the parts with 109 C of interval held 0.68 mV at most. An interval that holds over the whole trim range is 13 C. The 50 C of the README is met by all 20 samples at every corner (the worst trimmed residual plus 50/105 of the drift is 0.68 mV, tt sample 4 trimmed at -20 C), but not by a part whose word lies more than about 6 steps from 31.5, which the trim range is there to serve. The trim word is not a port of the converter, so a user can apply only the 13 C interval unless the word is read out. Supply changes were not run with the word held, and the fit rests on 20 samples a corner.
+Every run above is inside this rule, since its drift over 105 C is within the fit and the parts with 109 C of interval held 0.68 mV at most. An interval that holds over the whole trim range is 13 C. The 50 C rule given so far is met by all 20 samples at every corner (the worst trimmed residual plus 50/105 of the drift is 0.68 mV, tt sample 4 trimmed at -20 C), but not by a part whose word lies more than about 6 steps from 31.5, which the trim range is there to serve. The trim word is not a port of the converter, so a user can apply only the 13 C interval unless the word is read out. Supply changes were not run with the word held, and the fit rests on 20 samples a corner.
