@@ -8,9 +8,9 @@ At t0 the plates leave the last code for the new input. After a full-scale step 
 
 ## Fix
 
-top_short (circuits/top_short.sp) holds two chains between the top nodes, each a PMOS on one node in series with an NMOS on the other. After a step, the high node is the source of the PMOS and the low node the source of the NMOS in one of the chains, so both devices have full gate drive. At slow_cold the difference falls from 1.33 V to 0.36 V in 100 ns, to 20 mV in 0.75 us and to 0.24 mV in 1.5 us, and the top switches finish the settling of each node. top_short is driven by top_en, so the controller needs no new line, and it opens with the top switches at the sampling instant. Its channel charge then splits between two nodes at the same voltage and lands in the common mode.
+top_short (circuits/top_short.sp) holds two chains between the top nodes, each a pair of PMOS devices on one node in series with an NMOS on the other. After a step, the high node is the source of the PMOS pair and the low node the source of the NMOS in one of the chains, so both sides have full gate drive. At slow_cold the difference falls from 1.47 V to 0.92 V in 100 ns, to 24 mV in 1 us and to 1 mV in 1.5 us, and the top switches finish the settling of each node. top_short is driven by top_en, so the controller needs no new line, and it opens with the top switches at the sampling instant. Its channel charge then splits between two nodes at the same voltage and lands in the common mode.
 
-Every device is of minimum width, because an sg13_lv PMOS with its gate at 1.32 V leaks about 16.5 pA/um from a terminal at 0 V at fast_hot (gate-induced drain leakage, independent of length from 0.13 to 1 um), and a node near 0 V takes this current from the PMOS on it and, through the NMOS on it, from the PMOS of the same chain, whose middle node floats down to that node. While open, each chain behaves like the top switch, with its middle node floating to where both devices are off.
+While open, each chain behaves like the top switch, with its middle node floating to where both sides are off. Two leaks set the PMOS sizes. A PMOS whose terminal sits on a node at 1.0 V has its gate only 80 mV above it at 1.08 V, and at ff and 85 C one 0.15/0.13 um device leaked 60 pA in that state, hence a pair of devices 1 um long. An sg13_lv PMOS with its gate at 1.32 V leaks about 16.5 pA/um from a terminal at 0 V at fast_hot (gate-induced drain leakage, independent of length from 0.13 to 1 um), and a node near 0 V takes this current from the PMOS on it and, through the NMOS on it, from the PMOS pair of the same chain, hence the narrow width of 0.22 um.
 
 ## Bench
 
@@ -18,29 +18,33 @@ benches/unit/top_switch.sp is the bench top_switch of signoff/shale_split.toml, 
 
 ## Results
 
-All runs are `signoff sim signoff/shale_split.toml top_switch --corner C` on 2026-12-26. The rows without top_short come from the same deck with its two top_short lines removed for that run.
+All runs are `signoff sim signoff/shale_split.toml top_switch --corner C` on 2026-12-26, with `--at vdd=1.08` for the crossing of fast_hot at low supply. The rows without top_short come from the same deck with its two top_short lines removed for that run.
 
-| Figure | Switches | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| top_reset_lsb | top switches alone | 0.0058 | 1.140 | 0.0062 |
-| top_reset_lsb | with top_short | 0.0066 | 0.0046 | 0.0029 |
-| Kick of topp, down and up | top switches alone | -722, +707 mV | -749, +746 mV | -666, +611 mV |
-| Kick of topp, down and up | with top_short | -623, +612 mV | -664, +664 mV | -557, +511 mV |
-| Droop over ten floating cycles, input-referred | top switches alone | 0.031 mV (0.016 LSB) | 0.006 mV (0.003 LSB) | 0.302 mV (0.154 LSB) |
-| Droop over ten floating cycles, input-referred | with top_short | 0.036 mV (0.019 LSB) | 0.006 mV (0.003 LSB) | 0.386 mV (0.198 LSB) |
-| Injection at the first opening, each node | with top_short | -0.95 mV | -0.65 mV | -1.42 mV |
+| Figure | Switches | tt | slow_cold | fast_hot | fast_hot at 1.08 V |
+| --- | --- | --- | --- | --- | --- |
+| top_reset_lsb | top switches alone | 0.0058 | 1.140 | 0.0062 | 0.0039 |
+| top_reset_lsb | with top_short | 0.0066 | 0.0046 | 0.0028 | 0.0047 |
+| Kick of topp, down and up | top switches alone | -722, +707 mV | -749, +746 mV | -666, +611 mV | |
+| Kick of topp, down and up | with top_short | -710, +693 mV | -736, +732 mV | -655, +598 mV | -663, +673 mV |
+| Droop over ten floating cycles, input-referred | top switches alone | 0.031 mV (0.016 LSB) | 0.006 mV (0.003 LSB) | 0.302 mV (0.154 LSB) | 0.229 mV (0.117 LSB) |
+| Droop over ten floating cycles, input-referred | with top_short | 0.038 mV (0.020 LSB) | 0.005 mV (0.003 LSB) | 0.430 mV (0.220 LSB) | 0.421 mV (0.215 LSB) |
+| Injection at the first opening, each node | with top_short | -0.83 mV | -0.60 mV | -1.08 mV | |
 
-Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_reset_lsb was 0.0004 to 0.0195 LSB and settled_lsb 0.0005 to 0.0131 LSB. The droop stays within its budget of 0.25 LSB at fast_hot, but top_short takes 0.044 LSB of it. The droop in this deck counts the switches alone, while the comparator's input gates leak onto the same nodes in the converter.
+Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_reset_lsb was 0.0014 to 0.072 LSB and settled_lsb 0.0005 to 0.011 LSB, so the row holds on these samples with less margin than at nominal. The droop stays within its budget of 0.25 LSB at fast_hot at both supplies, but top_short takes 0.066 LSB of it at 1.32 V and 0.098 LSB at 1.08 V. The droop in this deck counts the switches alone, while the comparator's input gates leak onto the same nodes in the converter.
 
 ## Attempts
 
 | Change | slow_cold top_reset_lsb | fast_hot droop | Result |
 | --- | --- | --- | --- |
 | PMOS of 0.3 um across the top switch's NMOS, no comparator load | 0.376 LSB | 0.243 LSB | the high node settles, the low node still slews through the vcm-side PMOS, and the new drain on the top node leaks |
-| top_short of 0.3 um devices, no comparator load | 0.0043 LSB | 0.258 LSB | over the droop budget |
-| top_short of 0.15 um, top switch PMOS narrowed from 1.2 to 0.8 um to win back the droop | 0.025 LSB nominal, up to 0.227 LSB over 4 samples | 0.157 LSB | once the difference falls below about 0.3 V the short's PMOS has little drive and the low node slews through the narrow PMOS again |
-| the same with a 1.0 um PMOS | up to 0.034 LSB over 4 samples | not run | kept at 1.2 um for margin |
+| top_short of single 0.3/0.13 um devices, no comparator load | 0.0043 LSB | 0.258 LSB | over the droop budget |
+| top_short of single 0.15/0.13 um devices, top switch PMOS narrowed from 1.2 to 0.8 um to win back the droop | 0.025 LSB nominal, up to 0.227 LSB over 4 samples | 0.157 LSB | once the difference falls below about 0.3 V the short's PMOS has little drive and the low node slews through the narrow PMOS again |
+| the same with a 1.0 um PMOS | up to 0.034 LSB over 4 samples | not run | the top switch kept at 1.2 um for margin |
+| top_short of single 0.15/0.13 um devices, top switch unchanged | 0.0046 LSB, up to 0.0195 LSB over 20 samples | 0.198 LSB at 1.32 V, 1.307 LSB at 1.08 V | the PMOS on the node at 1.0 V leaks at the crossing of fast and hot at low supply |
+| PMOS pairs of 0.15/0.5 um | not run | 0.199 LSB at 1.32 V, 0.259 LSB at 1.08 V | over the budget at 1.08 V |
+| PMOS pairs of 0.15/1 um | 0.0069 LSB, up to 0.094 LSB over 6 samples | 0.198 LSB at 1.32 V, 0.192 LSB at 1.08 V | too little margin under mismatch |
+| PMOS pairs of 0.22/1 um (kept) | 0.0046 LSB, up to 0.072 LSB over 20 samples | 0.220 LSB at 1.32 V, 0.215 LSB at 1.08 V | |
 
 ## Not covered
 
-The model's block runs of the droop and of the weights hold the top switches but not top_short, so they miss its leakage (about 5 pA on a node near 0 V at fast_hot) and its small capacitance. adc_dc does not yet convert a full-scale step pair in consecutive conversions of one deck. The crossings (slow and cold, fast and hot at 1.08 V) were not run for top_short.
+The model's block runs of the droop and of the weights hold the top switches but not top_short, so they miss its leakage (about 7 pA on a node near 0 V at fast_hot) and its small capacitance. adc_dc does not yet convert a full-scale step pair in consecutive conversions of one deck. Of the crossings, fast and hot at 1.08 V was run (above); slow and cold is the corner slow_cold.

@@ -10,4 +10,4 @@ Two further trials failed. A half-size dummy against charge injection cut inject
 
 ## Droop with top_short
 
-benches/unit/top_switch.sp is now the bench top_switch of signoff/shale_split.toml, which supplies the kit, corner and cells, and it holds top_short across the top nodes of its droop group (note "Top nodes after a full-scale step"). In that deck at fast_hot, `signoff sim signoff/shale_split.toml top_switch --corner fast_hot` on 2026-12-26 gave 0.302 mV (0.154 LSB) of droop with the top switches alone and 0.386 mV (0.198 LSB) with top_short, against the budget of 0.49 mV (0.25 LSB). The node held at 0 V takes most of it (0.299 mV of single-ended droop on topn, against 0.064 mV on topp at 1.0 V).
+benches/unit/top_switch.sp is now the bench top_switch of signoff/shale_split.toml, which supplies the kit, corner and cells, and it holds top_short across the top nodes of its droop group (note "Top nodes after a full-scale step"). In that deck, `signoff sim signoff/shale_split.toml top_switch --corner fast_hot` on 2026-12-26 gave 0.302 mV (0.154 LSB) of droop with the top switches alone and 0.430 mV (0.220 LSB) with top_short, against the budget of 0.49 mV (0.25 LSB). With `--at vdd=1.08` the same runs gave 0.229 mV and 0.421 mV. The node held at 0 V takes most of it (0.352 mV of single-ended droop on topn, against 0.052 mV on topp at 1.0 V, at 1.32 V).
