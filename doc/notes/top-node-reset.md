@@ -30,7 +30,7 @@ All runs are `signoff sim signoff/shale_split.toml top_switch --corner C` on 202
 | Droop over ten floating cycles, input-referred | with top_short | 0.038 mV (0.020 LSB) | 0.005 mV (0.003 LSB) | 0.430 mV (0.220 LSB) | 0.421 mV (0.215 LSB) |
 | Injection at the first opening, each node | with top_short | -0.83 mV | -0.60 mV | -1.08 mV | |
 
-Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_reset_lsb was 0.0014 to 0.072 LSB and settled_lsb 0.0005 to 0.011 LSB, so the row holds on these samples with less margin than at nominal. The droop stays within its budget of 0.25 LSB at fast_hot at both supplies, but top_short takes 0.066 LSB of it at 1.32 V and 0.098 LSB at 1.08 V. The droop in this deck counts the switches alone, while the comparator's input gates leak onto the same nodes in the converter.
+Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_reset_lsb was 0.0014 to 0.072 LSB and settled_lsb 0.0005 to 0.011 LSB, so the row holds on these samples with less margin than at nominal. Over 6 samples at fast_hot (`--samples 6 -j 1`), top_reset_lsb was 0.0034 to 0.044 LSB and the droop 0.216 to 0.220 LSB. The droop stays within its budget of 0.25 LSB at fast_hot at both supplies, but top_short takes 0.066 LSB of it at 1.32 V and 0.098 LSB at 1.08 V. The droop in this deck counts the switches alone, while the comparator's input gates leak onto the same nodes in the converter.
 
 ## Attempts
 
