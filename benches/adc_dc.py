@@ -40,6 +40,14 @@ SOLVER_SETTINGS = [
 ]
 SOLVER_OPTIONS = SOLVER_SETTINGS[0][1]
 
+# The controller deck stops the same way at some clock edges of the synthesised cells. It starts with
+# ngspice's own settings and, only after such a stop, runs again with the node shunts; abstol 1 pA
+# with KLU took over 38 minutes for its first 25 us.
+CONTROLLER_SETTINGS = [
+    ("default", ""),
+    SOLVER_SETTINGS[2],
+]
+
 # Short steps while the comparator decides: a source of breakpoints every 2 ns from 10 ns to 170 ns
 # after each clock fall, which holds the decision at every corner (27 ns at fast_hot to 121 ns at
 # slow_cold), keeps ngspice's steps there at 2 ns or less. It drives only its own resistor. Without
@@ -315,10 +323,18 @@ def main():
         if power:
             # the controller deck converts the first two points, whose analog power it completes
             try:
-                text = adc_power.controller_deck(environment("SIGNOFF_HEADER"),
-                                                 STDCELLS.format(environment("PDK_ROOT")), transistor,
-                                                 folder / "controller.dat", vdd, inputs)
-                power_failure = finish(start("controller", text, folder), folder)
+                for place, (setting, options) in enumerate(CONTROLLER_SETTINGS, 1):
+                    name = f"controller_{setting}"
+                    text = adc_power.controller_deck(environment("SIGNOFF_HEADER"),
+                                                     STDCELLS.format(environment("PDK_ROOT")), transistor,
+                                                     folder / "controller.dat", vdd, inputs, options=options)
+                    power_failure = finish(start(name, text, folder), folder)
+                    if not (power_failure and stopped_numerically(folder, name)):
+                        break
+                    print(f"adc_dc: setting {setting} stopped the controller deck with timestep too small",
+                          file=sys.stderr)
+                if not power_failure:
+                    print(f"controller_solver_setting = {place}")
             except MeasureError as error:
                 power_failure = f"adc_dc: {error}"
         try:

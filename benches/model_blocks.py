@@ -35,9 +35,9 @@ class BlockError(Exception):
 # array, loaded as in the converter
 
 def loaded_circuit(header, netlist, vdd, vcm):
-    """The array with its four top switches, and the comparator with both trim arrays at word 31 on the
-    top nodes, as the converter holds them. Plates, top-switch enable and comparator clock are left to
-    the deck."""
+    """The array with its four top switches and top_short, and the comparator with both trim arrays at
+    word 31 on the top nodes, as the converter holds them. Plates, top-switch enable and comparator
+    clock are left to the deck."""
     return f""".include "{header}"
 .include "{netlist}"
 .include "{comparator_trim.STDCELLS}"
@@ -61,6 +61,7 @@ xswtp topp vcm enable vdd 0 top_switch
 xswtn topn vcm enable vdd 0 top_switch
 xswlp lsbp vcm enable vdd 0 top_switch
 xswln lsbn vcm enable vdd 0 top_switch
+xshort topp topn enable vdd 0 top_short
 """
 
 
