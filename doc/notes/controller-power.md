@@ -31,3 +31,18 @@ Power was measured with the controller deck of the note "Power of the converter"
 | present | 0.392 uW (0.327 uA) | 0.058 uW | 0.006 uW | 0.456 uW | 407 s |
 
 Both runs are 24.3 us of the controller deck at tt on 2026-12-25, made by `controller_deck` of benches/adc_power.py with the bench clock (`Clock()`) and run with ngspice in batch mode, one at a time beside other work on the machine. The reset pin's charge is below 0.001 uW in both. The first build reads lower here than the 1.56 to 1.58 uA of the design review, whose deck is not recorded, so only the two rows above compare like with like.
+
+## One decision bit a pair
+
+up and dn of a bit pair now come from one decision bit and one decided flag. The power was measured with `controller_deck` of benches/adc_power.py as adc_dc builds it at tt (calibration at 10 MHz, then two conversions at the bench clock, power over the two conversions), run outside signoff with ngspice in batch mode and the tt header of signoff/shale_split.toml, on 2026-12-26.
+
+| Controller | Cells | MOSFETs | Solver setting | Cells from vdd | Clock pins | Comparator pin | Total | Run time |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| two flops a pair (before) | 221 | 2720 | default | 0.528 uW | 0.058 uW | 0.005 uW | 0.591 uW | 1080 s |
+| first cut, decision bits not cleared | 211 | 2680 | default | 0.576 uW | 0.086 uW | 0.003 uW | 0.666 uW | 1012 s |
+| present | 234 | 2708 | default | stopped by ngspice at 21.0 us | | | | 858 s |
+| present | 234 | 2708 | abstol 1e-10, cshunt 1e-16 | 0.535 uW | 0.058 uW | 0.003 uW | 0.596 uW | 970 s |
+
+The first cut loaded each decision bit only at its own decision, so every bit had an enable of its own. Yosys's clock gating needs two flops on one enable, so the nine bits stayed on the free-running clock behind a mux, and the clock pins and cells drew 0.075 uW more. Clearing the bits at the start of tracking, as the decided flags are, puts both on their group's clock gate again (6 flops on the free-running clock, as before).
+
+With the default options, ngspice stopped the present netlist's deck at 21.0 us with "timestep too small" at the reset buffer's internal node (xbrst.net1). The figure of the present controller comes from the third solver setting of adc_dc's conversions decks, which adds 0.1 fF from every node to ground, so it is not quite like with like against the 0.591 uW row. adc_dc runs its controller deck with the default options and no rerun, so the same stop can void its power row at tt. A run with adc_dc's first setting (abstol 1e-12, klu) was stopped by hand at 24.5 us after 38 minutes.
