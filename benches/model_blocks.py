@@ -91,14 +91,7 @@ itopn vcm topn dc 0 ac 0
 
 .control
 set num_threads=1
-foreach bus {" ".join(buses)}
-  alter v$bus acmag=1
-  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-  let gp = real(v(topp))
-  let gn = real(v(topn))
-  echo "WEIGHT $bus $&gp $&gn"
-  alter v$bus acmag=0
-end
+{sar_cdac_weights.weight_loop(buses, FREQUENCY)}
 foreach node topp topn
   alter i$node acmag=1
   ac lin 1 {FREQUENCY:g} {FREQUENCY:g}

@@ -23,9 +23,21 @@ class BenchError(Exception):
     pass
 
 
+
+def weight_loop(buses, frequency):
+    """Control lines that drive each bus in turn and echo its gain to both top nodes."""
+    return f"""foreach bus {" ".join(buses)}
+  alter v$bus acmag=1
+  ac lin 1 {frequency:g} {frequency:g}
+  let gp = real(v(topp))
+  let gn = real(v(topn))
+  echo "WEIGHT $bus $&gp $&gn"
+  alter v$bus acmag=0
+end"""
+
+
 def deck_text(header, netlist, vdd):
     sources = "\n".join(f"v{bus} {bus} vcm dc 0 ac 0" for bus in BUSES)
-    loop = " ".join(BUSES)
     return f"""sar_cdac weights at the msb top nodes
 .include "{header}"
 .include "{netlist}"
@@ -53,14 +65,7 @@ rdcln lsbn vcm 1e12
 
 .control
 set num_threads=1
-foreach bus {loop}
-  alter v$bus acmag=1
-  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-  let gp = real(v(topp))
-  let gn = real(v(topn))
-  echo "WEIGHT $bus $&gp $&gn"
-  alter v$bus acmag=0
-end
+{weight_loop(BUSES, FREQUENCY)}
 echo DONE
 quit
 .endc

@@ -1,7 +1,7 @@
 package model_parameters;
 
   // every block reads its own figures, by name, from the file given as +parameters=PATH
-  function automatic real parameter_value(input string name);
+  function automatic real parameter_search(input string name, input real fallback, input bit required);
     string path, key;
     real value;
     int file;
@@ -15,26 +15,17 @@ package model_parameters;
         return value;
       end
     $fclose(file);
-    $fatal(1, "model: %s is missing from %s", name, path);
-    return 0.0;
+    if (required) $fatal(1, "model: %s is missing from %s", name, path);
+    return fallback;
+  endfunction
+
+  function automatic real parameter_value(input string name);
+    return parameter_search(name, 0.0, 1);
   endfunction
 
   // a parameter that older parameter files may lack
   function automatic real parameter_or(input string name, input real fallback);
-    string path, key;
-    real value;
-    int file;
-
-    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: no +parameters= file");
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "model: can't open %s", path);
-    while ($fscanf(file, "%s %f\n", key, value) == 2)
-      if (key == name) begin
-        $fclose(file);
-        return value;
-      end
-    $fclose(file);
-    return fallback;
+    return parameter_search(name, fallback, 0);
   endfunction
 
   // unit normal value from two uniform draws (Box and Muller)
