@@ -121,7 +121,7 @@ trim-drift:
 # the short benches at the crossings of benches/crossings.toml and at slow_cold, outside CI; five
 # mismatch samples of comparator_trim at each (note "Crossings of process, temperature, supply and passives")
 CROSSING_CORNERS := slow_cold,ff_low,ff_wcs,ss_bcs
-CROSSING_BENCHES := bit_driver sample_switch comparator_trim
+CROSSING_BENCHES := top_switch bit_driver sample_switch comparator_trim
 
 crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 5 -j 2 \

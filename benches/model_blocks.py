@@ -32,6 +32,25 @@ class BlockError(Exception):
     pass
 
 
+# The top level's wire loads on the top and lsb nodes scale the input gain by about 2.5 %, so the
+# loaded array takes them from the top level's own capacitor lines.
+TOP_LEVEL = ROOT / "circuits/shale_split.sp"
+ROUTED_NODES = ("topp", "topn", "lsbp", "lsbn")
+
+
+def route_loads(text, nodes=ROUTED_NODES):
+    """The top level's wire-load capacitors on the given nodes, with vss as node 0."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw") and words[1] in nodes and words[2] == "vss":
+            lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    missing = set(nodes) - {line.split()[1] for line in lines}
+    if missing:
+        raise BlockError(f"the top level has no wire load on {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
 # array, loaded as in the converter
 
 def loaded_circuit(header, netlist, vdd, vcm):
@@ -62,6 +81,9 @@ xswtn topn vcm enable vdd 0 top_switch
 xswlp lsbp vcm enable vdd 0 top_switch
 xswln lsbn vcm enable vdd 0 top_switch
 xshort topp topn enable vdd 0 top_short
+
+* routes of the top level
+{route_loads(TOP_LEVEL.read_text())}
 """
 
 

@@ -12,9 +12,9 @@ Only the MSB segment samples the input. Its five bit plates and the sampling uni
 
 Switching is Vcm-based. After sampling, all plates start at vcm and the first decision (D9) needs no switching. Each later decision moves one bit pair, with one side going to vref and the other to ground, so that the difference between the top nodes shrinks. A 9-bit array on each side therefore gives 10 bits. Each plate is driven by a three-level driver (vref, vcm or ground), which is off while its plate tracks.
 
-The comparator is a PMOS-input integrating preamp with a clocked tail, followed by a latch and an SR output latch, and draws no static current. The input pair is wide enough to stay in weak inversion at every corner, so the trim step follows kT/q rather than the threshold voltage. Two 6-bit binary switched-capacitor trim arrays sit on the integration nodes of the preamp. Node A carries T units and node B carries 63 - T units, so the correction is monotonic in the trim word T and the common load is constant.
+The comparator is a PMOS-input integrating preamp with a clocked tail, followed by a latch and an SR output latch, and draws no static current. The input pair (24 um / 0.45 um in six fingers) is wide enough to stay in weak inversion at every corner, so the trim step follows kT/q rather than the threshold voltage. Its gates load the floating top nodes, and their leakage at fast_hot sets most of the droop of the top-node difference during a conversion. Two 6-bit binary switched-capacitor trim arrays sit on the integration nodes of the preamp. Node A carries T units and node B carries 63 - T units, so the correction is monotonic in the trim word T and the common load is constant.
 
-The controller (rtl/sar_ctrl.sv) is synthesised into 221 sg13g2 cells with 52 flops and 7 kit clock gates. It runs both the conversion and the power-up trim search with the same engine. Kit buffers drive all control lines of the analog blocks.
+The controller (rtl/sar_ctrl.sv) is synthesised into 234 sg13g2 cells with 52 flops and 7 kit clock gates. It keeps one decision bit and one decided flag for each plate pair and drives up and dn from them, so a bit driver never connects its plate to vref and ground at once. It runs both the conversion and the power-up trim search with the same engine. Kit buffers drive all control lines of the analog blocks.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -35,6 +35,9 @@ The controller (rtl/sar_ctrl.sv) is synthesised into 221 sg13g2 cells with 52 fl
    * - top_switch
      - 4
      - NMOS on the top node in series with a PMOS on the vcm side, chosen over a transmission gate for its lower leakage at fast_hot
+   * - top_short
+     - 1
+     - switch between topp and topn while they track, so that both return to vcm by the sampling instant after a full-scale step
    * - comparator
      - 1
      - integrating preamp, latch and SR output latch
@@ -99,9 +102,9 @@ A conversion takes twelve cycles of the 600 kHz clock, with T = 1.667 us. The ri
    * - Time
      - Action
    * - t0
-     - The top switches close. The MSB-segment plates track vinp or vinn, and the LSB-segment plates go to vcm.
+     - The top switches and top_short close. The MSB-segment plates track vinp or vinn, and the LSB-segment plates go to vcm.
    * - t1 + T/2
-     - The top switches open. This is the sampling instant, after 2.5 us of tracking.
+     - The top switches and top_short open. This is the sampling instant, after 2.5 us of tracking.
    * - t2
      - The sample switches open and the MSB-segment plates go to vcm.
    * - t2 + T/2
@@ -164,9 +167,28 @@ At power-up the controller holds the top switches closed and all bottom plates a
 
 Calibration takes 60 cycles (100 us). For each trim bit the bit under test is set, nine decisions are taken, and the bit is kept when at least five of them are high. The majority vote is used on each bit because one noisy decision on an upper bit can't be undone by the later ones. The trim word is kept in a separate register from the conversion registers, and only a reset clears it.
 
-The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back, the offset of the 20 mismatch samples stayed within 0.523 mV when warmed (20 of 20 samples) and 0.836 mV when cooled (19 of 20, since ngspice stopped sample 19 early), against the specification's limit of 0.977 mV. The largest drift was 0.813 mV over 105 C, or 7.7 uV per degree. These figures come from ``make trim-drift`` at the typical process and 1.2 V on the schematic, run on 2026-12-25 (design note "Trim word held across temperature"). Slow and fast process and supply changes were not run with the word held.
+The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, which stays put, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back at the tt, slow_cold and fast_hot process corners, over 20 mismatch samples each way, the held offset stayed within 0.914 mV, and every drift fitted (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT, where T is the trim word. A word near 31.5 does not promise a small drift, because current-factor mismatch also follows kT/q and its part of the offset moves with the correction. These figures come from ``make trim-drift CORNER=C`` on the schematic, run on 2026-12-26 with the comparator before its input pair was resized to 24u/0.45u (design note "Trim word held across temperature"). Supply changes were not run with the word held.
 
-rst_n must therefore be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration. At 7.7 uV per degree, 50 C adds at most 0.39 mV to the largest trimmed offset seen (0.445 mV), which leaves 0.14 mV of margin.
+With the largest trimmed residual of those runs (0.445 mV) and 4 steps of margin in the fit, a part stays within the specification's 0.977 mV while the die temperature has moved by less than 489 C / (abs(T - 31.5) + 4) since its last calibration.
+
+.. list-table:: Recalibration interval
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Trim word T
+     - Temperature change allowed
+   * - 31, 32
+     - 109 C, the whole operating range
+   * - 28, 35
+     - 65 C
+   * - 23, 40
+     - 39 C
+   * - 16, 47
+     - 25 C
+   * - 0, 63
+     - 14 C
+
+The trim word is not a port, so rst_n must be pulsed to recalibrate after the die temperature has moved by more than 13 C since the last calibration, the interval that holds over the whole trim range.
 
 Operating conditions
 --------------------

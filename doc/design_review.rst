@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plans for the drawn array and the model, found R3-1 to R3-10. Each finding below changed the design. The last column names the project's test or run for each.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plans for the drawn array and the model, found R3-1 to R3-10, and a fourth, of the build that met every locked row, found R4-1 to R4-12. Each finding below changed the design. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,64 @@ The design review of the plan worked concrete cases through it against the speci
      - serious
      - The model takes every weight from the measurement of the extracted array that judges sar_cdac's row (R3-6). adc_dc converts its eight DC points in the noise-free model and compares the residue before the last decision, the top-node difference referred to the input through the array's input gain, with the transistors' at the same decision, in a row of the project's own (residue, 0.1 LSB). The comparison found that the floating top nodes lose part of their difference each cycle through the comparator's input pair, most at fast_hot, so the model now takes that droop from a transistor run of the same corner.
      - adc_dc's rows model_agreement and residue, ``signoff sim signoff/shale_split.toml adc_dc --corner C`` on 2026-12-25 with the droop: model_agreement_lsb = 0, 0 and 1 and residue_difference_lsb = 0.047, 0.039 and 0.125 at tt, slow_cold and fast_hot (1.563 at fast_hot without the droop). The residue row stays open at fast_hot in signoff/pending, where -0.93848 V meets a decision on about 1 mV (note "Real-number model"). tests/test_model.py checks the comparison, the model's residues against the ideal array and its droop against a known answer.
+
+   * - R4-1
+     - After a full-scale step between two samples the top switches could not pull a top node above vcm back to it by the sampling instant at slow_cold, where both devices of each switch stay in weak inversion. The unit deck left 1.14 LSB of top-node difference, and the whole converter read every conversion after such a step one code toward the previous input.
+     - serious
+     - top_short (circuits/top_short.sp) joins topp and topn while they track, closed and opened by top_en with the top switches. Each of its two chains is a PMOS pair on one node in series with an NMOS on the other, so after a step one chain has full gate drive on both sides. The PMOS devices are pairs of 0.22/1 um, because a single short device on a node at 1.0 V leaked at fast and hot at 1.08 V (note "Top nodes after a full-scale step").
+     - Row top_reset of the project's own (bench top_switch, benches/unit/top_switch.sp, three conversions of +1.0 V, -1.0 V and +1.0 V on the extracted array), 0.1 LSB at every corner: 0.0066, 0.0046 and 0.0028 LSB at tt, slow_cold and fast_hot, and 0.0014 to 0.072 LSB over 20 samples at slow_cold, ``signoff sim signoff/shale_split.toml top_switch --corner C``, 2026-12-26. adc_dc converts the code centres of 31 and 992 back to back in one deck at every corner, and its residue row compares them with the model.
+   * - R4-2
+     - The trim cancels an offset that stays put with a correction that follows kT/q, so a part drifts after calibration by about its own untrimmed offset times dT / T. The 50 C rule came from the worst of 20 samples at tt alone.
+     - serious
+     - The drift is bounded by (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT over all 120 runs, since only the threshold-mismatch part of the offset drifts and word 31 or 32 can still hold some of it. With 4 steps of margin and the 0.445 mV residual, a part may move by 489 C / (abs(T - 31.5) + 4) before rst_n must be pulsed, and 13 C holds over the whole trim range. The trim word is not a port, so the datasheet gives 13 C.
+     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot over 20 samples each way, 2026-12-26: worst held offset 0.914 mV at slow_cold (note "Trim word held across temperature"). These runs used the comparator before its input pair was resized for R4-11, and were not repeated on the present pair.
+   * - R4-3
+     - The model took its weights, top-node capacitance and input gain from the array and its top switches alone, so its DAC steps were 4 % larger than the transistors', and adc_dc compared residues scaled by two different gains.
+     - serious
+     - benches/model_blocks.py measures weights, capacitance and input gain on the extracted array with the comparator, both trim arrays, the four top switches and top_short on the top nodes, as the converter holds them. The comparator's input capacitance follows the top-node voltages, so the gain is also measured with the nodes held apart by up to 0.9 V and the model bends its difference to match. The droop run floats the loaded array once for twelve cycles with all four top switches.
+     - adc_dc's residue row at every corner (R4-9) and tests/test_model.py.
+   * - R4-4
+     - No schematic block carried wire loads, and trim_range at slow_cold had a margin of 7 % over its 8 mV row, less than about 11 fF of routing on each integration node.
+     - serious
+     - Capacitance per length from 100 um test lines of Metal2 and Metal3 drawn by layout/wire_test.py and extracted by Magic as the array is (65 to 462 aF/um). Every block and the top level carry the floorplan's wire loads as capacitors with their length and capacitance per length (note "Wire loads of the schematic blocks"). The trim shunt capacitors were resized for a step just under 0.4 mV at fast_hot. The 15 % margin is not met: the range is 31.5 steps and the step follows kT/q, which spreads it by 1.415 from slow_cold to fast_hot, so 9.2 mV at slow_cold needs 0.413 mV at fast_hot, above the 0.4 mV of the offset budget.
+     - comparator_trim, ``signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3``, 2026-12-26: range 8.74 to 8.77 mV at slow_cold and step 0.391 to 0.395 mV at fast_hot. Row trim_range_margin (9.2 mV at slow_cold) is open in signoff/pending.
+   * - R4-5
+     - up[k] and dn[k] came from two flops fed from comp and its inverse, so a decision that resolved at the clock edge could set both and short vref to ground through a bit driver.
+     - moderate
+     - The controller keeps one decision bit and one decided flag for each plate pair, with up = decided and bit, dn = decided and not bit. Both clear at the start of tracking, so they share their group's clock gate (234 cells, 2708 MOSFETs, 52 flops, 7 clock gates).
+     - The logic bench checks on RTL and gates, at every clock edge and after every change, that no pair has up and dn both high or unknown. A copy with dn tied to the decided flag gave 654754 failures. Flow at slow and fast corners: 0 violations, setup slack 48.65 ns, hold slack 0.124 ns (note "Controller size and power").
+   * - R4-6
+     - Notes, plot footers and the unit decks named folders of the machine, and the unit decks carried their corner in their own .lib lines and were edited by hand for the crossings.
+     - moderate
+     - The kit and the flow come from $PDK_ROOT and $FLOW_HOME, and every script fails with a clear message when one is unset. Runs are named by command, corner and date. The unit decks of the top switch, bit driver and sample switch are plain-deck benches of signoff/shale_split.toml, and benches/crossings.toml adds the crossing corners (ff_low, ff_wcs, ss_bcs) to the same benches for ``make crossings``.
+     - ``git grep`` for machine folders finds none in the committed files. ``signoff sim benches/crossings.toml bit_driver sample_switch --corner slow_cold,ff_low,ff_wcs,ss_bcs -j 1`` met both settling rows at every crossing (note "Crossings of process, temperature, supply and passives").
+   * - R4-7
+     - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
+     - serious
+     - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
+     - CI_COST_ROW
+   * - R4-8
+     - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
+     - minor
+     - comparator_trim runs a second deck on each sample, with the comparator on the floating top nodes of the extracted array, the four top switches and top_en through its kit buffer. It searches the trim word with the nodes held, then finds the offset by moving the plates as the input moves them. offset_trimmed_mv comes from this deck and is referred to the converter's input. The comparator is instantiated first in both decks, because ngspice draws mismatch instance by instance.
+     - comparator_trim over 20 samples at every corner, 2026-12-26: worst offset_trimmed 0.570, 0.445 and 0.602 mV at tt, slow_cold and fast_hot (0.289, 0.258 and 0.367 mV driven), note "Trimmed offset with floating top nodes".
+   * - R4-9
+     - The residue row compared only the residue before the last decision, so on an input near a transition the model and the transistors could take different paths, and the row passed on the project's points while the model was off by more than a third of an LSB elsewhere.
+     - serious
+     - The model writes the residue before each of the ten decisions, and adc_dc compares them up to and including the first decision where the noise-free model and the transistors differ, printing the largest difference.
+     - adc_dc's residue row at every corner. RESIDUE_ROW
+   * - R4-10
+     - The comparator-noise block run took its bias from an operating point that on some mismatch samples settled with the latch released, and refused 4 of 20 samples of a second draw at slow_cold.
+     - serious
+     - A 0 V source holds the latch's fire node low in the noise run, so the latch stays precharged and the tail conducts on every sample, and the transient starts from the sources alone. The run refuses fire high or a released latch. The model's offset search counts a latch left undecided within microvolts of the offset instead of failing the sample.
+     - tests/test_comparator_noise.py. The model bench on the second draw ``--seed 7``, ``signoff sim signoff/shale_split.toml model --corner C --samples 20 --seed 7 -j 1``, 2026-12-26, on the comparator before R4-11: 20 of 20 samples at tt and fast_hot, 19 of 20 at slow_cold, where one sample failed in the offset search before the undecided latch was counted and passed when run again alone (note "Real-number model").
+   * - R4-11
+     - The floating top nodes lost about 0.18 mV a cycle at 0.67 V apart at fast_hot, which narrowed the mid-scale code in every part.
+     - serious
+     - The input pair is 24u/0.45u in six fingers instead of 32u/0.4u in eight. The pair's leakage goes with its width and not its gate area (a 32u/0.2u pair lost as much), so the droop fell to about 0.8 of its old value, not to a quarter. A narrower pair raised the flicker noise past what the noise run accepts, and about 29 uV a cycle comes from the switches, so a quarter needs a change of the comparator's timing or topology (note "Droop of the floating top nodes").
+     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: 141 to 151 uV against 176 to 186 uV before over 5 samples, ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 5 -j 1``, 2026-12-26. DROOP_ROW
+   * - R4-12
+     - ``make adc-dc`` from a fresh clone simulated for 19 minutes and then stopped, because it did not build the model that adc_dc compares with.
+     - serious
+     - ``make adc-dc`` builds the model too, and adc_dc checks the synthesised netlist, the cosimulation build, the layout and the model binary, missing or older than their sources, before any deck starts.
+     - tests/test_adc_dc.py. From a fresh clone with an empty HOME, ``make adc-dc`` built every product and started its decks (stopped there, 2026-12-26), and with the model binary removed adc_dc stopped at once with "build/model/model_record is missing; run make model".

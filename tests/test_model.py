@@ -29,6 +29,35 @@ def ideal_gains(cross=0.0):
     return gains
 
 
+# wire loads of the top level on the loaded array
+
+ROUTES = """* wire loads
+cwtoppc topp vss 13.4f
+cwtopps topp vss 8.96f
+cwtopnc topn vss 13.4f
+cwbp8 bp8 vss 13.9f
+cwlsbp lsbp vss 0.652f
+cwlsbn lsbn vss 0.7f
+"""
+
+
+def test_route_loads_of_the_routed_nodes_only():
+    lines = blocks.route_loads(ROUTES).splitlines()
+    assert lines == ["cwtoppc topp 0 13.4f", "cwtopps topp 0 8.96f", "cwtopnc topn 0 13.4f",
+                     "cwlsbp lsbp 0 0.652f", "cwlsbn lsbn 0 0.7f"]
+
+
+def test_route_loads_of_the_committed_top_level():
+    text = blocks.route_loads(blocks.TOP_LEVEL.read_text())
+    assert {line.split()[1] for line in text.splitlines()} == set(blocks.ROUTED_NODES)
+
+
+@pytest.mark.parametrize("text", ["", ROUTES.replace("cwtopnc topn", "cwtopnc topx"), "cwtoppc topp\n"])
+def test_route_loads_missing_node_fails(text):
+    with pytest.raises(blocks.BlockError, match="no wire load"):
+        blocks.route_loads(text)
+
+
 # input gain of the array
 
 def test_ideal_input_gain_is_32_of_33():

@@ -56,9 +56,9 @@ Each figure names its source: model (the real-number model of model/, with param
 
 The datasheet, doc/datasheet.rst, gives the design, ports, timing and calibration as a reference manual, with these results and its plots.
 
-ngspice stops some runs with "timestep too small" after a Newton run-away at a comparator decision, because the kit's OSDI device models have no voltage limiting. A run that stops so, and only such a run, is repeated with the next of a fixed list of three solver settings, and each bench prints the setting of its figures (`solver_setting`, and `solver_setting_a` and `solver_setting_b` for adc_dc's two conversions decks). The conversions decks also hold ngspice's steps at 2 ns or less while the comparator decides. Where several settings completed, they gave the same codes and trimmed offsets (note "Comparator decisions in ngspice" in doc/notes). Schematic figures of comparator_trim marked 17 of 20 come from the run before samples 8, 13 and 15 were rerun with the next setting; offset_trimmed has since been met on 20 of 20 samples at every corner.
+ngspice stops some runs with "timestep too small" after a Newton run-away at a comparator decision, because the kit's OSDI device models have no voltage limiting. A run that stops so, and only such a run, is repeated with the next of a fixed list of solver settings, and each bench prints the setting of its figures (`solver_setting`, `solver_setting_floating` for comparator_trim's floating deck, and `controller_solver_setting` for adc_dc's controller deck). The conversions deck also holds ngspice's steps at 2 ns or less while the comparator decides. Where several settings completed, they gave the same codes and trimmed offsets (note "Comparator decisions in ngspice" in doc/notes).
 
-The controller draws 0.591 uW of the 0.895 uW at tt. The trim word follows temperature by at most 7.7 uV per degree over the samples of `make trim-drift` (note "Trim word held across temperature" in doc/notes), so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 50 C since the last calibration.
+The trim correction follows kT/q while the threshold part of the offset that it cancels stays put, so a part drifts after calibration. Over `make trim-drift` at tt, slow_cold and fast_hot (20 samples each way, 2026-12-26, on the comparator before its input pair was resized) every drift fits (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT, where T is the trim word. A part may therefore move by 489 C / (abs(T - 31.5) + 4) since its last calibration, and 13 C holds over the whole trim range. The trim word is not a port, so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 13 C (note "Trim word held across temperature" in doc/notes).
 
 ## Blocks
 
@@ -68,6 +68,7 @@ The controller draws 0.591 uW of the 0.895 uW at tt. The trim word follows tempe
 | sample_switch | circuits/sample_switch.sp | transmission gate from vinp or vinn to an MSB-segment bottom plate, 12 instances |
 | bit_driver | circuits/bit_driver.sp | three-level driver of one bottom plate (vref, vcm or ground, or open while the plate tracks), 20 instances |
 | top_switch | circuits/top_switch.sp | switch from a top node to vcm, 4 instances |
+| top_short | circuits/top_short.sp | switch between topp and topn while they track, two chains of a PMOS pair on one node and an NMOS on the other, 1 instance |
 | comparator | circuits/comparator.sp | PMOS-input integrating preamp with a clocked tail, latch and SR output latch, no static current |
 | trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
 | sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells, and by the kit's OpenROAD flow in flow/sar_ctrl | conversion and power-up trim search |
@@ -76,7 +77,7 @@ The real-number model in model/ has one module for each analog block (bit_driver
 
 circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
 
-The top switch is an NMOS on the top node in series with a PMOS on the vcm side rather than a transmission gate. A transmission gate leaked 3.07 mV of droop over the ten floating cycles at fast_hot against a budget of 0.49 mV, and the series pair leaks 0.37 mV (benches/unit/top_switch.sp, see the note "Top switch leakage at fast_hot" in doc/notes).
+The top switch is an NMOS on the top node in series with a PMOS on the vcm side rather than a transmission gate, which leaked 3.07 mV of droop over the ten floating cycles at fast_hot (note "Top switch leakage at fast_hot" in doc/notes). Near vcm neither of its devices has much gate drive at slow_cold, so after a full-scale step between two samples it alone left 1.14 LSB of top-node difference at the sampling instant. top_short joins topp and topn while they track and leaves 0.0046 LSB there (note "Top nodes after a full-scale step").
 
 ## Timing
 
@@ -88,7 +89,7 @@ A conversion takes twelve cycles of the 600 kHz clock. The top switches open at 
 | vref, vcm | analog in | 1.0 V and 0.5 V references |
 | vinp, vinn | analog in | differential input, ±1.0 V full scale around vcm |
 | clk | in | 600 kHz clock |
-| rst_n | in | asynchronous active-low reset, released through a two-flop synchronizer; calibration starts on release. Pulse it to recalibrate after the die temperature has moved by more than 50 C since the last calibration |
+| rst_n | in | asynchronous active-low reset, released through a two-flop synchronizer; calibration starts on release. Pulse it to recalibrate after the die temperature has moved by more than 13 C since the last calibration |
 | code[9:0] | out | offset-binary code, clip(floor((vinp - vinn) / LSB) + 512, 0, 1023) with LSB = 1.953 mV |
 | done | out | high for one cycle when code is new |
 | cal_done | out | high from the end of calibration until the next reset |
@@ -104,6 +105,6 @@ From a fresh clone:
 | `make adc-dc` | the main job: the whole converter with the extracted array at the typical corner (reset, calibration and eight DC conversions in two decks side by side), with the controller deck for power beside them; 1055 s on three cores at tt on 2026-12-25, when no deck stopped numerically, and up to three times as long when a deck needs all three solver settings |
 | `make test` | the tests: the drawn array and its rules, the logic bench on RTL and gates, the Python tests, `signoff run signoff/sar_cdac.toml` and `signoff run signoff/shale_split.toml` |
 
-`.ci/run` installs the Python packages, runs `make test`, then prints signoff/pending and its own run time.
+`.ci/run` installs the Python packages, runs `make test`, then prints signoff/pending, its wall time and its processor time in core-minutes. `$PDK_ROOT` must name the folder that holds ihp-sg13g2 and `$FLOW_HOME` OpenROAD-flow-scripts' flow folder. Every script stops with a message when one is unset.
 
-Other targets: `make model` compiles the real-number model, `make plots MODEL_RUN=DIR OFFSET_RUN=DIR` makes the datasheet's PNG plots in doc/plots from signoff output folders, `make layout` draws the array into build/layout/sar_cdac.gds, `make layout-rules` measures the latch-up tie distance and wide-metal spacing on it, `make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes), and `make trim-drift` holds the trim word across the temperature range (note "Trim word held across temperature"). LVS of the array is checked only by `signoff run signoff/sar_cdac.toml`.
+Other targets: `make model` compiles the real-number model, `make plots MODEL_RUN=DIR OFFSET_RUN=DIR` makes the datasheet's PNG plots in doc/plots from signoff output folders, `make layout` draws the array into build/layout/sar_cdac.gds, `make layout-rules` measures the latch-up tie distance and wide-metal spacing on it, `make split-check` runs the whole circuit with the controller on transistors over five calibration cycles and compares its power with the sum of the two power decks (note "Power of the converter" in doc/notes), `make trim-drift CORNER=C` holds the trim word across the temperature range at the process and supply of corner C (note "Trim word held across temperature"), and `make crossings` runs the short benches at the crossings of benches/crossings.toml (note "Crossings of process, temperature, supply and passives"). LVS of the array is checked only by `signoff run signoff/sar_cdac.toml`.
