@@ -242,7 +242,8 @@ def parse_log(text):
     failed = re.search(r"^\s*meas\s+\S+\s+(\S+).*failed", text, re.MULTILINE)
     if failed:
         raise BenchError(f"measure {failed.group(1)} failed")
-    if re.search(r"^\s*Error|failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
+    # gmin stepping that fails before source stepping finds the operating point is no failure
+    if re.search(r"^\s*Error|(?<!gmin stepping )failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
         raise BenchError("ngspice reported an error")
     results = {}
     points = []

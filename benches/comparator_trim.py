@@ -441,7 +441,8 @@ def parse_log(text):
     if "DONE" not in text.split():
         raise BenchError("ngspice stopped before the end of the control block")
     # an aborted transient leaves stale decisions behind, so the simulator's own error is named first
-    if re.search(r"^\s*Error|failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
+    # gmin stepping that fails before source stepping finds the operating point is no failure
+    if re.search(r"^\s*Error|(?<!gmin stepping )failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
         raise BenchError("ngspice reported an error")
     for marker in ("UNRESOLVED", "BOUND"):
         if re.search(rf"^{marker}\b", text, re.MULTILINE):

@@ -398,7 +398,8 @@ def parse_droop(text):
     """(level, difference read, loss per cycle) of each segment."""
     if "DONE" not in text.split():
         raise BlockError("the droop deck stopped before its end")
-    if re.search(r"^\s*Error|failed", text, re.MULTILINE):
+    # gmin stepping that fails before source stepping finds the operating point is no failure
+    if re.search(r"^\s*Error|(?<!gmin stepping )failed", text, re.MULTILINE):
         raise BlockError("a measure of the droop deck failed")
     found = []
     for line in text.splitlines():

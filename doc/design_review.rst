@@ -142,7 +142,7 @@ The design review of the plan worked concrete cases through it against the speci
      - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
      - serious
      - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
-     - CI_COST_ROW
+     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes in the first run, 2550 s and 227.3 core-minutes in the second on a slower machine, so 200 core-minutes and 30 minutes are not yet held (note "Simulation time of the whole circuit"). The next cut is a controller deck that starts after calibration.
    * - R4-8
      - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
      - minor
@@ -152,7 +152,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The residue row compared only the residue before the last decision, so on an input near a transition the model and the transistors could take different paths, and the row passed on the project's points while the model was off by more than a third of an LSB elsewhere.
      - serious
      - The model writes the residue before each of the ten decisions, and adc_dc compares them up to and including the first decision where the noise-free model and the transistors differ, printing the largest difference.
-     - adc_dc's residue row at every corner. RESIDUE_ROW
+     - adc_dc's residue row at every corner, met in ``.ci/run`` on a clean clone of 2026-12-26: 0.0754, 0.0894 and 0.0637 LSB at tt, slow_cold and fast_hot, against 0.1265, 1.014 and 0.0742 LSB before top_short and the route loads (note "Real-number model"). tests/test_adc_dc.py and tests/test_model.py check the comparison up to the first differing decision.
    * - R4-10
      - The comparator-noise block run took its bias from an operating point that on some mismatch samples settled with the latch released, and refused 4 of 20 samples of a second draw at slow_cold.
      - serious
@@ -162,7 +162,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The floating top nodes lost about 0.18 mV a cycle at 0.67 V apart at fast_hot, which narrowed the mid-scale code in every part.
      - serious
      - The input pair is 24u/0.45u in six fingers instead of 32u/0.4u in eight. The pair's leakage goes with its width and not its gate area (a 32u/0.2u pair lost as much), so the droop fell to about 0.8 of its old value, not to a quarter. A narrower pair raised the flicker noise past what the noise run accepts, and about 29 uV a cycle comes from the switches, so a quarter needs a change of the comparator's timing or topology (note "Droop of the floating top nodes").
-     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: 141 to 151 uV against 176 to 186 uV before over 5 samples, ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 5 -j 1``, 2026-12-26. DROOP_ROW
+     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: 141 to 151 uV against 176 to 186 uV before over 5 samples, ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 5 -j 1``, 2026-12-26. In the clean-clone CI of 2026-12-26, with top_short and the route loads, 155 to 199 uV over 20 samples at fast_hot, with the worst DNL 0.542 LSB and SNDR 58.61 dB there.
    * - R4-12
      - ``make adc-dc`` from a fresh clone simulated for 19 minutes and then stopped, because it did not build the model that adc_dc compares with.
      - serious

@@ -275,3 +275,15 @@ def test_transient_starts_without_an_operating_point():
     tran = [line for line in text.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1 and tran[0].endswith(" uic")
     assert bench.CYCLES - 1 >= 2
+
+
+GMIN_WARNINGS = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n"
+
+
+def test_gmin_stepping_warnings_pass():
+    assert bench.parse_log(GMIN_WARNINGS + log_with(BIAS)) == bench.parse_log(log_with(BIAS))
+
+
+def test_failed_source_stepping_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log("Warning: source stepping failed\n" + log_with(BIAS))

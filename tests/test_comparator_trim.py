@@ -241,3 +241,15 @@ def test_each_setting_has_its_own_deck():
              for setting in bench.SETTINGS}
     assert len(decks) == len(bench.SETTINGS)
     assert bench.deck_text("h", "n", 1.2) == bench.deck_text("h", "n", 1.2, bench.SETTINGS[0])
+
+
+GMIN_WARNINGS = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n"
+
+
+def test_gmin_stepping_warnings_pass():
+    assert bench.parse_log(GMIN_WARNINGS + log_with(KNOWN)) == bench.parse_log(log_with(KNOWN))
+
+
+def test_failed_source_stepping_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log("Warning: source stepping failed\n" + log_with(KNOWN))

@@ -292,6 +292,11 @@ def measured_rows(gain=0.96):
     return [(level, gain * level, 1e-4 * level) for level in blocks.DROOP_LEVELS]
 
 
+def test_droop_log_after_gmin_stepping_warnings():
+    warnings = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n"
+    assert blocks.parse_droop(warnings + droop_log(measured_rows())) == blocks.parse_droop(droop_log(measured_rows()))
+
+
 def test_droop_known_answer_log():
     found = blocks.parse_droop(droop_log(measured_rows()))
     assert [level for level, _, _ in found] == list(blocks.DROOP_LEVELS)
@@ -374,3 +379,8 @@ def test_offset_search_counts_an_undecided_latch_instead_of_failing():
 def test_offset_search_fails_when_the_read_changes():
     with pytest.raises(blocks.BlockError, match="no longer reads"):
         blocks.counting_unresolved([".control", "let decision = v(outp) gt v(outn)", ".endc"])
+
+
+def test_droop_log_with_failed_source_stepping_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_droop("Warning: source stepping failed\n" + droop_log(measured_rows()))

@@ -50,3 +50,8 @@ Model runs: `signoff sim signoff/shale_split.toml model --corner fast_hot --samp
 ## What was not met
 
 A quarter of the old droop is about 45 uV. With 29 uV outside the pair, the pair would have to leak about a tenth of what it did, so be about 3 um wide. At w/l of 53 that is a gate of 0.2 um^2, with a threshold mismatch far beyond the offset budget of 2 mV sigma and a flicker noise far above what the noise run accepts, and a pair of that width with a longer channel leaves weak inversion. Within the comparator as it stands no size meets the aim. Cutting the reset-phase and evaluate-phase leakage needs a change of the comparator's timing or topology (for example a shorter evaluate phase once the decision is latched), or of the top switches, which were not changed here.
+
+## With top_short and the route loads
+
+top_short (note "Top nodes after a full-scale step") joins the two top nodes while they track and leaks between them while they float, and the model's loaded array now carries it and the top level's route loads on the top nodes. In the model bench of the clean-clone CI (`bash .ci/run`, 2026-12-26, the row droop over 20 samples at fast_hot) the droop was 155.0 to 198.6 uV a cycle, with the worst DNL 0.542 LSB, INL 0.596 LSB and SNDR 58.61 dB at fast_hot. top_short thus gave back part of what the narrower pair won. The row droop of the project's own holds the figure to 45 uV a cycle at fast_hot and is open in signoff/pending.
+

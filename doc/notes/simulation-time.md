@@ -56,7 +56,16 @@ CI must stay within 200 core-minutes (design review R4-7). The review's clean-cl
 | comparator_trim | 20 samples at 3 corners, and the nominal run | 26.6 core-seconds at tt (`--samples 2`, 80 s for three runs) | unchanged | about 27 at tt rates | unchanged |
 | bit_driver, sample_switch unit decks | 3 corners each | not in CI | a few core-seconds | 0 | under 1 |
 
-Summed at these rates, the cuts take about 87 core-minutes off the review's 317: about 37 from the conversions decks, 13 from the controller deck (partly the machine's load at the review) and 37 from the fault. That leaves about 230 core-minutes, still above the 200 of the architecture. The largest single run left is the controller deck (about 19 core-minutes, of which the calibration at 10 MHz is about two thirds of its clock edges), and the largest bench comparator_trim with the model bench. A controller deck that starts from the state after calibration (node sets on each flop's storage nodes, taken from a gate-level simulation of the same comparator pattern) would save about 12 more; three of the 52 flops drive nets without a name in the synthesised netlist, so their state can't yet be matched to the RTL. No whole .ci/run was timed here.
+Summed at these rates, the cuts take about 87 core-minutes off the review's 317: about 37 from the conversions decks, 13 from the controller deck (partly the machine's load at the review) and 37 from the fault. That leaves about 230 core-minutes, still above the 200 of the architecture. The largest single run left is the controller deck (about 19 core-minutes, of which the calibration at 10 MHz is about two thirds of its clock edges), and the largest bench comparator_trim with the model bench. A controller deck that starts from the state after calibration (node sets on each flop's storage nodes, taken from a gate-level simulation of the same comparator pattern) would save about 12 more; three of the 52 flops drive nets without a name in the synthesised netlist, so their state can't yet be matched to the RTL.
+
+The whole of CI was then timed on a clean clone with the comparator's floating deck, top_short and the wire loads in place, each run as `git clone . ../clean-ci && cd ../clean-ci && HOME=$(mktemp -d) CI=true bash .ci/run` on this machine's 8 cores with nothing else running. .ci/run prints both figures.
+
+| Run, 2026-12-26 | Wall time | Processor time | Spec phase of shale_split | Faults |
+| --- | --- | --- | --- | --- |
+| first clean clone of the merged design | 2029 s | 195.5 core-minutes | 1843 s | 138 s |
+| second clean clone, with the model's route loads, on a slower machine (the same conversions deck took about 33 minutes against 23) | 2550 s | 227.3 core-minutes | 2343 s | 163 s |
+
+The two runs differ by 16 % with the same decks, so the machine's speed moves the figure by about as much as the margin. The 200 core-minutes are met in the first run and missed in the second, and the wall time is 4 to 13 minutes over the 30 minutes aimed at, so the cost of CI is still open. signoff starts the model and comparator_trim samples before adc_dc (the model's first samples at 01:48 and the conversions decks at 01:54 in the first run), and the three conversions decks then run for about 23 minutes on a loaded machine, so they set the end of the spec phase. Starting adc_dc first is not a setting of signoff. The cut that remains is the controller deck from the state after calibration, above, and a shorter conversions deck.
 
 The model bench costs about what it did. Its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles, about 5 core-seconds), which pays for the AC runs of the loaded array at seven top-node differences and for a droop deck that now holds the whole extracted array and all four top switches. At tt two runs took 31.4 core-seconds each before the runs at held-apart top nodes were added. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
 

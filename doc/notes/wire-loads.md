@@ -38,7 +38,7 @@ Lengths follow the floorplan of the architecture: the array in the middle, its t
 
 The LSB nodes get a lone line, not a shielded one, because every fF there moves the LSB segment's weight by about 0.04 LSB at the MSB top node. The bridge was sized from the array's extraction alone, so the 0.65 fF of this route is not yet in its size. Short lines from the controller's outputs to the kit buffers are left to the controller's own flow.
 
-comparator_trim carries the top-node routes (22.4 fF on each input), the top_en line and the comparator's output route in its own decks, since it does not include the top level. The model's block decks (weights, capacitance and droop) do not carry the top-node routes yet.
+comparator_trim carries the top-node routes (22.4 fF on each input), the top_en line and the comparator's output route in its own decks, since it does not include the top level. The model's loaded array (weights, capacitance and droop) takes the top-node and LSB-node routes from the top level's own capacitor lines. Without them the model's input gain was 2.5 % above the transistors', and the first clean-clone CI of the merged design read residue differences of 9.0 to 10.7 LSB at the three corners, all before the first decision on the largest inputs (`bash .ci/run`, 2026-12-26).
 
 ## Effect on the trim
 
