@@ -277,7 +277,7 @@ Each figure names its source.
    * - layout
      - the drawn array, or the controller routed by the kit's OpenROAD flow
 
-The limits are the specification's, except those of the trim range, the trim carry and the residue, which are the project's own. The trim range must cover the 7.81 mV stretch limit of the untrimmed offset at slow_cold, the corner with the smallest range. The offset step from trim word 31 to 32 must not be negative, because a sign-only search can stop far from the offset when the trim is not monotonic across that carry. The residue row compares the top-node difference before the last decision, referred to the input, because codes of DC points can agree within 1 LSB even when the model is wrong by more (design review, finding R3-10). Devices are silent in an ngspice transient, so no transistor row includes noise.
+The limits are the specification's, except those of the trim range, the trim carry, the residue, the settling rows, the top-node difference after a full-scale step and the loss of the floating top nodes, which are the project's own. The trim range must cover the 7.81 mV stretch limit of the untrimmed offset at slow_cold, the corner with the smallest range, and should keep 15 % margin over 8 mV, which it does not (design note "Wire loads of the schematic blocks"). The offset step from trim word 31 to 32 must not be negative, because a sign-only search can stop far from the offset when the trim is not monotonic across that carry. The residue row compares the top-node difference before every decision, referred to the input, up to the first decision that the model and the transistors take differently, because codes of DC points can agree within 1 LSB even when the model is wrong by more (design review, findings R3-10 and R4-9). The trimmed offset is measured as a conversion sees it, with the top nodes floating on the array after the trim search, and referred to the converter's input. Devices are silent in an ngspice transient, so no transistor row includes noise.
 
 .. list-table::
    :header-rows: 1
@@ -292,176 +292,225 @@ The limits are the specification's, except those of the trim range, the trim car
      - Run
    * - DNL, worst of 20 samples
      - ±0.7 LSB
-     - 0.361 LSB
-     - 0.375 LSB
-     - 0.570 LSB
+     - 0.458 LSB
+     - 0.333 LSB
+     - 0.542 LSB
      - model
-     - model samples
+     - CI
    * - INL, worst of 20 samples
      - ±1.0 LSB
-     - 0.499 LSB
-     - 0.499 LSB
-     - 0.622 LSB
+     - 0.494 LSB
+     - 0.420 LSB
+     - 0.596 LSB
      - model
-     - model samples
+     - CI
    * - SNDR at -1 dBFS and 1013 Hz, worst of 20 samples
      - 54 dB minimum (58 dB stretch)
-     - 58.78 dB
-     - 58.98 dB
-     - 58.28 dB
+     - 59.21 dB
+     - 59.49 dB
+     - 58.61 dB
      - model
-     - model samples
+     - CI
+   * - Comparator noise per decision, an estimate from .noise
+     -
+     - 0.091 mV to 0.097 mV
+     - 0.069 mV to 0.073 mV
+     - 0.123 mV to 0.133 mV
+     - schematic
+     - CI
+   * - Loss of the floating top-node difference in one cycle at about 0.7 V apart
+     - 45 uV at fast_hot, not met
+     - -12 uV to -6 uV
+     - -25 uV to -22 uV
+     - 155 uV to 199 uV
+     - schematic
+     - CI
    * - Largest code error of eight DC inputs after calibration
      - 1 LSB at tt, 2 LSB at every corner
      - 0 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - extracted
-     - adc_dc corners
+     - CI
    * - Largest code difference between model and transistors on the eight DC inputs
      - 1 LSB
      - 0 LSB
      - 0 LSB
      - 1 LSB
      - model, extracted
-     - adc_dc with the model
-   * - Largest residue difference before the last decision, noise-free model against transistors
+     - CI
+   * - Largest residue difference before every decision up to the first where they differ, noise-free model against transistors
      - 0.1 LSB
-     - 0.047 LSB
-     - 0.039 LSB
-     - 0.125 LSB, not met
+     - 0.0754 LSB
+     - 0.0894 LSB
+     - 0.0637 LSB
      - model, extracted
-     - adc_dc with the model
+     - CI
    * - Clock cycles from reset release to cal_done
      - 64
      - 60
      - 60
      - 60
      - extracted
-     - adc_dc corners
+     - CI
    * - Mean power from vdd, vref and vcm over two conversions
      - 4 uW at tt
-     - 0.895 uW
+     - 1.015 uW
      -
      -
      - extracted
-     - adc_dc corners
-   * - Top nodes topp and topn after calibration
-     - inside the rails
-     - 0.144 V to 0.850 V
-     - 0.142 V to 0.855 V
-     - 0.147 V to 0.846 V
+     - CI
+   * - Top nodes topp and topn, lowest and highest
+     -
+     - -0.149 V to 1.128 V
+     - -0.177 V to 1.174 V
+     - -0.097 V to 1.039 V
      - extracted
-     - adc_dc corners
-   * - LSB-segment top nodes lsbp and lsbn after calibration
+     - CI
+   * - LSB-segment top nodes lsbp and lsbn, lowest and highest
      - inside the rails
-     - 0.083 V to 0.920 V
-     - 0.082 V to 0.921 V
-     - 0.085 V to 0.916 V
+     - 0.086 V to 0.914 V
+     - 0.085 V to 0.915 V
+     - 0.089 V to 0.908 V
      - extracted
-     - adc_dc corners
-   * - Comparator offset after the trim search, worst of 20 samples
+     - CI
+   * - Top-node difference left at the sampling instant after a full-scale step, input-referred
+     - 0.1 LSB
+     - 0.0068 LSB
+     - 0.0061 LSB
+     - 0.0031 LSB
+     - extracted
+     - CI
+   * - Droop of the top switches and top_short over ten floating cycles, input-referred
+     - 0.25 LSB at fast_hot
+     - 0.020 LSB
+     - 0.003 LSB
+     - 0.220 LSB
+     - extracted
+     - CI
+   * - Slowest settling of a plate to 0.2 mV after its driver switches
+     - 833 ns
+     - 31 ns
+     - 201 ns
+     - 22 ns
+     - extracted
+     - CI
+   * - Slowest settling of a plate to 0.2 mV of its input while tracking
+     - 2500 ns
+     - 152 ns
+     - 984 ns
+     - 55 ns
+     - extracted
+     - CI
+   * - Comparator offset after the trim search, floating top nodes, input-referred, worst of 20 samples
      - 0.977 mV
+     - 0.570 mV
+     - 0.445 mV
+     - 0.602 mV
+     - extracted
+     - CI
+   * - Comparator offset after the trim search, inputs driven through 1 kOhm, worst of 20 samples
+     -
      - 0.289 mV
      - 0.258 mV
-     - 0.336 mV
+     - 0.367 mV
      - schematic
-     - trim samples
+     - CI
    * - Comparator offset before trim, worst of 20 samples
      - 7.81 mV (stretch)
-     - 2.32 mV
-     - 2.37 mV (17 of 20)
-     - 2.23 mV
+     - 2.53 mV
+     - 2.57 mV
+     - 2.44 mV
      - schematic
-     - trim clean clone
+     - CI
    * - Trim range on each side of the untrimmed offset
-     - 8 mV minimum at slow_cold
-     - 10.26 mV to 10.31 mV
-     - 8.57 mV to 8.60 mV (17 of 20)
-     - 12.09 mV to 12.21 mV
+     - 8 mV minimum at slow_cold, 9.2 mV with margin not met
+     - 10.50 mV to 10.59 mV
+     - 8.74 mV to 8.77 mV
+     - 12.33 mV to 12.44 mV
      - schematic
-     - trim clean clone
+     - CI
    * - Trim step
-     -
-     - 0.326 mV to 0.327 mV
-     - 0.272 mV to 0.273 mV (17 of 20)
-     - 0.384 mV to 0.388 mV
+     - 0.4 mV at fast_hot
+     - 0.333 mV to 0.336 mV
+     - 0.277 mV to 0.278 mV
+     - 0.391 mV to 0.395 mV
      - schematic
-     - trim clean clone
+     - CI
    * - Offset step from trim word 31 to 32
      - 0 mV minimum
-     - 0.258 mV to 0.352 mV
-     - 0.242 mV to 0.305 mV (17 of 20)
-     - 0.242 mV to 0.398 mV
+     - 0.273 mV to 0.367 mV
+     - 0.242 mV to 0.320 mV
+     - 0.180 mV to 0.414 mV
      - schematic
-     - trim clean clone
+     - CI
    * - Comparator energy per decision
      -
-     - 0.315 pJ to 0.339 pJ
-     - 0.293 pJ to 0.311 pJ (17 of 20)
-     - 0.508 pJ to 0.542 pJ
+     - 0.333 pJ to 0.359 pJ
+     - 0.304 pJ to 0.328 pJ
+     - 0.531 pJ to 0.567 pJ
      - schematic
-     - trim clean clone
+     - CI
    * - Comparator decision time
      -
-     - 50 ns to 56 ns
-     - 111 ns to 121 ns (17 of 20)
-     - 27 ns to 32 ns
+     - 53 ns to 60 ns
+     - 116 ns to 130 ns
+     - 29 ns to 34 ns
      - schematic
-     - trim clean clone
+     - CI
    * - Largest weight error of a bit or the LSB segment at the MSB top node, gain removed
      - 0.1 LSB
      - 0.032 LSB
      - 0.028 LSB
      - 0.041 LSB
      - extracted
-     - array sign-off
+     - CI
    * - DRC errors (both kit decks), LVS and area of sar_cdac
      - 0 errors, match
      - 0 errors, match, 11443 um²
      -
      -
      - layout
-     - array sign-off
+     - CI
    * - Failed checks of the self-checking logic bench
      - 0
      - 0
      -
      -
      - model
-     - logic run
+     - CI
    * - Outputs unknown after reset
      - 0
      - 0
      -
      -
      - model
-     - logic run
+     - CI
    * - Route violations of the controller
      - 0
      - 0
      -
      -
      - layout
-     - flow run
+     - CI
    * - Worst setup slack of the controller, slow and fast corners with a 5 % derate
      - 0 ns minimum
-     - 48.61 ns
+     - 48.65 ns
      -
      -
      - layout
-     - flow run
+     - CI
    * - Worst hold slack of the controller, slow and fast corners with a 5 % derate
      - 0 ns minimum
-     - 0.125 ns
+     - 0.124 ns
      -
      -
      - layout
-     - flow run
+     - CI
 
-At tt and slow_cold all eight DC inputs converted to their ideal codes. At fast_hot the largest error is -0.93848 V read as code 32 against 31. Of the 0.895 uW at tt, the analog blocks and kit buffers draw 0.304 uW and the controller 0.591 uW. The power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors. A one-time check over five calibration cycles (``make split-check``, 2026-12-25) put that sum within 0.503 % of the whole circuit (design note "Power of the converter"). At fast_hot the floating top nodes lose about 0.18 mV of their difference each cycle at 0.67 V apart, mostly through the gates of the comparator's input pair, and the model takes this droop from a transistor run of the same corner. With it, the noise-free model reads -0.93848 V as code 32, as the transistors do, and its residues before the last decision agree with theirs within 0.044 LSB on seven points and 0.125 LSB on that one, so the residue row stays open at fast_hot (design note "Real-number model"). The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
+The eight DC inputs converted to their ideal codes at every corner, the full-scale pair of codes 31 and 992 back to back. Of the 1.015 uW at tt the controller on transistors draws the larger part, and the power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors (design note "Power of the converter"). The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code, and are back at vcm well before the sampling instant. At fast_hot the floating top nodes lose 155 uV to 199 uV of their difference each cycle at 0.7 V apart, mostly through the gates of the comparator's input pair and through top_short, and the model takes this loss from a transistor run of the same corner and sample. The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
 
-Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold samples 8, 13 and 15 with "timestep too small". Those samples were rerun with the next of the three solver settings of the bench, and the trimmed offset has since met its limit on 20 of 20 samples at every corner. A run is repeated with the next setting only when ngspice stops it in this way, and each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
+A run that ngspice stops with "timestep too small" is repeated with the next solver setting of its bench, and only such a run. Each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
 
 .. list-table:: Runs
    :header-rows: 1
@@ -469,22 +518,10 @@ Figures marked 17 of 20 come from a run in which ngspice stopped slow_cold sampl
 
    * - Run
      - Command and conditions
-   * - adc_dc corners
-     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at tt, slow_cold and fast_hot, 2026-12-25, calibrating from reset at each corner, with both conversions decks on the first solver setting
-   * - trim samples
-     - ``signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 2`` at each corner, 2026-12-25
-   * - trim clean clone
-     - comparator_trim within ``signoff run signoff/shale_split.toml`` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting
-   * - array sign-off
-     - ``signoff run signoff/sar_cdac.toml -j 1``, 2026-12-25, which ended SIGNOFF PASS
-   * - model samples
-     - ``signoff sim signoff/shale_split.toml model --corner C --samples 20 -j 2`` at each corner, 2026-12-25, all 20 samples with their block simulations, droop included (design note "Real-number model")
-   * - adc_dc with the model
-     - ``signoff sim signoff/shale_split.toml adc_dc --corner C`` at each corner, 2026-12-25, with the model's block simulations, droop included, beside the conversions decks
-   * - logic run
-     - ``signoff sim signoff/shale_split.toml logic``, 2026-12-25, the logic bench on the RTL and on the gate netlist (design note "Logic bench")
-   * - flow run
-     - ``signoff sim signoff/shale_split.toml flow``, 2026-12-25, 81 s on 2 cores (design note "Controller in the OpenROAD flow")
+   * - CI
+     - ``signoff run signoff/shale_split.toml`` and ``signoff run signoff/sar_cdac.toml`` within ``.ci/run`` on a clean clone, 2026-12-26, at commit 40e5f83, with 20 mismatch samples at each corner for the rows that have them
+   * - trim drift
+     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot, 2026-12-26, on the comparator before its input pair was resized (design note "Trim word held across temperature")
 
 The real-number model
 ---------------------
@@ -500,13 +537,13 @@ Records too long for a transistor simulation use a real-number SystemVerilog mod
      - Parameters and their source
    * - sar_cdac
      - Both top nodes. Each node is held at vcm while top_en is high. At the fall of top_en it keeps vcm plus a kT/C draw from its capacitance, and it then moves by each plate's weight times that plate's step from its level at the sampling instant. At each rising clock edge while the nodes float, their difference loses the droop of one cycle.
-     - The weight of each of the 20 plates at topp and at topn comes from an AC run at 100 kHz on the extracted array of the same sample, with the top switches open and one bus driven while the others are held at vcm. The capacitance of each top node for kT/C comes from an AC current into that node in the same network, and the temperature is that of the corner. The droop of one cycle comes from a transient of the comparator, both trim arrays and two top switches on that capacitance, at four differences of the top nodes with the comparator clocked as in a conversion.
+     - The weight of each of the 20 plates at topp and at topn comes from an AC run at 1 MHz on the extracted array of the same sample loaded as in the converter (the comparator with both trim arrays, the four top switches and top_short open, and the top level's wire loads on the top and LSB nodes), with one bus driven while the others are held at vcm. The input gain is measured again with the top nodes held apart by up to 0.9 V, because the comparator's input capacitance follows their voltages, and the model bends the top-node difference to match. The capacitance of each top node for kT/C comes from an AC current into that node in the same network, and the temperature is that of the corner. The droop of one cycle comes from a transient of the same loaded array floating for twelve cycles at four differences of the top nodes, with the comparator clocked as in a conversion.
    * - bit_driver
      - One bottom plate at vref, ground or vcm, or at the input while it tracks.
      - vref and vcm are the reference levels of the corner.
    * - comparator
      - One decision at each rise of comp_clk, held until the next, with a Gaussian noise draw on every decision.
-     - The offset at trim word 0 comes from a transistor run of the comparator and both trim arrays of the same sample. The noise is an estimate from .noise. The white input-referred density of the pair, biased at its mid-integration current, is integrated over a bandwidth of 1 / (2 T_int), where the integration time T_int comes from a transient at the same corner.
+     - The offset at trim word 0 comes from a transistor run of the comparator and both trim arrays of the same sample. The noise is an estimate from .noise. The white input-referred density of the pair, biased at its mid-integration current with the latch held in reset, is integrated over a bandwidth of 1 / (2 T_int), where the integration time T_int comes from a transient at the same corner.
    * - trim_array
      - The offset shift of each trim bit.
      - Bits 0 to 4 share the measured step from word 0 to word 31 in binary proportion, and bit 5 carries the step from word 0 to word 32, so the carry from 31 to 32 is the one measured on transistors. The offsets at words 0, 31, 32 and 63 come from the same transistor run, and word 63 checks the binary split.

@@ -18,41 +18,46 @@ Shale-split is a 10-bit, 50 kS/s fully differential SAR ADC IP on IHP SG13G2 for
 
 ## Results
 
-Each figure names its source: model (the real-number model of model/, with parameters from block simulations of the same corner and mismatch sample), extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files) or layout. `signoff sim ... --corner C` stands for `signoff sim signoff/shale_split.toml BENCH --corner C`. adc_dc runs once at each corner with the calibration from reset; comparator_trim and model run the 20 mismatch samples of their rows at each corner. The model's histogram holds 74,880 conversions of a slow ramp (72 ideal hits a code, 71.98 to 72.06 in the measured averages), and its spectrum 4096 conversions of a -1 dBFS sine with 83 cycles (1013.2 Hz at 50 kS/s).
+Each figure names its source: model (the real-number model of model/, with parameters from block simulations of the same corner and mismatch sample), extracted (the drawn array of layout/sar_cdac.py, extracted with capacitance only, with schematic transistors and the floorplan's wire loads in every other block), schematic (sg13_lv devices and cap_cmim from the circuit files, with the wire loads) or layout. Unless a row names another run, its figures come from `signoff run signoff/shale_split.toml` and `signoff run signoff/sar_cdac.toml` in the run of `.ci/run` on a clean clone of 2026-12-26 (commit 40e5f83), written here as CI. adc_dc runs once at each corner with the calibration from reset. comparator_trim and model run the 20 mismatch samples of their rows at each corner. The model's histogram holds 74,880 conversions of a slow ramp (72 ideal hits a code, 71.99 to 72.06 in the measured averages), and its spectrum 4096 conversions of a -1 dBFS sine with 83 cycles (1013.2 Hz at 50 kS/s).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| DNL, worst of 20 samples | 0.7 LSB | 0.361 LSB | 0.375 LSB | 0.570 LSB | model | model, `signoff sim ... --corner C --samples 20 -j 2`, 2026-12-25 (note "Real-number model") |
-| INL (end-point), worst of 20 samples | 1.0 LSB | 0.499 LSB | 0.499 LSB | 0.622 LSB | model | model, same runs |
-| SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 58.78 dB | 58.98 dB | 58.28 dB | model | model, same runs |
-| Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.098 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | model, same runs (note "Comparator noise") |
-| Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB (-0.93848 V, transistors 32, model with noise 31) | model and extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, with the model's droop |
-| Droop of the floating top-node difference in one cycle at about 0.67 V apart | | -15 to -12 uV | -31 to -30 uV | 170 to 196 uV | schematic | model, `--samples 20` runs above |
-| Largest residue difference before the last decision, noise-free model against transistors (R3-10) | 0.1 LSB | 0.047 LSB | 0.039 LSB | 0.125 LSB, not met (open in signoff/pending) | model and extracted | adc_dc, same runs |
-| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 1 LSB | extracted | adc_dc, `signoff sim ... --corner C`, 2026-12-25, both conversions decks on the first solver setting at every corner |
-| Input of the largest error (the first point converted when every point is exact) | | -0.93848 V (every point exact) | -0.93848 V (every point exact) | -0.93848 V, read as 32 against 31 | extracted | adc_dc, same runs |
-| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | adc_dc, same runs |
-| Top nodes topp, topn after calibration (DR-1) | inside the rails | 0.144 to 0.850 V | 0.142 to 0.855 V | 0.147 to 0.846 V | extracted | adc_dc, same runs |
-| LSB-segment top nodes lsbp, lsbn after calibration (DR-1) | inside the rails | 0.083 to 0.920 V | 0.082 to 0.921 V | 0.085 to 0.916 V | extracted | adc_dc, same runs |
-| Mean power from vdd, vref and vcm over two conversions | 4 uW at tt | 0.895 uW: analog blocks and kit buffers 0.304 uW, controller 0.591 uW | | | extracted, with the controller on transistors in its own deck | adc_dc at tt, same run |
-| Sum of the two power decks against the whole circuit, five calibration cycles | | +0.503 % | | | extracted | `make split-check`, 2026-12-25 |
-| Controller power over the search of trim bit 5 | | 0.456 uW | | | schematic (synthesised cells) | controller deck, note "Controller size and power", 2026-12-25 |
-| Controller size | | 221 kit cells, 2720 MOSFETs, 52 flops, 7 clock gates (first build: 316, 3506, 68, 0) | | | synthesis | `make synth`, 2026-12-25 |
-| Failed checks of the logic bench around the model, RTL and gates | 0 | 0 | | | model | logic, `signoff sim signoff/shale_split.toml logic`, 2026-12-25 (note "Logic bench") |
-| Controller outputs unknown after reset, RTL and gates in Icarus | 0 | 0 | | | RTL and gates | logic, same run |
-| Route violations of the controller in the kit's OpenROAD flow | 0 | 0 | | | layout | flow, `signoff sim signoff/shale_split.toml flow`, 2026-12-25 (note "Controller in the OpenROAD flow") |
-| Worst setup and hold slack, slow and fast corners with a 5 % derate | 0 ns | setup 48.61 ns, hold 0.125 ns | | | layout | flow, same run |
-| Largest weight error of a bit or the LSB segment at the MSB top node, gain removed (R3-6) | 0.1 LSB | 0.032 LSB | 0.028 LSB | 0.041 LSB | extracted | `signoff run signoff/sar_cdac.toml -j 1`, 2026-12-25 |
-| DRC (both kit decks), LVS, area of sar_cdac | 0 errors, match | 0 errors, match, 11443 um^2 | | | layout | same run |
-| Comparator offset after the trim search, worst of 20 | 0.977 mV | 0.289 mV | 0.258 mV | 0.336 mV | schematic | comparator_trim, `signoff sim ... --corner C --samples 20 -j 2`, 2026-12-25 (note "Comparator decisions in ngspice") |
-| Comparator offset after the model's own noisy trim search, worst of 20 | | 0.381 mV | 0.311 mV | 0.382 mV | model | model, `--samples 20` runs above |
-| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.32 mV | 2.37 mV (17 of 20) | 2.23 mV | schematic | comparator_trim in `signoff run` on a clean clone, 2026-12-25, before slow_cold samples 8, 13 and 15 were rerun with the next solver setting |
-| Trim step (DR-2) | | 0.326 to 0.327 mV | 0.272 to 0.273 mV (17 of 20) | 0.384 to 0.388 mV | schematic | comparator_trim, same run |
-| Trim range, each side (DR-2) | | 10.26 to 10.31 mV | 8.57 to 8.60 mV (17 of 20) | 12.09 to 12.21 mV | schematic | comparator_trim, same run |
-| Local step across the 31-to-32 carry (DR-3) | | 0.258 to 0.352 mV | 0.242 to 0.305 mV (17 of 20) | 0.242 to 0.398 mV | schematic | comparator_trim, same run |
-| Comparator energy per decision | | 0.315 to 0.339 pJ | 0.293 to 0.311 pJ (17 of 20) | 0.508 to 0.542 pJ | schematic | comparator_trim, same run |
-| Comparator decision time | | 50 to 56 ns | 111 to 121 ns (17 of 20) | 27 to 32 ns | schematic | comparator_trim, same run |
-| Offset with the trim word held from -20 C to 85 C and back, worst of 20 | 0.977 mV | 0.523 mV warmed (20 of 20), 0.836 mV cooled (19 of 20: sample 19 stopped early) | | | schematic | `make trim-drift`, tt process at 1.2 V, 2026-12-25 |
+| DNL, worst of 20 samples | 0.7 LSB | 0.458 LSB | 0.333 LSB | 0.542 LSB | model | CI |
+| INL (end-point), worst of 20 samples | 1.0 LSB | 0.494 LSB | 0.420 LSB | 0.596 LSB | model | CI |
+| SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 59.21 dB | 59.49 dB | 58.61 dB | model | CI |
+| Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.097 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | CI, model bench (note "Comparator noise") |
+| Loss of the floating top-node difference in one cycle at about 0.7 V apart (R4-11) | 45 uV at fast_hot (project's row, open) | -12 to -6 uV | -25 to -22 uV | 155 to 199 uV | schematic | CI, model bench (note "Droop of the floating top nodes") |
+| Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 0 LSB | extracted | CI |
+| Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted | CI |
+| Largest residue difference before every decision up to the first where they differ, noise-free model against transistors (R3-10, R4-9) | 0.1 LSB (project's row) | 0.0754 LSB | 0.0894 LSB | 0.0637 LSB | model and extracted | CI |
+| Clock cycles from reset release to cal_done | 64 | 60 | 60 | 60 | extracted | CI |
+| Top nodes topp, topn, lowest and highest, with the full-scale pair back to back (DR-1, R4-1) | | -0.149 to 1.128 V | -0.177 to 1.174 V | -0.097 to 1.039 V | extracted | CI |
+| LSB-segment top nodes lsbp, lsbn (DR-1) | inside the rails | 0.086 to 0.914 V | 0.085 to 0.915 V | 0.089 to 0.908 V | extracted | CI |
+| Mean power from vdd, vref and vcm over two conversions | 4 uW at tt | 1.015 uW | | | extracted, with the controller on transistors in its own deck | CI |
+| Top-node difference left at the sampling instant after a full-scale step (R4-1) | 0.1 LSB (project's row) | 0.0068 LSB | 0.0061 LSB | 0.0031 LSB | extracted | CI, top_switch bench |
+| Droop of the top switches and top_short over ten floating cycles, input-referred | 0.25 LSB at fast_hot | 0.020 LSB | 0.003 LSB | 0.220 LSB | extracted | CI, top_switch bench |
+| Slowest settling of a plate to 0.2 mV after its driver switches | 833 ns (project's row) | 31 ns | 201 ns | 22 ns | extracted | CI, bit_driver bench |
+| Slowest settling of a plate to 0.2 mV of its input while tracking | 2500 ns (project's row) | 152 ns | 984 ns | 55 ns | extracted | CI, sample_switch bench |
+| Controller size | | 234 kit cells, 2708 MOSFETs, 52 flops, 7 clock gates | | | synthesis | `make synth`, 2026-12-26 (note "Controller size and power") |
+| Failed checks of the logic bench around the model, RTL and gates | 0 | 0 | | | model | CI |
+| Controller outputs unknown after reset, RTL and gates in Icarus | 0 | 0 | | | RTL and gates | CI |
+| Route violations of the controller in the kit's OpenROAD flow | 0 | 0 | | | layout | CI |
+| Worst setup and hold slack, slow and fast corners with a 5 % derate | 0 ns | setup 48.65 ns, hold 0.124 ns | | | layout | CI |
+| Largest weight error of a bit or the LSB segment at the MSB top node, gain removed (R3-6) | 0.1 LSB | 0.032 LSB | 0.028 LSB | 0.041 LSB | extracted | CI |
+| DRC (both kit decks), LVS, area of sar_cdac | 0 errors, match | 0 errors, match, 11443 um^2 | | | layout | CI |
+| Comparator offset after the trim search, floating top nodes, input-referred, worst of 20 (R4-8) | 0.977 mV | 0.570 mV | 0.445 mV | 0.602 mV | extracted | CI |
+| Comparator offset after the trim search, inputs driven through 1 kOhm, worst of 20 | | 0.289 mV | 0.258 mV | 0.367 mV | schematic | CI |
+| Comparator offset after the model's own noisy trim search, worst of 20 | | 0.376 mV | 0.302 mV | 0.453 mV | model | CI |
+| Comparator offset before trim, worst of 20 | 7.81 mV (stretch) | 2.53 mV | 2.57 mV | 2.44 mV | schematic | CI |
+| Trim step (DR-2) | 0.4 mV at fast_hot | 0.333 to 0.336 mV | 0.277 to 0.278 mV | 0.391 to 0.395 mV | schematic | CI |
+| Trim range, each side (DR-2, R4-4) | 8 mV, and 9.2 mV with 15 % margin (project's row, open) | 10.50 to 10.59 mV | 8.74 to 8.77 mV | 12.33 to 12.44 mV | schematic | CI |
+| Local step across the 31-to-32 carry (DR-3) | above 0 | 0.273 to 0.367 mV | 0.242 to 0.320 mV | 0.180 to 0.414 mV | schematic | CI |
+| Comparator energy per decision | | 0.333 to 0.359 pJ | 0.304 to 0.328 pJ | 0.531 to 0.567 pJ | schematic | CI |
+| Comparator decision time | | 53 to 60 ns | 116 to 130 ns | 29 to 34 ns | schematic | CI |
+| Offset with the trim word held from -20 C to 85 C and back, worst of 20 each way | 0.977 mV | 0.836 mV | 0.914 mV | 0.773 mV | schematic, comparator before the 24u/0.45u pair | `make trim-drift CORNER=C`, 2026-12-26 (note "Trim word held across temperature") |
+| Wall time and processor time of `.ci/run` on 8 cores | 30 minutes, 200 core-minutes | 2029 s, 195.5 core-minutes; 2550 s, 227.3 core-minutes | | | | two clean-clone runs of 2026-12-26 (note "Simulation time of the whole circuit") |
+
+The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code and kick each node by about 0.75 V, and the top switches and top_short bring them back to vcm well before the sampling instant. The LSB nodes stay inside the rails.
 
 The datasheet, doc/datasheet.rst, gives the design, ports, timing and calibration as a reference manual, with these results and its plots.
 
@@ -73,7 +78,7 @@ The trim correction follows kT/q while the threshold part of the offset that it 
 | trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
 | sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells, and by the kit's OpenROAD flow in flow/sar_ctrl | conversion and power-up trim search |
 
-The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes from an AC run on the extracted array, its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs, its noise from .noise, and the droop of the floating top nodes each cycle from a transient of the comparator and top switches, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
+The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes and its input gain from AC runs on the extracted array loaded as in the converter (comparator, trim arrays, top switches, top_short and the top level's route loads), its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs, its noise from .noise with the latch held in reset, and the droop of the floating top nodes each cycle from a transient of the same loaded array, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
 
 circuits/shale_split.sp is the top level. Kit buffers drive every control line of the analog blocks. Only the MSB segment samples the input, so the LSB top node stays inside the rails at full scale.
 
@@ -102,7 +107,7 @@ From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
-| `make adc-dc` | the main job: the whole converter with the extracted array at the typical corner (reset, calibration and eight DC conversions in two decks side by side), with the controller deck for power beside them; 1055 s on three cores at tt on 2026-12-25, when no deck stopped numerically, and up to three times as long when a deck needs all three solver settings |
+| `make adc-dc` | the main job: builds the controller's gates, their cosimulation, the drawn array and the model, then runs the whole converter with the extracted array at the typical corner (reset, calibration and eight DC conversions in one deck, the full-scale pair back to back), with the controller deck for power and the model's block runs beside it, and compares the codes and residues with the model; 1204 s at tt on 2026-12-26 (`signoff sim signoff/shale_split.toml adc_dc --corner tt -j 1`), longer when a deck needs a second solver setting |
 | `make test` | the tests: the drawn array and its rules, the logic bench on RTL and gates, the Python tests, `signoff run signoff/sar_cdac.toml` and `signoff run signoff/shale_split.toml` |
 
 `.ci/run` installs the Python packages, runs `make test`, then prints signoff/pending, its wall time and its processor time in core-minutes. `$PDK_ROOT` must name the folder that holds ihp-sg13g2 and `$FLOW_HOME` OpenROAD-flow-scripts' flow folder. Every script stops with a message when one is unset.

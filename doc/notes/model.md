@@ -109,6 +109,20 @@ At tt the transistors' gain at full scale still exceeds the bent model's: before
 
 At slow_cold the row sees the memory of design review R4-1, which the codes only partly show: each point that follows a large step reads toward the previous input, by 1.98 mV (1.01 LSB) on +0.938 V after -0.938 V, by 1.16 mV on -0.938 V after +0.782 V and by 0.41 mV on +0.782 V after -0.655 V, and the two full-scale points read 991 and 32 against the model's 992 and 31. The four points that follow small steps agree within 0.07 LSB. The top switch, which can't reset a top node above vcm in time at slow_cold, is the cause, and the row is expected to close at slow_cold only with the top switch's fix.
 
+### The third attempt in the whole of CI
+
+In the first clean-clone CI of the merged design (`bash .ci/run`, 2026-12-26), with the comparator's new input pair, the wire loads and top_short, the row read 9.04 to 10.72 LSB at the three corners, every time before the first decision on the largest inputs. The top level now carries 22.4 fF of route on each top node, which the model's loaded array did not hold, so the model's input gain was about 2.5 % above the transistors'. The loaded array now takes the top level's own capacitor lines on the top and LSB nodes. In the second clean-clone CI (2026-12-26, commit ae3f987) the row was met at every corner, with top_short in both the converter and the model:
+
+| Corner | model_agreement_lsb | residue_difference_lsb |
+| --- | --- | --- |
+| tt | 0 | 0.0754 |
+| slow_cold | 0 | 0.0894 |
+| fast_hot | 1 | 0.0637 |
+
+Every DC point converted to its ideal code on the transistors at every corner in that run. The tt figure of the bent model alone, 0.1265 LSB above, came from a run without the wire loads, the new input pair and top_short, so the gain excess at full scale that it showed was not isolated further. In the same run one tt sample of the model bench was refused because its droop deck's operating point logged "gmin stepping failed" before source stepping found it, which the log check took for a failed measure. The check now passes those warnings and still fails a failed measure or a failed source stepping.
+
 ## Planted fault
 
 tests/faults/top_switch_wide_nmos.patch widens the top switch's NMOS from 1 um to 24 um without resizing the bridge. The model bench at tt on nominal devices with it applied (2026-12-25) gave dnl_lsb = 0.724 and inl_lsb = 1.297, and weight_error_lsb = 0.695 against 0.032 without it. The fault is aimed at the row inl. signoff's own fault check, run on 2026-12-25 on the model before the droop was added with a scratch configuration that held only the model bench and this fault (`signoff run ... --only faults -j 4`, 554 s), failed the row inl at all 60 runs of the three corners, from 1.128 to 1.516 LSB, the largest at fast_hot sample 18.
+
+The fault is now aimed at the row inl_nominal, the model's INL at tt on nominal devices with the limit of the row inl, so that signoff reruns one model run for it instead of the 60 of the row inl. The model bench with the patch applied gave inl_lsb = 1.306 on 2026-12-26, and signoff's fault check caught it in both clean-clone CI runs of 2026-12-26 (faults 3 of 3 passed).

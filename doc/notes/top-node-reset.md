@@ -45,6 +45,6 @@ Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_rese
 | PMOS pairs of 0.15/1 um | 0.0069 LSB, up to 0.094 LSB over 6 samples | 0.198 LSB at 1.32 V, 0.192 LSB at 1.08 V | too little margin under mismatch |
 | PMOS pairs of 0.22/1 um (kept) | 0.0046 LSB, up to 0.072 LSB over 20 samples | 0.220 LSB at 1.32 V, 0.215 LSB at 1.08 V | |
 
-## Not covered
+## In the converter
 
-The model's block runs of the droop and of the weights hold the top switches but not top_short, so they miss its leakage (about 7 pA on a node near 0 V at fast_hot) and its small capacitance. adc_dc does not yet convert a full-scale step pair in consecutive conversions of one deck. Of the crossings, fast and hot at 1.08 V was run (above); slow and cold is the corner slow_cold.
+The model's block runs hold top_short beside the top switches, in the weights, the capacitance and the droop. adc_dc converts the code centres of 31 and 992 back to back in one deck at every corner. In the clean-clone CI of 2026-12-26 every point converted to its ideal code at every corner and the residue row held, the full-scale pair included (0.0754, 0.0894 and 0.0637 LSB at tt, slow_cold and fast_hot, note "Real-number model"), where before top_short the row read 1.014 LSB at slow_cold on +0.938 V after -0.938 V. The bench top_switch in the same run gave top_reset_lsb = 0.0068, 0.0061 and 0.0031 LSB. The crossing of fast and hot at 1.08 V was run with `--at vdd=1.08` (above) and is also a corner of benches/crossings.toml.
