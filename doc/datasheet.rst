@@ -320,7 +320,7 @@ The limits are the specification's, except those of the trim range, the trim car
      - CI
    * - Loss of the floating top-node difference in one cycle at about 0.7 V apart
      - 45 uV at fast_hot, not met
-     - -12 uV to -6 uV
+     - -12 uV to 36 uV
      - -25 uV to -22 uV
      - 155 uV to 199 uV
      - schematic
@@ -564,17 +564,17 @@ Plots
 .. figure:: plots/linearity.png
    :alt: DNL and INL against code
 
-   DNL and end-point INL of the mismatch sample with the largest DNL of all three corners (fast_hot sample 4), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 2``, 2026-12-25.
+   DNL and end-point INL of the mismatch sample with the largest DNL of all three corners (fast_hot sample 3), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff run signoff/shale_split.toml`` in the CI run (``.ci/run`` on a clean clone at commit 40e5f83, 2026-12-26). The narrow code at 511 is the droop of the floating top nodes at mid-scale.
 
 .. figure:: plots/spectrum.png
    :alt: output spectrum of a -1 dBFS sine
 
-   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR of all three corners (fast_hot sample 20), from the model, made by ``make plots`` from the output folder of the same run.
+   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR of all three corners (fast_hot sample 9), from the model, made by ``make plots`` from the output folder of the same run.
 
 .. figure:: plots/offset_trimmed.png
    :alt: trimmed comparator offset against mismatch sample at each corner
 
-   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, on the schematic, made by ``make plots`` from the output folder of ``signoff run signoff/shale_split.toml`` in ``.ci/run`` on a clean clone at commit f92e041, 2026-12-25, in which every sample at every corner completed. The comparator and the trim arrays have not changed since.
+   Comparator offset after the trim search for each mismatch sample at tt, slow_cold and fast_hot, with the top nodes floating on the extracted array and referred to the input, made by ``make plots`` from the output folder of the same run, in which every sample at every corner completed.
 
 .. figure:: plots/sar_cdac_layout.png
    :alt: drawn split array

@@ -142,7 +142,7 @@ The design review of the plan worked concrete cases through it against the speci
      - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
      - serious
      - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
-     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes in the first run, 2550 s and 227.3 core-minutes in the second on a slower machine, so 200 core-minutes and 30 minutes are not yet held (note "Simulation time of the whole circuit"). The next cut is a controller deck that starts after calibration.
+     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes in the first run, 2550 s and 227.3 core-minutes in the second on a slower machine, and 2331 s and 219.5 core-minutes in the third, so 200 core-minutes and 30 minutes are not yet held (note "Simulation time of the whole circuit"). The next cut is a controller deck that starts after calibration.
    * - R4-8
      - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
      - minor

@@ -26,7 +26,7 @@ Each figure names its source: model (the real-number model of model/, with param
 | INL (end-point), worst of 20 samples | 1.0 LSB | 0.494 LSB | 0.420 LSB | 0.596 LSB | model | CI |
 | SNDR at -1 dBFS and 1013 Hz, worst of 20 samples | 54 dB (58 dB stretch) | 59.21 dB | 59.49 dB | 58.61 dB | model | CI |
 | Comparator noise per decision, an estimate from .noise (R3-8) | | 0.091 to 0.097 mV | 0.069 to 0.073 mV | 0.123 to 0.133 mV | schematic | CI, model bench (note "Comparator noise") |
-| Loss of the floating top-node difference in one cycle at about 0.7 V apart (R4-11) | 45 uV at fast_hot (project's row, open) | -12 to -6 uV | -25 to -22 uV | 155 to 199 uV | schematic | CI, model bench (note "Droop of the floating top nodes") |
+| Loss of the floating top-node difference in one cycle at about 0.7 V apart (R4-11) | 45 uV at fast_hot (project's row, open) | -12 to 36 uV | -25 to -22 uV | 155 to 199 uV | schematic | CI, model bench (note "Droop of the floating top nodes") |
 | Largest code error of eight DC inputs after calibration | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 0 LSB | extracted | CI |
 | Largest code difference, model against transistors, eight DC points | 1 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted | CI |
 | Largest residue difference before every decision up to the first where they differ, noise-free model against transistors (R3-10, R4-9) | 0.1 LSB (project's row) | 0.0754 LSB | 0.0894 LSB | 0.0637 LSB | model and extracted | CI |
@@ -55,7 +55,7 @@ Each figure names its source: model (the real-number model of model/, with param
 | Comparator energy per decision | | 0.333 to 0.359 pJ | 0.304 to 0.328 pJ | 0.531 to 0.567 pJ | schematic | CI |
 | Comparator decision time | | 53 to 60 ns | 116 to 130 ns | 29 to 34 ns | schematic | CI |
 | Offset with the trim word held from -20 C to 85 C and back, worst of 20 each way | 0.977 mV | 0.836 mV | 0.914 mV | 0.773 mV | schematic, comparator before the 24u/0.45u pair | `make trim-drift CORNER=C`, 2026-12-26 (note "Trim word held across temperature") |
-| Wall time and processor time of `.ci/run` on 8 cores | 30 minutes, 200 core-minutes | 2029 s, 195.5 core-minutes; 2550 s, 227.3 core-minutes | | | | two clean-clone runs of 2026-12-26 (note "Simulation time of the whole circuit") |
+| Wall time and processor time of `.ci/run` on 8 cores | 30 minutes, 200 core-minutes | 2029 s, 195.5 core-minutes; 2550 s, 227.3 core-minutes; 2331 s, 219.5 core-minutes (not met) | | | | three clean-clone runs of 2026-12-26, the last at commit 40e5f83 (note "Simulation time of the whole circuit") |
 
 The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code and kick each node by about 0.75 V, and the top switches and top_short bring them back to vcm well before the sampling instant. The LSB nodes stay inside the rails.
 

@@ -64,8 +64,9 @@ The whole of CI was then timed on a clean clone with the comparator's floating d
 | --- | --- | --- | --- | --- |
 | first clean clone of the merged design | 2029 s | 195.5 core-minutes | 1843 s | 138 s |
 | second clean clone, with the model's route loads, on a slower machine (the same conversions deck took about 33 minutes against 23) | 2550 s | 227.3 core-minutes | 2343 s | 163 s |
+| third clean clone, commit 40e5f83, the log check of the block runs mended | 2331 s | 219.5 core-minutes | 2130 s | 144 s |
 
-The two runs differ by 16 % with the same decks, so the machine's speed moves the figure by about as much as the margin. The 200 core-minutes are met in the first run and missed in the second, and the wall time is 4 to 13 minutes over the 30 minutes aimed at, so the cost of CI is still open. signoff starts the model and comparator_trim samples before adc_dc (the model's first samples at 01:48 and the conversions decks at 01:54 in the first run), and the three conversions decks then run for about 23 minutes on a loaded machine, so they set the end of the spec phase. Starting adc_dc first is not a setting of signoff. The cut that remains is the controller deck from the state after calibration, above, and a shorter conversions deck.
+The runs differ by up to 16 % with the same decks, so the machine's speed moves the figure by about as much as the margin. The 200 core-minutes are met in the first run and missed in the other two, and the wall time is 4 to 13 minutes over the 30 minutes aimed at, so the cost of CI is still open. signoff starts the model and comparator_trim samples before adc_dc (the model's first samples at 01:48 and the conversions decks at 01:54 in the first run), and the three conversions decks then run for about 23 minutes on a loaded machine, so they set the end of the spec phase. Starting adc_dc first is not a setting of signoff. The cut that remains is the controller deck from the state after calibration, above, and a shorter conversions deck.
 
 The model bench costs about what it did. Its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles, about 5 core-seconds), which pays for the AC runs of the loaded array at seven top-node differences and for a droop deck that now holds the whole extracted array and all four top switches. At tt two runs took 31.4 core-seconds each before the runs at held-apart top nodes were added. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
 
