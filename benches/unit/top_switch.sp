@@ -12,9 +12,11 @@ rvcmh vcmsrc vcmh 1k
 .param tc=1.6667u
 .param hi={vcm+0.5} lo={vcm-0.5}
 .param t1=20u t2=40u
-vten tenin 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0
+vten tenpwl 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0
 + {t1} 0 {t1+5n} {vdd} {t1+2.5u} {vdd} {t1+2.505u} 0
 + {t2} 0 {t2+5n} {vdd} {t2+2.5u} {vdd} {t2+2.505u} 0)
+* takes top_en to 0 v during the gain runs, so that the switches are open as after the sampling instant
+vtenopen tenin tenpwl dc 0
 rten tenin tenbuf 1k
 xbten ten tenbuf vdd 0 sg13g2_buf_4
 
@@ -29,6 +31,7 @@ vpsamp psamps 0 pwl(0 {hi} {2*tc} {hi} {2*tc+5n} {vcm}
 vplsb plsbs 0 pwl(0 {vcm} {2*tc} {vcm} {2*tc+5n} {vref}
 + {t1} {vref} {t1+5n} {vcm} {t1+2*tc} {vcm} {t1+2*tc+5n} 0
 + {t2} 0 {t2+5n} {vcm})
+* a differential ac source on the msb plates of both groups gives each network's input gain
 rpmsb pmsbs pmsb 1k
 rpsamp psamps psamp 1k
 rplsb plsbs plsb 1k
@@ -61,13 +64,24 @@ xtrima ia vdd 0 0 0 0 0 vdd 0 trim_array
 xtrimb ib 0 vdd vdd vdd vdd vdd vdd 0 trim_array
 
 * hold: switches open for ten cycles with the nodes at their extremes
-xdach toppa topna lsbpa lsbna vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh
-+ vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh 0 sar_cdac
+xdach toppa topna lsbpa lsbna hmsbp hmsbp hmsbp hmsbp hmsbp hmsbp vcmh vcmh vcmh vcmh
++ hmsbn hmsbn hmsbn hmsbn hmsbn hmsbn vcmh vcmh vcmh vcmh vcmh 0 sar_cdac
+vhmsbp hmsbp vcmh dc 0
+vhmsbn hmsbn vcmh dc 0
 xhtp toppa vcmh 0 vdd 0 top_switch
 xhtn topna vcmh 0 vdd 0 top_switch
 xhlp lsbpa vcmh 0 vdd 0 top_switch
 xhln lsbna vcmh 0 vdd 0 top_switch
 xhsm toppa topna 0 vdd 0 top_short
+* dc paths of the floating nodes for the gain runs only, far above the reactance at 1 mhz
+rgaintp topp vcm 1e18
+rgaintn topn vcm 1e18
+rgainlp lsbp vcm 1e18
+rgainln lsbn vcm 1e18
+rgainhp toppa vcmh 1e18
+rgainhn topna vcmh 1e18
+rgainhlp lsbpa vcmh 1e18
+rgainhln lsbna vcmh 1e18
 .ic v(toppa)=1.0 v(topna)=0 v(lsbpa)=0.94 v(lsbna)=0.06
 
 * open switch with its node held at each extreme
@@ -79,18 +93,45 @@ xlk2 lk2 vcmsrc 0 vdd 0 top_switch
 .control
 set noaskquit
 set num_threads=1
-save vdd ten topp topn lsbp lsbn toppa topna vcmsrc i(vlk1) i(vlk2)
-* input-referred scale: signal gain of the array from the sar_cdac bench at tt
-let sample_gain = 0.939
 let lsb = 2.0 / 1024
+
+* input gain of each network, top switches open and top nodes near vcm
+let supply = @vvdd[dc]
+alter vtenopen dc = -$&supply
+foreach resistor rgaintp rgaintn rgainlp rgainln rgainhp rgainhn rgainhlp rgainhln
+  alter $resistor = 1e8
+end
+foreach source vpmsb vpsamp vhmsbp
+  alter $source acmag = 0.5
+end
+foreach source vnmsb vnsamp vhmsbn
+  alter $source acmag = -0.5
+end
+ac lin 1 1meg 1meg
+let step_gain = abs(real(v(topn) - v(topp)))
+let hold_gain = abs(real(v(topna) - v(toppa)))
+echo "step_gain = $&step_gain"
+echo "hold_gain = $&hold_gain"
+set gainplot = $curplot
+foreach source vpmsb vpsamp vhmsbp vnmsb vnsamp vhmsbn
+  alter $source acmag = 0
+end
+foreach resistor rgaintp rgaintn rgainlp rgainln rgainhp rgainhn rgainhlp rgainhln
+  alter $resistor = 1e18
+end
+alter vtenopen dc = 0
+
+save vdd ten topp topn lsbp lsbn toppa topna vcmsrc i(vlk1) i(vlk2)
 tran 10n 43u 0 20n
+let step_gain = {$gainplot}.step_gain
+let hold_gain = {$gainplot}.hold_gain
 
 * droop over ten floating cycles
 meas tran hold_start find v(toppa) at=0
 meas tran hold_start_n find v(topna) at=0
 meas tran hold_end find v(toppa) at=16.8u
 meas tran hold_end_n find v(topna) at=16.8u
-let droop_mv = abs((hold_start - hold_start_n) - (hold_end - hold_end_n)) / sample_gain * 1e3
+let droop_mv = abs((hold_start - hold_start_n) - (hold_end - hold_end_n)) / hold_gain * 1e3
 let droop_lsb = droop_mv * 1e-3 / lsb
 let droop_topp_mv = (hold_end - hold_start) * 1e3
 let droop_topn_mv = (hold_end_n - hold_start_n) * 1e3
@@ -111,9 +152,9 @@ meas tran diff_c find diff at=sample_c
 let diffl = v(lsbp) - v(lsbn)
 meas tran lsb_b find diffl at=sample_b
 meas tran lsb_c find diffl at=sample_c
-let settled_lsb = abs(diff_a) / sample_gain / lsb
-let reset_down_lsb = abs(diff_b) / sample_gain / lsb
-let reset_up_lsb = abs(diff_c) / sample_gain / lsb
+let settled_lsb = abs(diff_a) / step_gain / lsb
+let reset_down_lsb = abs(diff_b) / step_gain / lsb
+let reset_up_lsb = abs(diff_c) / step_gain / lsb
 let top_reset_lsb = reset_down_lsb
 if reset_up_lsb > top_reset_lsb
   let top_reset_lsb = reset_up_lsb
