@@ -48,3 +48,23 @@ Over 20 mismatch samples at slow_cold (`--samples 20 -j 2`, same date), top_rese
 ## In the converter
 
 The model's block runs hold top_short beside the top switches, in the weights, the capacitance and the droop. adc_dc converts the code centres of 31 and 992 back to back in one deck at every corner. In the clean-clone CI of 2026-12-26 every point converted to its ideal code at every corner and the residue row held, the full-scale pair included (0.0754, 0.0894 and 0.0637 LSB at tt, slow_cold and fast_hot, note "Real-number model"), where before top_short the row read 1.014 LSB at slow_cold on +0.938 V after -0.938 V. The bench top_switch in the same run gave top_reset_lsb = 0.0068, 0.0061 and 0.0031 LSB. The crossing of fast and hot at 1.08 V was run with `--at vdd=1.08` (above) and is also a corner of benches/crossings.toml.
+
+## The deck's own gain
+
+The deck referred its figures to the input through a typed gain of 0.939, measured on an older array. It now runs an ac analysis of its two networks before the transient, with the top switches open and the top nodes held near vcm through 100 MOhm that the transient then lifts to 1e18 Ohm, and divides by those gains. The hold network, with no comparator on it, has a gain of 0.767 to 0.780, and the step network, with the comparator, 0.739 to 0.756, so every figure of the table above is about a fifth too small.
+
+Runs of `signoff sim signoff/shale_split.toml top_switch --corner C` on 2026-12-26, with `--samples 20 -j 1` for the mismatch rows and `--at vdd=V` for the other supply. The droop counts the switches and top_short alone, with the nodes held at 1.0 V and 0 V for ten cycles.
+
+| Run | step_gain | hold_gain | top_reset_lsb (row: 0.1 LSB) | droop_lsb (budget: 0.25 LSB at fast_hot) |
+| --- | --- | --- | --- | --- |
+| tt, nominal | 0.748 | 0.774 | 0.0085 | 0.024 |
+| slow_cold, nominal | 0.756 | 0.780 | 0.0075 | 0.0033 |
+| fast_hot, nominal | 0.739 | 0.767 | 0.0049 | 0.269 |
+| slow_cold, 20 samples | 0.756 | 0.779 to 0.780 | 0.0005 to 0.083 | 0.0001 to 0.0047 |
+| slow_cold at 1.32 V, 20 samples | 0.756 to 0.757 | 0.779 to 0.780 | 0.0098 to 0.858 | 0.0004 to 0.0042 |
+| fast_hot, 20 samples | 0.739 to 0.740 | 0.767 to 0.768 | 0.0012 to 0.077 | 0.263 to 0.270 |
+| fast_hot at 1.08 V, 20 samples | 0.738 to 0.739 | 0.767 to 0.768 | 0.0009 to 0.040 | 0.253 to 0.273 |
+
+Two budgets are missed. The droop of the switches is 0.253 to 0.273 LSB at fast_hot against 0.25 LSB. With the nodes apart, the node at 0 V gains about 0.35 mV over the ten cycles, about 0.21 mV of it through the top switch, whose vcm-side PMOS has its gate at vdd over a drain near 0 V and leaks by gate-induced drain leakage, and about 0.13 mV through the drain junction of top_short's PMOS pair, reverse-biased by vdd (copies of the fast_hot deck with one group of switches removed). A narrower pair in top_short brought the droop to 0.242 LSB at 1.32 V and 0.235 LSB at 1.08 V, but it left up to 0.33 LSB at the sampling instant over 20 samples at slow_cold, the failure that the attempts above met, so top_short stays at 0.22/1 um. The array of twice the unit area halves the droop in volts for the same leakage.
+
+At ss, -20 C and 1.32 V, top_reset reached 0.86 LSB on sample 3, and five of the 20 samples left more than 0.1 LSB, all after the step from +1.0 V to -1.0 V. A copy of sample 3's deck shows topp kicked to -0.13 V and pulled back to vcm only through PMOS devices with their sources at vcm and about 0.5 V of gate drive, the top switch's on the p side and top_short's, whose n-well at vdd raises its threshold by body effect more at 1.32 V than at 1.08 V. topp was still 1.3 mV below topn at the sampling instant. The row top_reset judges nominal devices at the three corners of the specification, and this crossing is not one of them, so it is recorded here and not gated.
