@@ -65,6 +65,6 @@ Runs of `signoff sim signoff/shale_split.toml top_switch --corner C` on 2026-12-
 | fast_hot, 20 samples | 0.739 to 0.740 | 0.767 to 0.768 | 0.0012 to 0.077 | 0.263 to 0.270 |
 | fast_hot at 1.08 V, 20 samples | 0.738 to 0.739 | 0.767 to 0.768 | 0.0009 to 0.040 | 0.253 to 0.273 |
 
-Two budgets are missed. The droop of the switches is 0.253 to 0.273 LSB at fast_hot against 0.25 LSB. With the nodes apart, the node at 0 V gains about 0.35 mV over the ten cycles, about 0.21 mV of it through the top switch, whose vcm-side PMOS has its gate at vdd over a drain near 0 V and leaks by gate-induced drain leakage, and about 0.13 mV through the drain junction of top_short's PMOS pair, reverse-biased by vdd (copies of the fast_hot deck with one group of switches removed). A narrower pair in top_short brought the droop to 0.242 LSB at 1.32 V and 0.235 LSB at 1.08 V, but it left up to 0.33 LSB at the sampling instant over 20 samples at slow_cold, the failure that the attempts above met, so top_short stays at 0.22/1 um. The array of twice the unit area halves the droop in volts for the same leakage.
+Two budgets are missed. The droop of the switches is 0.253 to 0.273 LSB at fast_hot against 0.25 LSB. With the nodes apart, the node at 0 V gains about 0.35 mV over the ten cycles, about 0.21 mV of it through the top switch, whose vcm-side PMOS has its gate at vdd over a drain near 0 V (the gate-induced drain leakage that the cell's comment names, not separated here), and about 0.13 mV through the drain junction of top_short's PMOS pair, reverse-biased by vdd (copies of the fast_hot deck with one group of switches removed). A narrower pair in top_short brought the droop to 0.242 LSB at 1.32 V and 0.235 LSB at 1.08 V, but it left up to 0.33 LSB at the sampling instant over 20 samples at slow_cold, the failure that the attempts above met, so top_short stays at 0.22/1 um. The array of twice the unit area halves the droop in volts for the same leakage.
 
 At ss, -20 C and 1.32 V, top_reset reached 0.86 LSB on sample 3, and five of the 20 samples left more than 0.1 LSB, all after the step from +1.0 V to -1.0 V. A copy of sample 3's deck shows topp kicked to -0.13 V and pulled back to vcm only through PMOS devices with their sources at vcm and about 0.5 V of gate drive, the top switch's on the p side and top_short's, whose n-well at vdd raises its threshold by body effect more at 1.32 V than at 1.08 V. topp was still 1.3 mV below topn at the sampling instant. The row top_reset judges nominal devices at the three corners of the specification, and this crossing is not one of them, so it is recorded here and not gated.
