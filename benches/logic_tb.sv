@@ -60,6 +60,7 @@ module logic_tb;
   real offset_t0;
   real trim_step[6];
   int  ideal_trim;
+  real residual;
 
   function automatic real trim_shift(input int word);
     real shift = 0.0;
@@ -201,7 +202,7 @@ module logic_tb;
     if (sampled.size() == 0) fail("done without a sampling instant");
     else begin
       held = sampled.pop_front();
-      expected = ideal_code(held);
+      expected = ideal_code(held - residual);
       if (^code === 1'bx) fail("code unknown at done");
       else if (exact ? code != expected : int'(code) - expected > 1 || expected - int'(code) > 1)
         fail($sformatf("code %0d, ideal %0d (vid = %0.6f V)", code, expected, held));
@@ -473,6 +474,8 @@ module logic_tb;
     offset_t0 = parameter_value("offset_t0");
     for (int b = 0; b < 6; b++) trim_step[b] = parameter_value($sformatf("trim_step_%0d", b));
     ideal_trim = reference_trim();
+    // the offset that the ideal word leaves with the half bit on, at the input, moves every transition
+    residual = (offset_t0 + trim_shift(ideal_trim) + trim_step[0] / 2.0) / parameter_value("input_gain");
     apply(0.0);
     rst_n = 1'b0;
     #(1.3 * PERIOD);

@@ -49,10 +49,12 @@ module model_record;
     #(RESET_RELEASE) rst_n = 1'b1;
   end
 
-  // trim word found by the search, and the offset that it leaves
-  always @(posedge cal_done)
+  // trim word found by the search, and the offset that it leaves with the half bit on, at the input
+  always @(posedge cal_done) begin
+    #1;
     $display("trim_word = %0d\noffset_trimmed_mv = %.4f", converter.trim,
-             (converter.decision.offset + converter.trim_shift) * 1e3);
+             (converter.decision.offset + converter.trim_shift) / input_gain * 1e3);
+  end
 
   // sampling instant, then the next input once the plates stop tracking
   always @(negedge converter.top_en) begin

@@ -45,7 +45,7 @@ module shale_split (
   sar_cdac array (.clk, .top_en, .plate, .vcm, .topp, .topn);
 
   // the comparator's inp is the n-side top node, so a 1 means the input is above the dac level
-  trim_array trims (.trim, .shift(trim_shift));
+  trim_array trims (.trim, .half(cal_done), .shift(trim_shift));
   comparator decision (.clk(comp_clk), .inp(topn), .inn(topp), .trim_shift, .outp(comp));
 
 endmodule
