@@ -14,6 +14,8 @@ xmtgp1 tailg clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 xmtgp2 tailg ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtgn1 tailg clk tg1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmtgn2 tg1 ready vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmdecp decided ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmdecn decided ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * preamp
 xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -25,6 +27,11 @@ xmina ia inn cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u 
 xminb ib inp cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* integration nodes held at ground from the decision to the clock's fall
+* with the drains of the pair at ground, its gate edges leak less into the floating top nodes
+xmholda ia decided vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmholdb ib decided vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * latch
 * lp, ln, sa and sb are held at vdd until fire and foot is grounded in reset. left floating, they
@@ -43,6 +50,14 @@ xmlib sb ib foot vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xmfoot foot fire vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfootrst foot clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* latch hold
+* the held integration nodes turn off the latch inputs, so sa and sb are grounded instead and the latch
+* keeps its decision as a static pair of inverters. the clock device opens the hold at the fall, before
+* the precharge starts, so no current flows from the precharge devices
+xmhsa sa decided hs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhsb sb decided hs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhsc hs clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * latch release
 * the foot switches on with a sharp edge once ia or ib passes the detector threshold. a latch that
 * starts gradually as ia and ib rise is held at its balanced point in ngspice, because gear steps
@@ -54,6 +69,9 @@ xmsensea armed ia vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 xmsenseb armed ib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtripp trip armed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmtripn trip armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keeps armed low once tripped, since the held integration nodes turn the sense devices off
+xmkeepn armed trip kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkeepc kn clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmfirebp fireb trip vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmfirebn fireb trip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmfirep fire fireb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
