@@ -18,13 +18,13 @@ xmdecp decided ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xmdecn decided ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * preamp
-xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long channel: limits the tail current, so the pair stays in weak inversion at fast_hot
-xmina ia inn cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-* w/l of 53: weak inversion at every corner. no wider, because the gate leakage that droops the
-* floating top nodes at fast_hot goes with the width, and no shorter, because the flicker noise of a
-* smaller gate bends the noise density that the model's noise estimate takes as white. 0.7 mv vt sigma
-xminb ib inp cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long channel: half the current of a 4u tail for the half-width pair, at the same density
+xmina ia inn cs vdd sg13_lv_pmos w=12u l=0.9u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* half the width of the 24u/0.45u pair at the same gate area: the gate-edge leakage that droops the
+* floating top nodes at fast_hot goes with the width, and threshold mismatch and flicker noise with
+* the area. w/l of 13 at the same current density stays in weak inversion. 0.7 mv vt sigma
+xminb ib inp cs vdd sg13_lv_pmos w=12u l=0.9u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -96,10 +96,20 @@ xmsn3 outn setp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xmsn4 outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
-* metal2 of minimum width: 73 af/um alone, 268 af/um beside one neighbour at minimum space
+* metal2 of minimum width: 73.4 af/um alone, 267.9 af/um beside one neighbour at minimum space
 * integration nodes, 55 um along the trim array beside its plates
 cwia ia vss 14.7f
 cwib ib vss 14.7f
+* integration nodes inside the comparator, until it is drawn
+* drain straps across the common-centroid pair, 15 um beside the other side's strap
+cwstrapa ia vss 4.02f
+cwstrapb ib vss 4.02f
+* to the latch inputs, 10 um side by side
+cwlatcha ia vss 2.68f
+cwlatchb ib vss 2.68f
+* to the detector, reset and hold switches, 10 um alone
+cwswitcha ia vss 0.73f
+cwswitchb ib vss 0.73f
 * latch nodes, 10 um each, cross-coupled pair side by side
 cwlp lp vss 2.7f
 cwln ln vss 2.7f
@@ -110,5 +120,7 @@ cwsetp setp vss 0.73f
 cwsetn setn vss 0.73f
 * tail node across the pair's fingers, 10 um alone
 cwcs cs vss 0.73f
+* decision line to the hold switches, 10 um alone
+cwdecided decided vss 0.73f
 
 .ends comparator
