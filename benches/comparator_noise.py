@@ -14,11 +14,15 @@ KELVIN = 273.15
 
 TRIM_WORD = 31
 DIFFERENTIAL = 0.5e-3
-PERIOD = comparator_trim.SEARCH_PERIOD
-HIGH = comparator_trim.SEARCH_HIGH
+# the converter's own clock, since a decision at slow_cold outlasts the trim search's 225 ns high phase
+PERIOD = comparator_trim.SYSTEM_PERIOD
+HIGH = comparator_trim.SYSTEM_HIGH
 DELAY = comparator_trim.SEARCH_DELAY
 EDGE = comparator_trim.EDGE
 CYCLES = 3
+# a step ceiling while the detector trips: on the converter's clock, steps of up to 10 ns moved fire
+# by up to 5 ns from one cycle to the next at tt, and 2 ns held it within 0.01 ns
+CEILING = "2n"
 # cycle 2 must give the same integration time as cycle 3 within this, or the reset is incomplete
 REPEAT_TOLERANCE = 0.02
 
@@ -106,7 +110,7 @@ def transient_deck(header, netlist, vdd, setting=SETTINGS[0]):
         # The transient starts from zero on every node but the sources' (uic), because on some mismatch
         # samples at slow_cold the operating point failed gmin and source stepping and ngspice's
         # transient operating point then ran for more than ten minutes. The first cycle is not measured.
-        comparator_trim.tran(stop, setting.ceiling) + " uic",
+        comparator_trim.tran(stop, setting.ceiling or CEILING) + " uic",
     ]
     # integration ends when fire switches the latch foot on and the latch starts to regenerate from
     # ia - ib. The detector's own trip, armed falling, comes about 0.6 ns earlier at tt

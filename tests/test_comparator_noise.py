@@ -109,7 +109,24 @@ def test_cycles_must_agree():
 
 def test_integration_longer_than_high_phase_fails():
     with pytest.raises(bench.BenchError, match="high phase"):
-        bench.bias_point(dict(BIAS, integration2=230e-9, integration3=230e-9))
+        bench.bias_point(dict(BIAS, integration2=850e-9, integration3=850e-9))
+
+
+def test_integration_of_a_slow_decision_passes():
+    bias = bench.bias_point(dict(BIAS, integration2=250e-9, integration3=250e-9))
+    assert bias["integration"] == pytest.approx(250e-9)
+
+
+def test_transient_runs_on_the_converter_clock():
+    text = bench.transient_deck("header.spice", "cells.spice", 1.2)
+    assert "pulse(0 {vdd} 5e-08 5e-09 5e-09 8.2833e-07 1.66667e-06)" in text
+
+
+def test_transient_step_has_a_ceiling():
+    sparse = bench.transient_deck("header.spice", "cells.spice", 1.2, bench.SETTINGS[0])
+    assert "tran 10n 5.05001e-06 0 2n uic" in sparse.replace("5.050010000000001e-06", "5.05001e-06")
+    finer = bench.transient_deck("header.spice", "cells.spice", 1.2, bench.SETTINGS[2])
+    assert " 0 1n uic" in finer
 
 
 def test_negative_pair_current_fails():
