@@ -69,8 +69,8 @@ vvcm vcm 0 {vcm}
 * by instance and the three runs must see the same comparator
 xclock clk clockin vdd 0 sg13g2_buf_2
 xcomp topn topp clk outp outn ia ib vdd 0 comparator
-xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array
-xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array
+xtrima ia 0 vdd vdd vdd vdd vdd vdd vdd 0 trim_array
+xtrimb ib vdd 0 0 0 0 0 0 vdd 0 trim_array
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 

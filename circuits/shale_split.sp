@@ -129,8 +129,9 @@ xdns bns vref vcm vss mids vss vdd vss bit_driver
 
 * comparator: inp on the n side, so a 1 means the input is above the dac level
 xcmp topn topp comp_clk comp compb ia ib vdd vss comparator
-xtrima ia trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_array
-xtrimb ib trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 vdd vss trim_array
+* half bit on ia once calibrated, which centres the residual of the search
+xtrima ia trim5 trim4 trim3 trim2 trim1 trim0 cal_done vdd vss trim_array
+xtrimb ib trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 vss vdd vss trim_array
 
 * wire loads
 * minimum-width metal3: 65 af/um alone, 257 af/um beside one neighbour, 448 af/um between two;

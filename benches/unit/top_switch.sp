@@ -57,8 +57,8 @@ xsm topp topn ten vdd 0 top_short
 
 * comparator on the top nodes, idle as while tracking, trim word 32
 xcmp topn topp 0 outp outn ia ib vdd 0 comparator
-xtrima ia vdd 0 0 0 0 0 vdd 0 trim_array
-xtrimb ib 0 vdd vdd vdd vdd vdd vdd 0 trim_array
+xtrima ia vdd 0 0 0 0 0 vdd vdd 0 trim_array
+xtrimb ib 0 vdd vdd vdd vdd vdd 0 vdd 0 trim_array
 
 * hold: switches open for ten cycles with the nodes at their extremes
 xdach toppa topna lsbpa lsbna vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh vcmh
