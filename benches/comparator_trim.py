@@ -31,15 +31,17 @@ SETTINGS = (
     Setting("sparse_cshunt", f".option trtol={TRTOL} abstol={ABSTOL:g} cshunt=1e-16", ""),
 )
 
-# The searches run on a 300 ns clock in one continuous transient, stopped at the end of each
-# evaluation to read the decision and set the next input. The comparator decides within about
-# 80 ns at slow_cold, and a 60 ns reset settles the inputs behind 1 kOhm and 0.85 pF to far below
-# 0.02 mV, so the system's 1.667 us cycle is kept only for the energy and delay transient.
-SEARCH_PERIOD = 300e-9
-SEARCH_DELAY = 50e-9
-SEARCH_HIGH = 225e-9
+# The driven searches run on a 455 ns clock in one continuous transient, stopped at the end of each
+# evaluation to read the decision and set the next input. A 65 ns reset settles the inputs behind
+# 1 kOhm and 0.85 pF to far below 0.02 mV. Close to its offset the latch can take longer than the
+# 380 ns high phase, so a decision found unresolved there is held for one more period with the
+# clock high and read again, 825 ns after the rising edge, no earlier than the controller reads it
+# (its clock is high for 828 ns and it reads 15 ns before the fall).
 SYSTEM_PERIOD = 1666.67e-9
 SYSTEM_HIGH = 828.33e-9
+SEARCH_DELAY = 50e-9
+SEARCH_HIGH = 380e-9
+SEARCH_PERIOD = 455e-9
 EDGE = 5e-9
 READ_BEFORE_FALL = 15e-9
 
@@ -57,6 +59,15 @@ FLOAT_SAMPLE = 0.75 * SYSTEM_PERIOD
 FLOAT_RETURN = SYSTEM_PERIOD
 FLOAT_FIRE = 1.5 * SYSTEM_PERIOD
 
+# Offsets are referred to the converter's input through the gain from the msb plates to the
+# top-node difference, an .ac of the floating deck's own network with the top switches open and the
+# comparator in reset. 1 GOhm holds each top node at vcm for the operating point and is 0.01 % of
+# the top node's reactance at 1 MHz; it is raised to 1e18 Ohm before any transient.
+GAIN_PATH = 1e9
+GAIN_OPEN = 1e18
+GAIN_FREQUENCY = 1e6
+GAIN_BOUNDS = (0.5, 1.0)
+
 WIDE_SPAN = 16e-3
 WIDE_HALVINGS = 11
 NEAR_SPAN = 1e-3
@@ -65,6 +76,7 @@ END_SPAN = 4e-3
 END_HALVINGS = 9
 
 FIGURES = (
+    "input_gain",
     "offset_untrimmed_mv",
     "offset_trimmed_mv",
     "trim_word",
@@ -107,10 +119,10 @@ def comparator_lines():
         "",
         "* device under test",
         "xcomp inp inn clk outp outn ia ib vddc 0 comparator",
-        f"xtrima ia {bits} vddt 0 trim_array",
-        f"xtrimb ib {complements} vddt 0 trim_array",
+        f"xtrima ia {bits} half vddt 0 trim_array",
+        f"xtrimb ib {complements} 0 vddt 0 trim_array",
         "",
-        "* trim word",
+        "* trim word, and the half bit that cal_done turns on",
     ]
     for bit in range(5, -1, -1):
         lines += [
@@ -119,6 +131,10 @@ def comparator_lines():
             f"xinva{bit} ta{bit} inverse{bit} vdd 0 sg13g2_inv_1",
             f"xinvb{bit} tb{bit} bit{bit} vdd 0 sg13g2_inv_1",
         ]
+    lines += [
+        "vcalibrating calibrating 0 dc {vdd}",
+        "xinvhalf half calibrating vdd 0 sg13g2_inv_1",
+    ]
     lines += [
         "",
         "* controller inputs",
@@ -164,8 +180,8 @@ def floating_deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "",
         "* array, msb plates moved as the input moves them, lsb plates at vcm",
         f"xdac inp inn lsbp lsbn {plates_p} {lsb_plates} {plates_n} {lsb_plates} vcm 0 sar_cdac",
-        "vplatep platesourcep vcmsource dc 0",
-        "vplaten platesourcen vcmsource dc 0",
+        "vplatep platesourcep vcmsource dc 0 ac 0.5",
+        "vplaten platesourcen vcmsource dc 0 ac 0.5 180",
         "rplatep platesourcep platep 1k",
         "rplaten platesourcen platen 1k",
         f"cwirep inp 0 {TOP_ROUTE:g}",
@@ -181,8 +197,34 @@ def floating_deck_text(header, netlist, vdd, setting=SETTINGS[0]):
         "xswitchlp lsbp vcm topen vdd 0 top_switch",
         "xswitchln lsbn vcm topen vdd 0 top_switch",
         "",
+        "* dc paths of the top nodes for the gain's operating point, opened before the transient",
+        f"rgainp inp vcm {GAIN_PATH:g}",
+        f"rgainn inn vcm {GAIN_PATH:g}",
+        f"rgainlp lsbp vcm {GAIN_PATH:g}",
+        f"rgainln lsbn vcm {GAIN_PATH:g}",
+        f".nodeset v(outp)=0 v(outn)={vdd:g}",
+        "",
     ]
     return "\n".join(lines)
+
+
+def gain_lines(label="input_gain"):
+    return [
+        "alter @vtopen[pulse] = [ 0 0 0 5n 5n 1 2 ]",
+        f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+        "let gain = real(v(inp) - v(inn))",
+        f"echo RESULT {label} $&gain",
+        "destroy $curplot",
+        f"alter rgainp = {GAIN_OPEN:g}",
+        f"alter rgainn = {GAIN_OPEN:g}",
+        f"alter rgainlp = {GAIN_OPEN:g}",
+        f"alter rgainln = {GAIN_OPEN:g}",
+        "alter @vtopen[pulse] = [ $&supply $&supply 0 5n 5n 1 2 ]",
+    ]
+
+
+def calibrated():
+    return ["alter vcalibrating dc = 0"]
 
 
 def clock_pulse(high, period):
@@ -242,8 +284,28 @@ def read_decision():
     ]
 
 
+def held_late():
+    """Clock held high for one more period when the latch is unresolved at the early read. Only the low
+    level of the pulse changes, so the rising edges and breakpoints stay where they were and the clock
+    falls with its own edge."""
+    return [
+        "let last = length(time) - 1",
+        "let swing = v(outp)[last] - v(outn)[last]",
+        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+        "if (abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq (swing gt 0)) eq 0)",
+        "  echo LATE READ",
+        f"  alter @vclock[pulse] = [ $&supply $&supply {SEARCH_DELAY} {EDGE} {EDGE} {SEARCH_HIGH} {SEARCH_PERIOD} ]",
+        "  let readout = readout + cycle",
+        "  delete all",
+        "  stop when time > $&readout",
+        "  resume",
+        "  " + clock_pulse(SEARCH_HIGH, SEARCH_PERIOD),
+        "end",
+    ]
+
+
 def decide(input_vector):
-    return set_input(input_vector) + next_cycle() + read_decision()
+    return set_input(input_vector) + next_cycle() + held_late() + read_decision()
 
 
 def decide_held():
@@ -382,18 +444,19 @@ def control_text(vdd, trim_temp=None, hold_temp=None, ceiling=""):
         "let halfsupply = supply / 2",
     ]
     if trim_temp is not None:
-        lines += search_start(trim_temp, ceiling) + trim_search()
+        lines += search_start(trim_temp, ceiling) + trim_search() + calibrated()
         lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS) + search_end("found")
         lines += search_start(hold_temp, ceiling) + offset_search("held", "found") + search_end()
     else:
+        # the end points and the carry are taken with the half bit off, as the search sees them
         lines += search_start(ceiling=ceiling) + offset_search("t31", 31)
         lines += trim_search()
-        lines += offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS)
         lines += offset_search("t32", 32, "offset_t31", NEAR_SPAN, NEAR_HALVINGS)
         lines += ["let stride = 31 * (offset_t32 - offset_t31)"]
         lines += offset_search("t0", 0, "offset_t31 - stride", END_SPAN, END_HALVINGS)
         lines += ["let stride = (offset_t31 - offset_t0) * 32 / 31"]
         lines += offset_search("t63", 63, "offset_t31 + stride", NEAR_SPAN * 2, NEAR_HALVINGS + 1)
+        lines += calibrated() + offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS)
         lines += search_end("found", "offset_trimmed") + timed_cycles(ceiling)
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -410,6 +473,7 @@ def floating_control_text(vdd, ceiling=""):
         "set noaskquit",
         f"let supply = {vdd}",
         "let halfsupply = supply / 2",
+    ] + gain_lines() + [
         "",
         clock_pulse(SYSTEM_HIGH, SYSTEM_PERIOD),
         f"let cycle = {SYSTEM_PERIOD}",
@@ -417,7 +481,7 @@ def floating_control_text(vdd, ceiling=""):
         "save v(outp) v(outn) v(xcomp.lp) v(xcomp.ln)",
         "stop when time > $&readout",
         tran(1, ceiling),
-    ] + trim_search(held=True) + search_end("found") + [
+    ] + trim_search(held=True) + search_end("found") + calibrated() + [
         "",
         f"alter @vtopen[pulse] = [ $&supply 0 {FLOAT_SAMPLE} {EDGE} {EDGE} {open_width} {FLOAT_PERIOD} ]",
         f"alter @vclock[pulse] = [ 0 $&supply {FLOAT_FIRE} {EDGE} {EDGE} {SYSTEM_HIGH} {FLOAT_PERIOD} ]",
@@ -431,6 +495,24 @@ def floating_control_text(vdd, ceiling=""):
     ] + offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS, decide_floating)
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def gain_control_text(vdd, temps):
+    """Input gain alone, on the floating deck, at each temperature in turn."""
+    lines = [".control", "set noaskquit", f"let supply = {vdd}"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp = {temp}"]
+        lines += [f"alter {name} = {GAIN_PATH:g}" for name in ("rgainp", "rgainn", "rgainlp", "rgainln")]
+        lines += gain_lines(f"input_gain_{index}")
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def checked_gain(gain):
+    low, high = GAIN_BOUNDS
+    if not low < gain < high:
+        raise BenchError(f"input gain {gain:g} outside {low:g} to {high:g}")
+    return gain
 
 
 def analysis_temps(text):
@@ -478,16 +560,20 @@ def checked_word(word):
 
 
 def figures(results, floating):
-    """Figures of the driven deck, with the trim word and trimmed offset of the floating deck."""
+    """Figures of the driven deck, with the gain, trim word and trimmed offset of the floating deck.
+    Offsets are at the converter's input; the floating deck's is so already."""
     low, below, above, high, driven = need(
         results, "offset_t0", "offset_t31", "offset_t32", "offset_t63", "offset_trimmed")
     delay_plus, delay_minus, energy = need(results, "delay_plus", "delay_minus", "energy")
-    word, trimmed = need(floating, "trim_word", "offset_trimmed")
+    gain, word, trimmed = need(floating, "input_gain", "trim_word", "offset_trimmed")
+    gain = checked_gain(gain)
     return {
-        "offset_untrimmed_mv": abs(below + above) / 2 * 1e3,
+        "input_gain": gain,
+        "offset_untrimmed_mv": abs(below + above) / 2 / gain * 1e3,
         "offset_trimmed_mv": abs(trimmed) * 1e3,
-        "offset_driven_mv": abs(driven) * 1e3,
+        "offset_driven_mv": abs(driven) / gain * 1e3,
         "trim_word": checked_word(word),
+        # step, range and carry stay at the comparator's pins
         "trim_step_mv": (high - low) / 63 * 1e3,
         "trim_range_mv": (high - low) / 2 * 1e3,
         "carry_step_mv": (above - below) * 1e3,
@@ -496,14 +582,18 @@ def figures(results, floating):
     }
 
 
-def held_figures(results, temps, trim_temp, hold_temp):
+def held_figures(results, temps, trim_temp, hold_temp, gains):
     # ngspice prints the temperature at every start and resume, which shows that the word was
     # really found at one temperature and measured at the other
     switch = next((index for index, temp in enumerate(temps) if abs(temp - trim_temp) > 1e-6), len(temps))
     if switch == 0 or switch == len(temps) or any(abs(temp - hold_temp) > 1e-6 for temp in temps[switch:]):
         raise BenchError(f"analysis temperatures {temps} do not match {trim_temp} and {hold_temp}")
     word, trimmed, held = need(results, "trim_word", "offset_trimmed", "offset_held")
+    trimmed_gain, held_gain = (checked_gain(gain) for gain in need(gains, "input_gain_0", "input_gain_1"))
+    trimmed, held = trimmed / trimmed_gain, held / held_gain
     return {
+        "input_gain_trimmed": trimmed_gain,
+        "input_gain": held_gain,
         "trim_word": checked_word(word),
         "offset_trimmed_mv": abs(trimmed) * 1e3,
         "offset_held_mv": abs(held) * 1e3,
@@ -573,7 +663,9 @@ def main(argv=None):
                 control = control_text(vdd, options.hold_from, temp, setting.ceiling)
                 return deck_text(header, netlist, vdd, setting) + control
             place, setting, log = run_settings(directory, "comparator_hold", deck_for, settings)
-            values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp)
+            gain_deck = floating_deck_text(header, netlist, vdd) + gain_control_text(vdd, [options.hold_from, temp])
+            gains = parse_log(run_deck(directory, "comparator_gain", gain_deck))
+            values = held_figures(parse_log(log), analysis_temps(log), options.hold_from, temp, gains)
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"comparator_trim: {error}", file=sys.stderr)
         return 1

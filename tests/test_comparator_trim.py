@@ -23,7 +23,7 @@ KNOWN = {
     "delay_minus": 55e-9,
     "energy": 0.20e-12,
 }
-FLOATING = {"trim_word": 34, "offset_trimmed": 0.4e-3}
+FLOATING = {"input_gain": 0.8, "trim_word": 34, "offset_trimmed": 0.4e-3}
 
 
 def known_figures(results=KNOWN, floating=FLOATING):
@@ -32,15 +32,50 @@ def known_figures(results=KNOWN, floating=FLOATING):
 
 def test_known_answer():
     values = known_figures()
-    assert values["offset_untrimmed_mv"] == pytest.approx(0.8)
+    assert values["input_gain"] == pytest.approx(0.8)
+    assert values["offset_untrimmed_mv"] == pytest.approx(1.0)
     assert values["offset_trimmed_mv"] == pytest.approx(0.4)
-    assert values["offset_driven_mv"] == pytest.approx(0.25)
+    assert values["offset_driven_mv"] == pytest.approx(0.3125)
     assert values["trim_word"] == 34
     assert values["trim_step_mv"] == pytest.approx(0.4)
     assert values["trim_range_mv"] == pytest.approx(12.6)
     assert values["carry_step_mv"] == pytest.approx(0.4)
     assert values["energy_pj"] == pytest.approx(0.20)
     assert values["decision_ns"] == pytest.approx(55)
+
+
+def test_step_and_range_stay_at_the_pins():
+    values = known_figures(floating=dict(FLOATING, input_gain=0.6))
+    assert values["offset_untrimmed_mv"] == pytest.approx(0.8 / 0.6)
+    assert values["trim_step_mv"] == pytest.approx(0.4)
+    assert values["trim_range_mv"] == pytest.approx(12.6)
+    assert values["carry_step_mv"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("gain", [0.4, 1.6, -0.8, 0.0])
+def test_gain_out_of_bounds_fails(gain):
+    with pytest.raises(bench.BenchError):
+        known_figures(floating=dict(FLOATING, input_gain=gain))
+
+
+def test_gain_deck_measures_the_difference_with_the_switches_open():
+    lines = bench.gain_lines()
+    opened = lines.index("alter @vtopen[pulse] = [ 0 0 0 5n 5n 1 2 ]")
+    assert opened < lines.index(f"ac lin 1 {bench.GAIN_FREQUENCY:g} {bench.GAIN_FREQUENCY:g}")
+    assert "let gain = real(v(inp) - v(inn))" in lines
+    deck = bench.floating_deck_text("h", "n", 1.2)
+    assert "vplatep platesourcep vcmsource dc 0 ac 0.5" in deck
+    assert "vplaten platesourcen vcmsource dc 0 ac 0.5 180" in deck
+    # the dc paths are opened before the transient
+    text = bench.floating_control_text(1.2)
+    assert text.index(f"alter rgainp = {bench.GAIN_OPEN:g}") < text.index("tran ")
+    assert text.index("alter @vtopen[pulse] = [ $&supply $&supply") < text.index("tran ")
+
+
+def test_gain_deck_takes_both_temperatures_in_order():
+    text = bench.gain_control_text(1.2, [-20.0, 85.0])
+    assert text.index("option temp = -20.0") < text.index("RESULT input_gain_0") < text.index("option temp = 85.0")
+    assert text.index("option temp = 85.0") < text.index("RESULT input_gain_1")
 
 
 def test_carry_step_keeps_its_sign():
@@ -83,24 +118,40 @@ def test_search_resolution():
 
 
 HOLD = {"trim_word": 30, "offset_trimmed": 0.1e-3, "offset_held": -0.7e-3}
+GAINS = {"input_gain_0": 0.8, "input_gain_1": 0.7}
 
 
 def test_held_figures():
-    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0)
-    assert values == {"trim_word": 30, "offset_trimmed_mv": pytest.approx(0.1), "offset_held_mv": pytest.approx(0.7),
-                      "offset_drift_mv": pytest.approx(-0.8)}
+    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0, GAINS)
+    assert values == {"input_gain_trimmed": pytest.approx(0.8), "input_gain": pytest.approx(0.7), "trim_word": 30,
+                      "offset_trimmed_mv": pytest.approx(0.125), "offset_held_mv": pytest.approx(1.0),
+                      "offset_drift_mv": pytest.approx(-1.125)}
+
+
+def test_held_figures_take_each_gain_at_its_temperature():
+    swapped = {"input_gain_0": 0.7, "input_gain_1": 0.8}
+    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0, swapped)
+    assert values["offset_trimmed_mv"] == pytest.approx(0.1 / 0.7)
+    assert values["offset_held_mv"] == pytest.approx(0.7 / 0.8)
+
+
+@pytest.mark.parametrize("gains", [{}, {"input_gain_0": 0.8}, {"input_gain_1": 0.7},
+                                   {"input_gain_0": 0.8, "input_gain_1": 0.35}])
+def test_held_figures_without_a_good_gain_fail(gains):
+    with pytest.raises(bench.BenchError):
+        bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0, 85.0], -20.0, 85.0, gains)
 
 
 def test_held_figures_across_resumes():
-    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0] * 14 + [85.0] * 12, -20.0, 85.0)
-    assert values["offset_held_mv"] == pytest.approx(0.7)
+    values = bench.held_figures(bench.parse_log(log_with(HOLD)), [-20.0] * 14 + [85.0] * 12, -20.0, 85.0, GAINS)
+    assert values["offset_held_mv"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("temps", [[], [27.0, 85.0], [-20.0, 27.0], [85.0, -20.0], [-20.0, -20.0],
                                    [-20.0, 85.0, -20.0], [-20.0, 85.0, 27.0]])
 def test_held_temperature_mismatch_fails(temps):
     with pytest.raises(bench.BenchError):
-        bench.held_figures(bench.parse_log(log_with(HOLD)), temps, -20.0, 85.0)
+        bench.held_figures(bench.parse_log(log_with(HOLD)), temps, -20.0, 85.0, GAINS)
 
 
 def test_analysis_temps():
@@ -138,9 +189,38 @@ def test_floating_timing():
     assert bench.FLOAT_SAMPLE < bench.FLOAT_RETURN < bench.FLOAT_FIRE
     assert bench.FLOAT_FIRE + bench.EDGE + bench.SYSTEM_HIGH <= bench.FLOAT_PERIOD + 1e-12
     text = bench.floating_control_text(1.2)
-    assert text.index("let found = trial") < text.index("alter @vtopen[pulse]") < text.index("alter vplatep dc")
+    opening = text.index("alter @vtopen[pulse] = [ $&supply 0")
+    assert text.index("let found = trial") < opening < text.index("alter vplatep dc")
     # the trim search holds the top nodes: no plate moves before the switches start to open
-    assert "vplatep" not in text[:text.index("alter @vtopen[pulse]")]
+    assert "vplatep" not in text[:opening]
+
+
+def test_half_bit_is_off_for_the_search_and_on_after():
+    for text in (bench.control_text(1.2), bench.floating_control_text(1.2), bench.control_text(1.2, -20, 85)):
+        on = text.index("alter vcalibrating dc = 0")
+        assert text.count("alter vcalibrating dc = 0") == 1
+        assert text.rindex("let found = trial") < on < text.index("let offset_trimmed = offset")
+    driven = bench.control_text(1.2)
+    assert driven.index("let offset_t63 = offset") < driven.index("alter vcalibrating dc = 0")
+    deck = bench.deck_text("h", "n", 1.2)
+    assert "vcalibrating calibrating 0 dc {vdd}" in deck and "xinvhalf half calibrating" in deck
+    assert "xtrima ia ta5 ta4 ta3 ta2 ta1 ta0 half vddt 0 trim_array" in deck
+    assert "xtrimb ib tb5 tb4 tb3 tb2 tb1 tb0 0 vddt 0 trim_array" in deck
+
+
+def test_late_read_is_no_earlier_than_the_controller():
+    early = bench.EDGE + bench.SEARCH_HIGH - bench.READ_BEFORE_FALL
+    late = early + bench.SEARCH_PERIOD
+    assert late >= bench.SYSTEM_HIGH - bench.READ_BEFORE_FALL
+    # the late read lies inside the next high phase, so the clock falls with its own edge
+    assert late < bench.SEARCH_PERIOD + bench.EDGE + bench.SEARCH_HIGH
+    lines = bench.decide("middle")
+    held = lines.index(f"  alter @vclock[pulse] = [ $&supply $&supply {bench.SEARCH_DELAY} {bench.EDGE} {bench.EDGE} "
+                       f"{bench.SEARCH_HIGH} {bench.SEARCH_PERIOD} ]")
+    assert lines[held - 2].startswith("if (abs(swing) lt 0.5 * supply)")
+    assert lines[held + 1] == "  let readout = readout + cycle"
+    assert lines.index("  resume") < lines.index("  " + bench.clock_pulse(bench.SEARCH_HIGH, bench.SEARCH_PERIOD))
+    assert lines[-len(bench.read_decision()):] == bench.read_decision()
 
 
 def test_both_decks_draw_the_same_comparator():
