@@ -36,10 +36,10 @@ xcx0 x0 vss cap_cmim w=1.665u l=1.2775u
 
 * half bit
 * on after calibration only, in one of the two arrays. the search stops with its residual on one
-* side of zero, up to a step, and half a step added once it is done centres that residual.
-* the series cap is bit 0's, so its shunt is bit 0's series cap plus twice bit 0's shunt
+* side of zero, up to a word step, and half a word step added once it is done centres that residual.
+* a word step moves both arrays, so bit 0's unit on one array alone is half a word step
 xmswh xh half vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcsh node xh cap_cmim w=1.14u l=1.14u
-xcxh xh vss cap_cmim w=1.665u l=3.4337u
+xcxh xh vss cap_cmim w=1.665u l=1.2775u
 
 .ends trim_array
