@@ -2,9 +2,13 @@
 
 In a conversion the comparator decides on top nodes that float on the array's capacitance, while the trim search runs with them held at vcm through the top switches. comparator_trim therefore runs two decks on each sample.
 
-The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time, all at the comparator's inputs. Its own trim search and trimmed offset are printed as `offset_driven_mv`.
+The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time. Its own trim search and trimmed offset are printed as `offset_driven_mv`. The step, range and carry are figures at the comparator's pins. The untrimmed and driven offsets are divided by the input gain of the same run, so that every offset that the bench prints is at the converter's input, where the specification's limits are.
 
-The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input, through the gain from the plates to the top-node difference. That gain was 0.755 at slow_cold with nominal devices and a 16u/0.2u input pair (the model's input gain is 0.768 without the comparator's load), so the same offset reads about 1.3 times larger than at the comparator's pins.
+The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input by construction, since the search moves the plates.
+
+Before the transient the floating deck measures `input_gain`, the gain from the MSB-segment plates to the top-node difference, with an .ac at 1 MHz of its own network: top switches open, comparator in reset, plates driven by 0.5 V and -0.5 V through their 1 kOhm. For that operating point 1 GOhm holds each top and LSB node at vcm, and the four resistors are raised to 1e18 Ohm before the transient starts. The gain was 0.742 at slow_cold and 0.723 at fast_hot with nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26), and it moves by less than 0.01 % between mismatch samples. The bench fails when the gain lies outside 0.5 to 1. In a held run (`--hold-from`) a deck of the same network measures the gain at both temperatures, and the trimmed and held offsets are each divided by the gain at their own temperature.
+
+The search runs with the seventh trim bit off and the trimmed offsets are measured with it on, as cal_done switches it in the converter (note "Wire loads of the schematic blocks").
 
 Between steps the top-node difference settled to within 0.3 uV before the switches opened, at slow_cold with nominal devices (a copy of the floating deck with the difference printed at each sampling instant, 2026-12-26).
 
@@ -25,6 +29,8 @@ Between steps the top-node difference settled to within 0.3 uV before the switch
 | `decision_ns` | 53 to 60 ns | 116 to 130 ns | 29 to 34 ns |
 
 The two decks found the same word on 13 of the 20 samples at slow_cold and 16 at fast_hot, and words one apart on the others. Where the words agreed, the floating offset was the driven offset divided by the gain of 0.755 to within 0.03 mV at slow_cold and 0.11 mV at fast_hot, so with these top switches the floating nodes and the comparator's kickback on them move the offset by little more than the gain does. The sign-only search leaves the offset below zero on 17 of 20 samples at both corners, and the worst floating offset is about one input-referred step or a little more (a step is 0.37 mV at slow_cold and 0.52 mV at fast_hot there).
+
+With the seventh trim bit, the resized trim units and every offset at the input (`signoff sim signoff/shale_split.toml comparator_trim --corner fast_hot --samples 20 -j 2`, 2026-12-26, same comparator): `offset_trimmed_mv` worst 0.367 mV (sample 2), below zero on 14 of 20 samples; `offset_driven_mv` worst 0.31 mV at the input (0.227 mV at the pins); `offset_untrimmed_mv` worst 3.44 mV (sample 4, at the input); `input_gain` 0.723 on every sample; trim step 0.434 mV and range 13.67 mV at the pins on nominal devices. tt and slow_cold were run on nominal devices only (gain 0.733 and 0.742).
 
 ## Mismatch draw
 

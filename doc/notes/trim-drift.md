@@ -17,6 +17,8 @@ The trim correction comes from capacitors on the integration nodes, and how much
 
 Four runs were stopped by ngspice with "timestep too small" on the first solver setting and took their figures from the second (klu): tt trimmed at 85 C sample 19, slow_cold trimmed at -20 C samples 5 and 8, slow_cold trimmed at 85 C sample 4, and fast_hot trimmed at -20 C sample 4. The tt figures equal those of the 2026-12-25 run, in which tt sample 19 had stopped. Every held offset stayed within the 0.977 mV limit over the whole range of 105 C, the worst at 0.914 mV (slow_cold sample 4, word 37).
 
+The figures above are at the comparator's pins, as the bench printed them then, and were taken without the seventh trim bit. The bench now divides the trimmed and held offsets by the input gain of the floating deck's network at each temperature (note "Trimmed offset with floating top nodes"), so a rerun prints them at the converter's input, about 1.35 times larger. `make trim-drift` has not been rerun with that change, and the runs still use the driven deck.
+
 ## Drift and the trim word
 
 The trim correction is (T - 31.5) times the trim step, and the step follows n kT/q, about 1.08 uV per kelvin per step at every corner (0.3265 mV at 300 K, 0.2725 mV at 253 K, 0.386 mV at 358 K). If the untrimmed offset stayed put, a part would drift by |T - 31.5| x 1.08 uV/K. It does not. Offset from current-factor mismatch of a pair in weak inversion also follows kT/q and moves with the correction, while offset from threshold mismatch stays put, so only the threshold part drifts, and the two parts can cancel at a word near 31.5. Sample 17 kept word 32 and drifted by 0.45 mV at fast_hot, while sample 16 kept word 28 and did not drift at all. The word alone therefore does not bound the drift. Over the 120 runs, every drift fits

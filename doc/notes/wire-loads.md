@@ -44,4 +44,25 @@ comparator_trim carries the top-node routes (22.4 fF on each input), the top_en 
 
 With the loads on ia and ib and a 16u/0.2u input pair (note "Droop of the floating top nodes"), the trim range at slow_cold was 8.52 mV and the step at fast_hot 0.384 mV, nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-25). Before, with the 32u/0.4u pair and no wire loads, they were 8.57 mV and 0.384 to 0.388 mV, so the pair's smaller drains roughly made up for the 14.7 fF of wiring.
 
-The architecture asks for a range of at least 9.2 mV at slow_cold (15 % over the 8 mV row) and a nominal step of at most 0.4 mV at fast_hot. The range is 31.5 steps, so the two together need the step to spread by at most 0.4 x 31.5 / 9.2 = 1.37 from slow_cold to fast_hot. The step follows n kT/q of the pair in weak inversion, and the temperatures alone spread it by 358 K / 253 K = 1.415 (1.41 to 1.43 measured with input pairs of w/l 53 and 80). No size of the trim units meets both, so the step limit was kept and the range takes what is left. Every shunt capacitor was made smaller, which raises the step per unit with little change of the load. With the final 24u/0.45u pair, whose larger drains load ia and ib more, the shunt of bit 0 is 3.99 fF instead of 4.42 fF. The nominal step at fast_hot is then 0.392 mV and the range at slow_cold 8.75 mV, a margin of 9 % over the row, not 15 % (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26).
+The architecture asked at first for a range of at least 9.2 mV at slow_cold (15 % over the 8 mV row) and a nominal step of at most 0.4 mV at fast_hot. The range is 31.5 steps, so the two together need the step to spread by at most 0.4 x 31.5 / 9.2 = 1.37 from slow_cold to fast_hot. The step follows n kT/q of the pair in weak inversion, and the temperatures alone spread it by 358 K / 253 K = 1.415 (1.41 to 1.43 measured with input pairs of w/l 53 and 80). No size of the trim units met both, so the step limit was kept and the range took what was left. With the 24u/0.45u pair the shunt of bit 0 was 3.99 fF, the nominal step at fast_hot 0.392 mV and the range at slow_cold 8.75 mV, a margin of 9 % over the row (first attempt at trim_range_margin).
+
+## Half bit and second sizing
+
+The step limit comes from the residual after the search. A sign-only search stops with the offset on one side of zero, up to one word step, whatever constant the arrays add, because a fixed capacitor moves the offset of every word alike and the search then settles one word away. A capacitor that is present after the search and absent during it does move the residual. Each trim array therefore has a seventh bit with its own port, a copy of bit 0. A word step moves a unit of bit 0 onto one integration node and off the other, so bit 0's unit on one node alone is half a word step. In the converter the seventh bit of the ia array is driven by cal_done and that of the ib array is tied off, so both arrays carry the same load during the search and half a word step is added to ia once calibration ends. The trimmed offsets of the floating deck were below zero on 17 of 20 samples, and capacitance added on ia moves the offset as a higher word does, which is the direction that centres them.
+
+A first version of the seventh bit had half of bit 0's unit, which moved the offset by a quarter of a word step (0.117 mV against a step of 0.445 mV at the pins, fast_hot, nominal devices, a copy of the driven deck with word 31 searched with the bit off and on, 2026-12-26). Over 20 samples at fast_hot its trimmed offsets stayed below zero on 18 of 20, the worst at 0.508 mV at the input (`signoff sim signoff/shale_split.toml comparator_trim --corner fast_hot --samples 20 -j 2`, 2026-12-26).
+
+With the residual centred, the budget of the architecture (half the largest local step at the carry with the units' mismatch, plus three sigma of the search noise, below 0.9 mV at the input) allows a nominal step of 0.45 mV at fast_hot. Every shunt was cut from 3.99 fF to 3.43 fF a unit of bit 0, which raises the step per unit by 10 % (0.742 fF to 0.818 fF) with a little more load in the off state. The series capacitors are unchanged.
+
+| Nominal devices | Step, tt | Step, slow_cold | Step, fast_hot | Range, slow_cold | Carry, slow_cold | Carry, fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Before, 3.99 fF shunt | 0.336 mV | 0.278 mV | 0.392 mV | 8.75 mV | 0.289 mV | 0.180 mV |
+| After, 3.43 fF shunt and the seventh bit | 0.369 mV | 0.307 mV | 0.434 mV | 9.68 mV | 0.320 mV | 0.445 mV |
+
+| 20 samples at fast_hot, `offset_trimmed_mv` at the input | Worst | Below zero |
+| --- | --- | --- |
+| Before (note "Trimmed offset with floating top nodes") | 0.602 mV | 17 of 20 |
+| Seventh bit of half bit 0's unit | 0.508 mV | 18 of 20 |
+| Seventh bit equal to bit 0 | 0.367 mV | 14 of 20 |
+
+Step, range and carry are at the comparator's pins. Runs: `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0` for the nominal rows and the same with `--samples 20 -j 2` at fast_hot, 2026-12-26, with the comparator of the build at 145964f (24u/0.45u pair); the tt step before is from the note "Trimmed offset with floating top nodes". With the seventh bit the driven residuals at the pins lie between -0.195 and +0.227 mV, centred on zero, and the floating residuals between -0.367 and +0.305 mV at the input. The range at slow_cold, 9.68 mV, meets trim_range_margin with 5 % to spare, the second recorded attempt at that row. The comparator with the narrower input pair of the droop cuts loads ia and ib less, so the sizing must be checked again on it; until then the figures above hold for the 24u/0.45u pair only. slow_cold and tt were not run over 20 samples with the seventh bit.
