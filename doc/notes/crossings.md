@@ -33,7 +33,7 @@ The slow settling of a plate from vref back to vcm, 200.6 ns at slow and cold ag
 
 `signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 1` on 2026-12-26 (195 s) repeats the miss of the runs by hand below from the configuration: sample 4 stopped with a search decision unresolved at its read, and samples 1, 2, 3, 5 and the nominal run met offset_trimmed (at most 0.258 mV), with trim_range 8.23 mV and trim_carry 0.258 mV on nominal devices. The other crossings of comparator_trim were not run again from the configuration.
 
-The driven searches of comparator_trim then moved to a 455 ns clock with a 380 ns high phase, read 365 ns after the rising edge, and a decision that is unresolved there keeps the clock high for one more period and is read again 825 ns after the edge, no earlier than the controller reads it (note "Trimmed offset with floating top nodes" for the bench). `signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 2` on 2026-12-26 (197 s, 336 core-seconds), with the seventh trim bit and the resized trim units, completed the nominal run and all five samples. offset_trimmed was met on every sample (worst 0.414 mV at the input, sample 4), offset_untrimmed at most 3.61 mV, and on nominal devices the range was 9.15 mV, the step 0.290 mV and the carry 0.289 mV at the pins. No completed run needed the late read. On nominal devices the driven deck took 28.6 and 32.0 core-seconds at slow_cold and fast_hot with the 300 ns clock and 33.1 and 29.3 with the new one, and the floating deck, which already read at the controller's time, 12.9 to 14.1 and 14.4 to 14.7 (each deck rerun alone with ngspice from the bench's run folder, 2026-12-26). Four runs stopped with "timestep too small" on their first solver setting and took their figures from a later one (nominal and sample 4 from setting 2, sample 1 from setting 3). The range row with margin applies at slow_cold only, and at ss_bcs the range is 0.5 % short of its 9.2 mV.
+The driven searches of comparator_trim then moved to a 455 ns clock with a 380 ns high phase, read 365 ns after the rising edge, and a decision that is unresolved there keeps the clock high for one more period and is read again 825 ns after the edge, no earlier than the controller reads it (note "Trimmed offset with floating top nodes" for the bench). `signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 2` on 2026-12-26 (197 s, 336 core-seconds), with the seventh trim bit and the resized trim units, completed the nominal run and all five samples. offset_trimmed was met on every sample (worst 0.414 mV at the input, sample 4), offset_untrimmed at most 3.61 mV, and on nominal devices the range was 9.15 mV, the step 0.290 mV and the carry 0.289 mV at the pins. No completed run needed the late read. On nominal devices the driven deck took 28.6 to 32.0 core-seconds at slow_cold and fast_hot with the 300 ns clock and 33.1 (slow_cold) and 29.3 (fast_hot) with the new one, and the floating deck, which already read at the controller's time, 12.9 to 14.1 before and 14.4 to 14.7 after (each deck rerun alone with ngspice from the bench's run folder, 2026-12-26). Four runs stopped with "timestep too small" on their first solver setting and took their figures from a later one (nominal and sample 4 from setting 2, sample 1 from setting 3). The range row with margin applies at slow_cold only, and at ss_bcs the range is 0.5 % short of its 9.2 mV.
 
 ## Earlier runs by hand
 
