@@ -359,8 +359,8 @@ def test_differential_gain_sign():
 def test_array_deck_loads_the_top_nodes_as_the_converter():
     text = blocks.array_deck("header", "netlist", 1.2, 0.5)
     assert "xcomp topn topp clk outp outn ia ib vdd 0 comparator" in text
-    assert "xtrima ia 0 vdd vdd vdd vdd vdd vdd 0 trim_array" in text
-    assert "xtrimb ib vdd 0 0 0 0 0 vdd 0 trim_array" in text
+    assert "xtrima ia 0 vdd vdd vdd vdd vdd vdd vdd 0 trim_array" in text
+    assert "xtrimb ib vdd 0 0 0 0 0 0 vdd 0 trim_array" in text
     assert text.count("top_switch") == 4
     assert f"ac lin 1 {blocks.FREQUENCY:g}" in text
 
