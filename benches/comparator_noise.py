@@ -21,7 +21,7 @@ DELAY = comparator_trim.SEARCH_DELAY
 EDGE = comparator_trim.EDGE
 CYCLES = 3
 # a step ceiling while the detector trips: on the converter's clock, steps of up to 10 ns moved fire
-# by up to 5 ns from one cycle to the next at tt, and 2 ns held it within 0.01 ns
+# by up to 5 ns from one cycle to the next at tt, and 2 ns held it within 0.02 ns
 CEILING = "2n"
 # cycle 2 must give the same integration time as cycle 3 within this, or the reset is incomplete
 REPEAT_TOLERANCE = 0.02

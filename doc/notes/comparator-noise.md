@@ -6,7 +6,7 @@ The comparator integrates the input pair's current on ia and ib from the clock's
 
 benches/comparator_noise.py takes the two terms from two ordinary ngspice runs on the comparator with both trim arrays at word 31 (31 units on ia, 32 on ib).
 
-The transient runs three cycles of the 300 ns search clock (225 ns high) through the kit buffer, with the inputs at vcm = 0.5 V and 0.5 mV apart, each through 1 kOhm with 0.85 pF to vcm. T_int runs from v(clk) rising through half the supply to v(xcomp.fire) rising through half the supply in the third cycle, and the second cycle must agree within 2 %. Fire is taken as the end of integration because it switches on the latch foot, and the latch then regenerates from the difference of ia and ib. The detector's own node (armed) falls about 0.6 ns earlier at tt. At T_int / 2 the bench reads v(ia), v(ib) and the drain current of each pair device.
+The transient runs three cycles of the converter's clock (1.667 us, 828 ns high) through the kit buffer, with a step ceiling of 2 ns, with the inputs at vcm = 0.5 V and 0.5 mV apart, each through 1 kOhm with 0.85 pF to vcm. T_int runs from v(clk) rising through half the supply to v(xcomp.fire) rising through half the supply in the third cycle, and the second cycle must agree within 2 %. Fire is taken as the end of integration because it switches on the latch foot, and the latch then regenerates from the difference of ia and ib. The detector's own node (armed) falls about 0.6 ns earlier at tt. At T_int / 2 the bench reads v(ia), v(ib) and the drain current of each pair device.
 
 The .noise run holds the clock high and holds ia and ib at those voltages with DC sources. A current-controlled voltage source of 1 MOhm turns each source's current into a voltage, and the output is the difference of the two. Voltage sources and controlled sources make no noise in ngspice, so the output density is that of the pair's differential current alone. The input is a differential source split onto inp and inn by two voltage-controlled sources, without the 1 kOhm resistors, because their noise is not the comparator's and the model adds the sampled kT/C of the top nodes on its own. A source of 0 V on the comparator's fire node holds the detector before it fires, as it is all through integration, so the latch stays precharged, ready stays high and the tail stays on (design review R4-10). Node sets start the rest of the operating point in the integrating state. The run fails unless fire is low, both latch nodes are above half the supply, the tail gate is low and the held currents add up to the transient's pair current within 5 %.
 
@@ -42,7 +42,17 @@ Schematic comparator and trim arrays, nominal devices, `python3 benches/comparat
 | slow_cold | 109.92 ns | 1.602 uA | 33.37 nV/sqrt(Hz) | 0.071 mV | 1 |
 | fast_hot | 27.97 ns | 4.077 uA | 30.19 nV/sqrt(Hz) | 0.128 mV | 1 |
 
-Every figure is below the architecture's 0.30 mV for comparator noise. Each of the three solver settings, run alone at each corner, gave the same figures within 0.02 %. At tt a 0.2 ns step ceiling moved T_int by 0.06 %.
+Every figure is below the architecture's 0.30 mV for comparator noise.
+
+The run first used comparator_trim's search clock (300 ns, 225 ns high). With the 12u/0.9u pair (note "Droop of the floating top nodes") the decision at slow_cold outlasts that high phase, and the run failed ("measure fire2 failed"). On the converter's clock, steps of up to 10 ns then moved fire by up to 5 ns from one cycle to the next at tt (106.2 ns and 110.9 ns), and the check of the last two cycles refused the run. With the 2 ns ceiling the second to sixth cycles agreed within 0.02 ns. The final comparator then gave the following, nominal devices, `python3 benches/comparator_noise.py` on the header and netlist of comparator_trim's run of each corner, 2026-12-26.
+
+| Corner | T_int | Pair current at T_int / 2 | Density | Noise per decision | Solver setting |
+| --- | --- | --- | --- | --- | --- |
+| tt | 110.89 ns | 1.388 uA | 46.01 nV/sqrt(Hz) | 0.098 mV | 1 |
+| slow_cold | 245.56 ns | 0.759 uA | 50.75 nV/sqrt(Hz) | 0.072 mV | 1 |
+| fast_hot | 61.22 ns | 1.968 uA | 46.86 nV/sqrt(Hz) | 0.134 mV | 1 |
+
+The density is flat within the 10 % of the run at every corner, and the held point keeps the fire source, so it does not depend on the latch's state. Each of the three solver settings, run alone at each corner, gave the same figures within 0.02 %. At tt a 0.2 ns step ceiling moved T_int by 0.06 %.
 
 ## Limits of the estimate
 
