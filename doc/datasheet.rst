@@ -12,7 +12,7 @@ Only the MSB segment samples the input. Its five bit plates and the sampling uni
 
 Switching is Vcm-based. After sampling, all plates start at vcm and the first decision (D9) needs no switching. Each later decision moves one bit pair, with one side going to vref and the other to ground, so that the difference between the top nodes shrinks. A 9-bit array on each side therefore gives 10 bits. Each plate is driven by a three-level driver (vref, vcm or ground), which is off while its plate tracks.
 
-The comparator is a PMOS-input integrating preamp with a clocked tail, followed by a latch and an SR output latch, and draws no static current. The input pair (24 um / 0.45 um in six fingers) is wide enough to stay in weak inversion at every corner, so the trim step follows kT/q rather than the threshold voltage. Its gates load the floating top nodes, and their leakage at fast_hot sets most of the droop of the top-node difference during a conversion. Two 6-bit binary switched-capacitor trim arrays sit on the integration nodes of the preamp. Node A carries T units and node B carries 63 - T units, so the correction is monotonic in the trim word T and the common load is constant.
+The comparator is a PMOS-input integrating preamp with a clocked tail, followed by a latch and an SR output latch, and draws no static current. The input pair (12 um / 0.9 um in four fingers) runs at about 2 uA of tail current at fast_hot and stays in weak inversion at every corner, so the trim step follows kT/q rather than the threshold voltage. Its gates load the floating top nodes, and their edge leakage at fast_hot, which goes with the pair's width, sets most of the droop of the top-node difference during a conversion. Once the latch has decided, the integration nodes are held at ground with the tail off until the clock falls, so the pair's drains leak less into its gates for the rest of the high phase. Two 6-bit binary switched-capacitor trim arrays sit on the integration nodes of the preamp. Node A carries T units and node B carries 63 - T units, so the correction is monotonic in the trim word T and the common load is constant. A seventh unit, equal to bit 0, sits on each node. The one on node A is switched in by cal_done once the search is done, which moves the correction by half a word step and centres the residual that the sign-only search leaves on one side of zero. The one on node B stays off and keeps the two loads equal.
 
 The controller (rtl/sar_ctrl.sv) is synthesised into 234 sg13g2 cells with 52 flops and 7 kit clock gates. It keeps one decision bit and one decided flag for each plate pair and drives up and dn from them, so a bit driver never connects its plate to vref and ground at once. It runs both the conversion and the power-up trim search with the same engine. Kit buffers drive all control lines of the analog blocks.
 
@@ -165,7 +165,7 @@ At power-up the controller holds the top switches closed and all bottom plates a
    * - 1
      - trim word held, cal_done rises
 
-Calibration takes 60 cycles (100 us). For each trim bit the bit under test is set, nine decisions are taken, and the bit is kept when at least five of them are high. The majority vote is used on each bit because one noisy decision on an upper bit can't be undone by the later ones. The trim word is kept in a separate register from the conversion registers, and only a reset clears it.
+Calibration takes 60 cycles (100 us). For each trim bit the bit under test is set, nine decisions are taken, and the bit is kept when at least five of them are high. When cal_done rises, the half-step unit on node A is switched in. The majority vote is used on each bit because one noisy decision on an upper bit can't be undone by the later ones. The trim word is kept in a separate register from the conversion registers, and only a reset clears it.
 
 The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, which stays put, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back at the tt, slow_cold and fast_hot process corners, over 20 mismatch samples each way, the held offset stayed within 0.914 mV, and every drift fitted (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT, where T is the trim word. A word near 31.5 does not promise a small drift, because current-factor mismatch also follows kT/q and its part of the offset moves with the correction. These figures come from ``make trim-drift CORNER=C`` on the schematic, run on 2026-12-26 with the comparator before its input pair was resized to 24u/0.45u (design note "Trim word held across temperature"). Supply changes were not run with the word held.
 
