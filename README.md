@@ -74,8 +74,8 @@ The trim correction follows kT/q while the threshold part of the offset that it 
 | bit_driver | circuits/bit_driver.sp | three-level driver of one bottom plate (vref, vcm or ground, or open while the plate tracks), 20 instances |
 | top_switch | circuits/top_switch.sp | switch from a top node to vcm, 4 instances |
 | top_short | circuits/top_short.sp | switch between topp and topn while they track, two chains of a PMOS pair on one node and an NMOS on the other, 1 instance |
-| comparator | circuits/comparator.sp | PMOS-input integrating preamp with a clocked tail, latch and SR output latch, no static current |
-| trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node, 2 instances (T units on one node, 63 - T on the other) |
+| comparator | circuits/comparator.sp | PMOS-input integrating preamp with a clocked tail, latch and SR output latch, no static current; the integration nodes are held at ground from the decision to the clock's fall |
+| trim_array | circuits/trim_array.sp | 6-bit binary switched-capacitor trim on one integration node with a seventh unit equal to bit 0, 2 instances (T units on one node, 63 - T on the other; the seventh unit on node A is switched in by cal_done, half a word step that centres the search's residual) |
 | sar_ctrl | rtl/sar_ctrl.sv, synthesised by `make synth` into sg13g2 cells, and by the kit's OpenROAD flow in flow/sar_ctrl | conversion and power-up trim search |
 
 The real-number model in model/ has one module for each analog block (bit_driver, sar_cdac, trim_array, comparator) and the top level shale_split, which holds rtl/sar_ctrl.sv itself. It takes the weight of every plate at both top nodes and its input gain from AC runs on the extracted array loaded as in the converter (comparator, trim arrays, top switches, top_short and the top level's route loads), its kT/C from the top-node capacitance of the same network, the comparator's offset against the trim word from transistor runs, its noise from .noise with the latch held in reset, and the droop of the floating top nodes each cycle from a transient of the same loaded array, each at the corner and mismatch sample of its run (note "Real-number model" in doc/notes). `make model` compiles it with Verilator for the model bench, and the logic bench runs it in Icarus.
