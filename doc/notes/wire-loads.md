@@ -66,3 +66,14 @@ With the residual centred, the budget of the architecture (half the largest loca
 | Seventh bit equal to bit 0 | 0.367 mV | 14 of 20 |
 
 Step, range and carry are at the comparator's pins. Runs: `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0` for the nominal rows and the same with `--samples 20 -j 2` at fast_hot, 2026-12-26, with the comparator of the build at 145964f (24u/0.45u pair); the tt step before is from the note "Trimmed offset with floating top nodes". With the seventh bit the driven residuals at the pins lie between -0.195 and +0.227 mV, centred on zero, and the floating residuals between -0.367 and +0.305 mV at the input. The range at slow_cold, 9.68 mV, meets trim_range_margin with 5 % to spare, the second recorded attempt at that row. The comparator with the narrower input pair of the droop cuts loads ia and ib less, so the sizing must be checked again on it; until then the figures above hold for the 24u/0.45u pair only. slow_cold and tt were not run over 20 samples with the seventh bit.
+
+## Trim units for a step of 0.445 mV
+
+With the final comparator (12u/0.9u pair, ia and ib held after the decision) and the 3.43 fF shunt, the nominal step at fast_hot was 0.450 mV, just over the 0.45 mV that the architecture allows, and the range at slow_cold 10.01 mV (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26, at ada435a). This is the second attempt at trim_range_margin with the centred seventh bit, now with the step held to 0.445 mV at fast_hot. Every shunt was raised from 3.43 fF to 3.54 fF a unit of bit 0 (bit 0's shunt 1.665 um by 1.32 um), which lowers the step per unit from 0.818 fF to 0.802 fF. The series capacitors are unchanged, every shunt is 2^i times bit 0's in the model's area and perimeter terms, and the seventh bit is a copy of bit 0.
+
+| Nominal devices | Step, fast_hot | Step, slow_cold | Range, slow_cold | Carry, slow_cold | Carry, fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| Before, 3.43 fF shunt | 0.450 mV | 0.318 mV | 10.01 mV | 0.320 mV | 0.367 mV |
+| After, 3.54 fF shunt | 0.441 mV | 0.311 mV | 9.78 mV | 0.320 mV | 0.352 mV |
+
+The slow_cold figures come from the driven deck with KLU and a 1 ns step ceiling, because without it the decisions at slow_cold do not follow the comparator (note "Comparator decisions in ngspice"). Before, the bench fell back to that setting by itself. After, the run with the bench's own order completed on Sparse and printed a range of 9.42 mV and a carry of -0.070 mV, and the run of the ceiling alone gave the row above (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0 -D hold=--setting=klu_ceiling`, 2026-12-26). At tt the step went from 0.385 mV to 0.377 mV and the range is 11.88 mV (the driven deck on setting 2). The range of 9.78 mV meets trim_range_margin with 6 % to spare. The 20-sample runs at the three corners have not been made with these units.
