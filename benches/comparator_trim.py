@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -31,17 +32,17 @@ SETTINGS = (
     Setting("sparse_cshunt", f".option trtol={TRTOL} abstol={ABSTOL:g} cshunt=1e-16", ""),
 )
 
-# The driven searches run on a 455 ns clock in one continuous transient, stopped at the end of each
-# evaluation to read the decision and set the next input. A 65 ns reset settles the inputs behind
-# 1 kOhm and 0.85 pF to far below 0.02 mV. Close to its offset the latch can take longer than the
-# 380 ns high phase, so a decision found unresolved there is held for one more period with the
-# clock high and read again, 825 ns after the rising edge, no earlier than the controller reads it
-# (its clock is high for 828 ns and it reads 15 ns before the fall).
+# The driven searches run on a 300 ns clock in one continuous transient, stopped at the end of each
+# evaluation to read the decision and set the next input. A 60 ns reset settles the inputs behind
+# 1 kOhm and 0.85 pF to far below 0.02 mV. The comparator decides within about 130 ns at slow_cold,
+# but close to its offset the latch can take longer than the 225 ns high phase, so a decision found
+# unresolved there keeps the clock high and is read again when the controller reads it, 15 ns before
+# the fall of its 828 ns high phase.
 SYSTEM_PERIOD = 1666.67e-9
 SYSTEM_HIGH = 828.33e-9
 SEARCH_DELAY = 50e-9
-SEARCH_HIGH = 380e-9
-SEARCH_PERIOD = 455e-9
+SEARCH_HIGH = 225e-9
+SEARCH_PERIOD = 300e-9
 EDGE = 5e-9
 READ_BEFORE_FALL = 15e-9
 
@@ -285,9 +286,11 @@ def read_decision():
 
 
 def held_late():
-    """Clock held high for one more period when the latch is unresolved at the early read. Only the low
-    level of the pulse changes, so the rising edges and breakpoints stay where they were and the clock
-    falls with its own edge."""
+    """Clock held high up to the controller's read when the latch is unresolved at the early read. Only the
+    low level of the pulse changes, so the rising edges stay where they were. The clock falls with its own
+    edge 12 ns after the late read, and the next search cycle starts on the rise after that."""
+    extra = SYSTEM_HIGH - SEARCH_HIGH
+    skipped = math.ceil((extra + READ_BEFORE_FALL) / SEARCH_PERIOD)
     return [
         "let last = length(time) - 1",
         "let swing = v(outp)[last] - v(outn)[last]",
@@ -295,11 +298,12 @@ def held_late():
         "if (abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq (swing gt 0)) eq 0)",
         "  echo LATE READ",
         f"  alter @vclock[pulse] = [ $&supply $&supply {SEARCH_DELAY} {EDGE} {EDGE} {SEARCH_HIGH} {SEARCH_PERIOD} ]",
-        "  let readout = readout + cycle",
+        f"  let late = readout + {extra:.6g}",
         "  delete all",
-        "  stop when time > $&readout",
+        "  stop when time > $&late",
         "  resume",
         "  " + clock_pulse(SEARCH_HIGH, SEARCH_PERIOD),
+        f"  let readout = readout + {skipped - 1} * cycle",
         "end",
     ]
 

@@ -18,20 +18,22 @@ xmdecp decided ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xmdecn decided ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * preamp
-xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long channel: half the current of a 4u tail for the half-width pair, at the same density
-xmina ia inn cs vdd sg13_lv_pmos w=12u l=0.9u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-* half the width of the 24u/0.45u pair at the same gate area: the gate-edge leakage that droops the
-* floating top nodes at fast_hot goes with the width, and threshold mismatch and flicker noise with
-* the area. w/l of 13 at the same current density stays in weak inversion. 0.7 mv vt sigma
-xminb ib inp cs vdd sg13_lv_pmos w=12u l=0.9u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmtail cs tailg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long channel: limits the tail current, so the pair stays in weak inversion at fast_hot
+xmina ia inn cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* w/l of 53: weak inversion at every corner. no wider, because the gate leakage that droops the
+* floating top nodes at fast_hot goes with the width, and no shorter, because the flicker noise of a
+* smaller gate bends the noise density that the model's noise estimate takes as white. 0.7 mv vt sigma
+xminb ib inp cs vdd sg13_lv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xmrsta ia clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrstb ib clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * integration nodes held at ground from the decision to the clock's fall
-* with the drains of the pair at ground, its gate edges leak less into the floating top nodes
-xmholda ia decided vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmholdb ib decided vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* with the drains of the pair at ground, its gate edges leak less into the floating top nodes.
+* long and narrow: a 0.5/0.13 um switch pulled ia and ib down in under a nanosecond, and the kick
+* through the pair's overlap stopped ngspice with timestep too small at the inputs
+xmholda ia decided vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmholdb ib decided vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch
 * lp, ln, sa and sb are held at vdd until fire and foot is grounded in reset. left floating, they

@@ -208,17 +208,21 @@ def test_half_bit_is_off_for_the_search_and_on_after():
     assert "xtrimb ib tb5 tb4 tb3 tb2 tb1 tb0 0 vddt 0 trim_array" in deck
 
 
-def test_late_read_is_no_earlier_than_the_controller():
-    early = bench.EDGE + bench.SEARCH_HIGH - bench.READ_BEFORE_FALL
-    late = early + bench.SEARCH_PERIOD
-    assert late >= bench.SYSTEM_HIGH - bench.READ_BEFORE_FALL
-    # the late read lies inside the next high phase, so the clock falls with its own edge
-    assert late < bench.SEARCH_PERIOD + bench.EDGE + bench.SEARCH_HIGH
+def test_late_read_is_when_the_controller_reads():
+    early = bench.SEARCH_DELAY + bench.EDGE + bench.SEARCH_HIGH - bench.READ_BEFORE_FALL
     lines = bench.decide("middle")
     held = lines.index(f"  alter @vclock[pulse] = [ $&supply $&supply {bench.SEARCH_DELAY} {bench.EDGE} {bench.EDGE} "
                        f"{bench.SEARCH_HIGH} {bench.SEARCH_PERIOD} ]")
     assert lines[held - 2].startswith("if (abs(swing) lt 0.5 * supply)")
-    assert lines[held + 1] == "  let readout = readout + cycle"
+    extra = float(lines[held + 1].split("+")[1])
+    late = early + extra - bench.SEARCH_DELAY - bench.EDGE
+    assert late == pytest.approx(bench.SYSTEM_HIGH - bench.READ_BEFORE_FALL)
+    # the restored clock is still high at the late read and falls within the next period
+    phase = (early + extra - bench.SEARCH_DELAY - bench.EDGE) % bench.SEARCH_PERIOD
+    assert phase < bench.SEARCH_HIGH
+    skipped = int(lines[held + 6].split("+")[1].split("*")[0])
+    next_read = early + (skipped + 1) * bench.SEARCH_PERIOD
+    assert next_read > early + extra + bench.EDGE + (bench.SEARCH_PERIOD - bench.SEARCH_HIGH)
     assert lines.index("  resume") < lines.index("  " + bench.clock_pulse(bench.SEARCH_HIGH, bench.SEARCH_PERIOD))
     assert lines[-len(bench.read_decision()):] == bench.read_decision()
 
