@@ -67,13 +67,13 @@ With the residual centred, the budget of the architecture (half the largest loca
 
 Step, range and carry are at the comparator's pins. Runs: `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0` for the nominal rows and the same with `--samples 20 -j 2` at fast_hot, 2026-12-26, with the comparator of the build at 145964f (24u/0.45u pair); the tt step before is from the note "Trimmed offset with floating top nodes". With the seventh bit the driven residuals at the pins lie between -0.195 and +0.227 mV, centred on zero, and the floating residuals between -0.367 and +0.305 mV at the input. The range at slow_cold, 9.68 mV, meets trim_range_margin with 5 % to spare, the second recorded attempt at that row. The comparator with the narrower input pair of the droop cuts loads ia and ib less, so the sizing must be checked again on it; until then the figures above hold for the 24u/0.45u pair only. slow_cold and tt were not run over 20 samples with the seventh bit.
 
-## Trim units for a step of 0.445 mV
+## Trim units on the kept comparator
 
-With the final comparator (12u/0.9u pair, ia and ib held after the decision) and the 3.43 fF shunt, the nominal step at fast_hot was 0.450 mV, just over the 0.45 mV that the architecture allows, and the range at slow_cold 10.01 mV (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26, at ada435a). This is the second attempt at trim_range_margin with the centred seventh bit, now with the step held to 0.445 mV at fast_hot. Every shunt was raised from 3.43 fF to 3.54 fF a unit of bit 0 (bit 0's shunt 1.665 um by 1.32 um), which lowers the step per unit from 0.818 fF to 0.802 fF. The series capacitors are unchanged, every shunt is 2^i times bit 0's in the model's area and perimeter terms, and the seventh bit is a copy of bit 0.
+The third droop attempt (12u/0.9u pair) was not kept (note "Droop of the floating top nodes"), and its slow_cold figures above came from a setting that the bench reaches only after two numerical stops. The comparator is the 24u/0.45u pair with ia and ib held after the decision and the inner routes of ia and ib, 7.4 fF more on each node. On it, with the 3.54 fF shunt, the nominal step at fast_hot was 0.396 mV and the range at slow_cold 8.97 mV, under the 9.2 mV of trim_range_margin. Bit 0's shunt is now 3.02 fF (1.14 um by 1.636 um), every other shunt 2^i times it in the model's area and perimeter terms, the series capacitors unchanged and the seventh bit a copy of bit 0. This is the second recorded attempt at trim_range_margin: the residual centred by the seventh bit, with the step raised to what that allows.
 
-| Nominal devices | Step, fast_hot | Step, slow_cold | Range, slow_cold | Carry, slow_cold | Carry, fast_hot |
-| --- | --- | --- | --- | --- | --- |
-| Before, 3.43 fF shunt | 0.450 mV | 0.318 mV | 10.01 mV | 0.320 mV | 0.367 mV |
-| After, 3.54 fF shunt | 0.441 mV | 0.311 mV | 9.78 mV | 0.320 mV | 0.352 mV |
+| Nominal devices, kept comparator | Step, tt | Step, slow_cold | Step, fast_hot | Range, slow_cold | Carry, slow_cold | Carry, fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| 3.54 fF shunt | 0.341 mV | 0.285 mV | 0.396 mV | 8.97 mV | 0.289 mV | 0.352 mV |
+| 3.02 fF shunt | 0.380 mV | 0.318 mV | 0.440 mV | 10.02 mV | 0.320 mV | 0.398 mV |
 
-The slow_cold figures come from the driven deck with KLU and a 1 ns step ceiling, because without it the decisions at slow_cold do not follow the comparator (note "Comparator decisions in ngspice"). Before, the bench fell back to that setting by itself. After, the run with the bench's own order completed on Sparse and printed a range of 9.42 mV and a carry of -0.070 mV, and the run of the ceiling alone gave the row above (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0 -D hold=--setting=klu_ceiling`, 2026-12-26). At tt the step went from 0.385 mV to 0.377 mV and the range is 11.88 mV (the driven deck on setting 2). The range of 9.78 mV meets trim_range_margin with 6 % to spare. The 20-sample runs at the three corners have not been made with these units.
+Runs: `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26, every deck on its first solver setting but the floating deck at slow_cold, on its second. Step, range and carry are at the comparator's pins. The range of 10.02 mV meets trim_range_margin with 9 % to spare, and the step at fast_hot stays under the 0.45 mV that the centred residual allows. The figures over 20 samples at every corner come from the clean-clone CI (design review, R4-4 and R5-4).
