@@ -99,9 +99,9 @@ The conversions decks now carry a source of breakpoints every 2 ns from 10 ns to
 
 The list of adc_dc's settings keeps its fallback: KLU at 1 pA, KLU at 100 pA, and Sparse at 100 pA with 0.1 fF from every node to ground (`cshunt=1e-16`), which is less than 0.4 % of the 26 fF bridge and far less on the top and LSB nodes.
 
-## Decisions at slow_cold with the final comparator
+## Decisions at slow_cold with the 12u/0.9u pair
 
-With the final comparator (12u/0.9u pair, ia and ib held after the decision) a decision takes about 250 ns at slow_cold, against 120 ns with the 24u/0.45u pair. On nominal devices at slow_cold the bench's figures then depend on the time step. Copies of the floating deck with the word forced after the search and the seventh bit off gave +0.023, +0.227 and +0.305 mV at words 30, 31 and 32 with the deck's own `tran 10n 1`, and -0.648, -0.227 and +0.211 mV with a 1 ns step ceiling, where a word moves the offset by about 0.43 mV at the input (2026-12-26). The driven deck's offset at word 31 was -0.508 mV with Sparse before it stopped, +2.008 mV with KLU before it stopped, and -0.164 mV with KLU and the 1 ns ceiling, which completed (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0`, 2026-12-26, at ada435a). Without a ceiling the decisions at slow_cold therefore do not follow the comparator, and a run that completes on setting 1 or 2 can print a wrong step, range, carry and trimmed offset. With the resized trim units the same command completed on setting 1 and printed an untrimmed offset of 0.895 mV, a carry of -0.070 mV and a trimmed offset of 0.680 mV on nominal devices, where the 1 ns ceiling gives figures near zero for the offsets (section "Trim units for a step of 0.445 mV" of the note "Wire loads of the schematic blocks").
+With the 12u/0.9u pair of the third droop attempt (ia and ib held after the decision) a decision takes about 250 ns at slow_cold, against 120 ns with the 24u/0.45u pair. On nominal devices at slow_cold the bench's figures then depend on the time step. Copies of the floating deck with the word forced after the search and the seventh bit off gave +0.023, +0.227 and +0.305 mV at words 30, 31 and 32 with the deck's own `tran 10n 1`, and -0.648, -0.227 and +0.211 mV with a 1 ns step ceiling, where a word moves the offset by about 0.43 mV at the input (2026-12-26). The driven deck's offset at word 31 was -0.508 mV with Sparse before it stopped, +2.008 mV with KLU before it stopped, and -0.164 mV with KLU and the 1 ns ceiling, which completed (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0`, 2026-12-26, at ada435a). Without a ceiling the decisions at slow_cold therefore do not follow the comparator, and a run that completes on setting 1 or 2 can print a wrong step, range, carry and trimmed offset. With the resized trim units the same command completed on setting 1 and printed an untrimmed offset of 0.895 mV, a carry of -0.070 mV and a trimmed offset of 0.680 mV on nominal devices, where the 1 ns ceiling gives figures near zero for the offsets (section "Trim units for a step of 0.445 mV" of the note "Wire loads of the schematic blocks").
 
 An attempt with short steps only while the latch regenerates did not fix it. The searches paused when the latch's enable (fire) rose and then stepped the transient on with a stop every 1 ns, each stop a breakpoint, until the latch nodes were half a supply apart or the read came. At tt it cost nothing (driven deck 28.9 s against 30.9 s) and gave the same offsets within two bins, with a decision time of 104.6 ns against 108.3 ns. At slow_cold the driven deck's offset at word 31 was +0.633 mV against -0.164 mV with the ceiling, so the error arises before the latch fires, during the integration of the 250 ns decision, and not in the regeneration alone. The floating deck with the same stops stopped with "timestep too small" at 6.96 us on Sparse. The bench was left as it was, and the fix is open. A ceiling or breakpoints from the clock's rise to the decision would cover the integration, at about the cost of the ceiling over the whole run.
 
@@ -111,3 +111,5 @@ An attempt with short steps only while the latch regenerates did not fix it. The
 | With the resized trim units | 72.8 s (driven deck on setting 2) | 59.8 s (setting 1, wrong figures); 90.7 s for setting 3 alone | 55.7 s |
 
 At tt the driven deck took 30.9 s and the floating deck about 14 s (copies of the bench's decks run alone). In the driven deck 94 % of the time is the evaluation of the device models (16,692 accepted and 5,806 rejected time points, 87,111 iterations), and most points lie at the clock's edges and the decision, about 300 a search cycle. The target of 30 s a run at every corner is not met.
+
+That pair was not kept (note "Droop of the floating top nodes"). The comparator keeps the 24u/0.45u pair, whose decisions take about 120 ns at slow_cold and follow the word at the bench's own steps, and ia and ib are held through 0.3/1 um switches, since 0.5/0.13 um ones kicked the inputs hard enough to stop the first solver setting. The searches run again on the 300 ns clock, high for 225 ns. A decision still unresolved at the early read keeps the clock high and is read 813 ns after the rising edge, as the controller reads it, and the next cycle starts on the third rise after. On nominal devices every driven deck then completed on its first setting, in 48 to 59 core-seconds a run with the floating deck (`signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, `/usr/bin/time`, 2026-12-26).

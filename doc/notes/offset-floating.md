@@ -40,6 +40,6 @@ ngspice draws the devices' mismatch one instance after the other, so a deck that
 
 With the new input pair and the wire loads, slow_cold sample 17 of the driven deck stopped with "timestep too small" on all three solver settings (at 8.87 us, 4.78 us and 4.37 us, `signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 20 -j 3`, 2026-12-26). Copies of its deck completed with Sparse and 0.1 fF from every node to ground (`cshunt=1e-16`), with KLU and the same shunt, and with Sparse and a 1 ns step ceiling, all three with trim word 34 and a trimmed offset of 0.242 mV. Sparse with the shunt is now a fourth setting of the list.
 
-## Final comparator at slow_cold
+## The 12u/0.9u pair at slow_cold
 
-With the final comparator, whose decisions take about 250 ns at slow_cold, the floating deck's trimmed offset on nominal devices was 0.52 mV, and copies of the deck with the word forced to 30, 31 and 32 (seventh bit off) gave +0.023, +0.227 and +0.305 mV, against -0.648, -0.227 and +0.211 mV with a 1 ns step ceiling (2026-12-26). Without the ceiling the offset does not follow the word, so the floating figures at slow_cold are not those of the comparator until the decisions are simulated with short enough steps (note "Comparator decisions in ngspice"). With the ceiling alone and the resized trim units the floating deck found word 31 and a trimmed offset of 0.008 mV at slow_cold on nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0 -D hold=--setting=klu_ceiling`, 2026-12-26). The 20-sample runs of the results above were not repeated with the final comparator.
+With the 12u/0.9u pair of the third droop attempt, whose decisions take about 250 ns at slow_cold, the floating deck's trimmed offset on nominal devices was 0.52 mV, and copies of the deck with the word forced to 30, 31 and 32 (seventh bit off) gave +0.023, +0.227 and +0.305 mV, against -0.648, -0.227 and +0.211 mV with a 1 ns step ceiling (2026-12-26). Without the ceiling the offset does not follow the word, so the floating figures at slow_cold are not those of the comparator until the decisions are simulated with short enough steps (note "Comparator decisions in ngspice"). With the ceiling alone and the resized trim units the floating deck found word 31 and a trimmed offset of 0.008 mV at slow_cold on nominal devices (`signoff sim signoff/shale_split.toml comparator_trim --corner slow_cold --samples 0 -D hold=--setting=klu_ceiling`, 2026-12-26). The 20-sample runs of the results above were not repeated with the final comparator.
