@@ -134,33 +134,37 @@ BIAS_GAINS = "sar_cdac_bias_gains.txt"
 
 
 def bias_loops(vcm):
-    buses = " ".join(f"b{side}{bit}" for side in "pn" for bit in MSB_PLATES)
+    """At each difference, one ac run with every msb plate of a side driven at once. The gains add, so the
+    two runs give the input gain that twelve runs of one plate each gave."""
     lines = []
     for difference in GAIN_DIFFERENCES:
         if difference == 0.0:
             continue
-        lines += [f"alter vbiasp dc = {vcm - difference / 2:.6g}", f"alter vbiasn dc = {vcm + difference / 2:.6g}",
-                  f"foreach bus {buses}", "  alter v$bus acmag=1", f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                  "  let gp = real(v(topp))", "  let gn = real(v(topn))",
-                  f"  echo \"BIASGAIN {difference:g} $bus $&gp $&gn\" >> {BIAS_GAINS}", "  alter v$bus acmag=0", "end"]
+        lines += [f"alter vbiasp dc = {vcm - difference / 2:.6g}", f"alter vbiasn dc = {vcm + difference / 2:.6g}"]
+        for side in "pn":
+            plates = [f"vb{side}{bit}" for bit in MSB_PLATES]
+            lines += [f"alter {plate} acmag=1" for plate in plates]
+            lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let gp = real(v(topp))", "let gn = real(v(topn))",
+                      f"echo \"BIASGAIN {difference:g} {side} $&gp $&gn\" >> {BIAS_GAINS}"]
+            lines += [f"alter {plate} acmag=0" for plate in plates]
     return "\n".join(lines)
 
 
 def parse_bias_gains(text, gains):
-    """Input gain at each difference of GAIN_DIFFERENCES against that at zero, from the BIASGAIN lines and the
-    gains at zero."""
+    """Input gain at each difference of GAIN_DIFFERENCES against that at zero, from the BIASGAIN lines (the gains
+    to topp and topn of all msb plates of one side together) and the gains of each plate at zero."""
     found = {}
     for line in text.splitlines():
         if not line.startswith("BIASGAIN"):
             continue
         fields = line.split()
         try:
-            difference, bus, values = float(fields[1]), fields[2], (float(fields[3]), float(fields[4]))
+            difference, side, values = float(fields[1]), fields[2], (float(fields[3]), float(fields[4]))
         except (IndexError, ValueError):
             raise BlockError(f"unreadable line: {line}") from None
-        if len(fields) != 5 or not all(math.isfinite(value) for value in values):
+        if len(fields) != 5 or side not in ("p", "n") or not all(math.isfinite(value) for value in values):
             raise BlockError(f"unreadable line: {line}")
-        found.setdefault(difference, {})[bus] = values
+        found.setdefault(difference, {})[side] = values
     ratios = []
     zero = input_gain(gains)
     for difference in GAIN_DIFFERENCES:
@@ -168,10 +172,11 @@ def parse_bias_gains(text, gains):
             ratios.append(1.0)
             continue
         measured = found.get(difference, {})
-        missing = [f"b{side}{bit}" for side in "pn" for bit in MSB_PLATES if f"b{side}{bit}" not in measured]
+        missing = [side for side in "pn" if side not in measured]
         if missing:
-            raise BlockError(f"no gain at {difference:g} V for {' '.join(missing)}")
-        ratio = input_gain(measured) / zero
+            raise BlockError(f"no gain at {difference:g} V for the {' and '.join(missing)} plates")
+        (p_to_p, p_to_n), (n_to_p, n_to_n) = measured["p"], measured["n"]
+        ratio = ((p_to_p - p_to_n) + (n_to_n - n_to_p)) / 2 / zero
         # a few tenths of a percent; more would mean a top node driven into a junction
         if not abs(ratio - 1) < 0.02:
             raise BlockError(f"input gain at {difference:g} V is {ratio:.4f} of that at zero")

@@ -74,6 +74,47 @@ def test_lsb_plates_do_not_count_in_the_input_gain():
     assert blocks.input_gain(gains) == pytest.approx(32 / 33, rel=1e-12)
 
 
+# input gain with the top nodes held apart
+
+def bias_gain_lines(scale, cross=0.02, differences=blocks.GAIN_DIFFERENCES):
+    """BIASGAIN lines of the ideal array with every msb gain scaled, the plates of each side driven together."""
+    gains = ideal_gains(cross)
+    lines = []
+    for difference in differences:
+        if difference == 0.0:
+            continue
+        for side in "pn":
+            to_p = sum(gains[f"b{side}{bit}"][0] for bit in blocks.MSB_PLATES) * scale
+            to_n = sum(gains[f"b{side}{bit}"][1] for bit in blocks.MSB_PLATES) * scale
+            lines.append(f"BIASGAIN {difference:g} {side} {to_p:.12e} {to_n:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_bias_gains_known_answer():
+    ratios = blocks.parse_bias_gains(bias_gain_lines(1.004), ideal_gains(0.02))
+    assert ratios == pytest.approx([1.004, 1.004, 1.004, 1.0, 1.004, 1.004, 1.004], rel=1e-9)
+
+
+def test_bias_gains_equal_the_sum_of_single_plates():
+    # the grouped run must give what a run of each msb plate alone gave
+    assert blocks.parse_bias_gains(bias_gain_lines(1.0), ideal_gains(0.02)) == pytest.approx([1.0] * 7, rel=1e-12)
+
+
+def test_bias_gains_with_swapped_sides_fail():
+    text = bias_gain_lines(1.0).replace(" p ", " x ").replace(" n ", " p ").replace(" x ", " n ")
+    with pytest.raises(blocks.BlockError, match="of that at zero"):
+        blocks.parse_bias_gains(text, ideal_gains(0.02))
+
+
+@pytest.mark.parametrize("text", ["", bias_gain_lines(1.0, differences=(-0.9, 0.3)),
+                                  bias_gain_lines(1.0).replace("BIASGAIN 0.9 n", "BIASGAIN 0.9 q"),
+                                  bias_gain_lines(1.0).replace("BIASGAIN -0.3 p", "BIASGAIN -0.3 p nan"),
+                                  bias_gain_lines(1.0).replace("BIASGAIN 0.6 n ", "BIASGAIN 0.6 n x")])
+def test_bias_gains_missing_or_garbled_fail(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_bias_gains(text, ideal_gains(0.02))
+
+
 # top-node capacitance from the ac current
 
 def capacitance_log(reactance_p, reactance_n, tail="DONE\n"):
