@@ -49,6 +49,12 @@ LEAD = 20e-9
 CEILING = "200n"
 CONTROLLER_OPTIONS = ""
 
+# Calibration only has to leave the controller in its state at cal_done, which the bench checks, so it
+# runs at ngspice's default reltol. The header's own tolerances come back a quarter of a calibration
+# period before the window opens.
+CAL_TOLERANCES = {"reltol": 1e-3}
+DEFAULT_TOLERANCES = {"reltol": 1e-3, "trtol": 7.0}
+
 # the whole circuit of the split check starts from an operating point with reset asserted, since
 # with every node at zero and the supplies at full level ngspice found no first time point
 SPLIT_OPTIONS = ""
@@ -187,12 +193,45 @@ def controller_nets(netlist):
     return net, codes, trims, buffers, controller
 
 
+def header_tolerances(text, names):
+    """Values of the named options on the .option lines of a SPICE header, ngspice's defaults for the others."""
+    found = {name: DEFAULT_TOLERANCES[name] for name in names}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in (".option", ".options"):
+            continue
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if name.lower() in found:
+                try:
+                    found[name.lower()] = float(value)
+                except ValueError:
+                    raise MeasureError(f"unreadable option in the header: {word}") from None
+    return found
+
+
+def calibration_run(header_text, window_start, tolerances=CAL_TOLERANCES):
+    """Control lines that run calibration at the given tolerances and the rest at the header's."""
+    restored = header_tolerances(header_text, tolerances)
+    loose = " ".join(f"{name}={value:g}" for name, value in tolerances.items())
+    tight = " ".join(f"{name}={value:g}" for name, value in restored.items())
+    return [f"option {loose}", f"stop when time > {window_start:.9e}", "run", f"option {tight}", "resume"]
+
+
 def controller_deck(header, stdcells, netlist, data, vdd, inputs, options=CONTROLLER_OPTIONS, ceiling=CEILING,
-                    stop=None, clock=None, recorded=None, liberty=None):
+                    stop=None, clock=None, recorded=None, liberty=None, loose_calibration=True):
     net, codes, trims, buffers, controller = controller_nets(netlist)
     liberty = liberty or Path(stdcells).parent.parent / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     clock = clock or Clock(CAL_PERIOD)
     stop = stop or clock.window()[1] + PERIOD
+    if loose_calibration:
+        # the analysis is a .tran line started by run, because an option set in .control reaches that
+        # analysis on resume and not one started by the tran command
+        analysis = f".tran 10n {stop:.6e} 0 {ceiling}"
+        switch = clock.rising(CAL_EDGES) - clock.calibration / 4
+        run = calibration_run(Path(header).read_text(), switch)
+    else:
+        analysis, run = "", [f"tran 10n {stop:.6e} 0 {ceiling}"]
     pins = {net[name]: probe for name, probe in PIN_PROBES.items()}
 
     # The buffers that load the controller's outputs are capacitors of their Liberty input capacitance,
@@ -241,13 +280,14 @@ vrstsource rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + EDGE:.6e} {vdd
 vcompsource {net["comp"]}_source 0 pwl({comp_wave(clock, inputs, vdd, recorded)})
 
 {chr(10).join(lines)}
+{analysis}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran 10n {stop:.6e} 0 {ceiling}
+{chr(10).join(run)}
 wrdata {data} {vectors}
 rusage all
 .endc
@@ -372,7 +412,7 @@ def split_check(folder, vdd, vref, vcm, transistor, cosim, header, stdcells, dec
     parts = load(folder / "parts.dat")
     recorded = thinned(parts["time"], parts["v(xadc.comp)"])
     text = controller_deck(header, stdcells, transistor, folder / "controller.dat", vdd, [], stop=stop, clock=clock,
-                           recorded=recorded)
+                           recorded=recorded, loose_calibration=False)
     failure = finish(start("controller", text, folder), folder)
     if failure:
         finish(whole, folder)

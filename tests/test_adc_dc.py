@@ -81,13 +81,13 @@ def test_breakpoints_cover_every_decision_window():
     stop = adc_dc.stop_time(adc_dc.POINTS)
     times = adc_dc.window_breakpoints(stop)
     falls = int(stop / adc_dc.PERIOD)
-    assert len(times) == falls * 81
+    assert len(times) == falls * 86
     assert max(times) < stop
     for fall in range(1, falls + 1):
         inside = [moment - fall * adc_dc.PERIOD for moment in times
                   if 0 < moment - fall * adc_dc.PERIOD < adc_dc.PERIOD / 2]
-        assert inside[0] == pytest.approx(10e-9) and inside[-1] == pytest.approx(170e-9)
-        assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(2e-9)
+        assert inside[0] == pytest.approx(10e-9) and inside[-1] == pytest.approx(350e-9)
+        assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(4e-9)
 
 
 def test_deck_carries_the_breakpoint_source(monkeypatch):
@@ -100,6 +100,7 @@ def test_deck_carries_the_breakpoint_source(monkeypatch):
     corners = " ".join(line[1:] for line in source.splitlines()[1:] if line.startswith("+")).replace(")", "").split()
     assert len(corners) == 2 * len(adc_dc.window_breakpoints(stop))
     assert "rwindow window 0 1meg" in text
+    assert f"tran 10n {stop:.6e} 0 50n uic" in text
 
 
 # build products, checked before any deck
@@ -143,3 +144,50 @@ def test_missing_model_stops_the_bench_before_any_deck(monkeypatch, tmp_path):
         adc_dc.main()
     assert "model_record is missing; run make model" in str(stop.value)
     assert not started
+
+
+# controller deck: calibration at loose tolerances, the window at the header's
+
+import adc_power  # noqa: E402
+
+HEADER = """* tt
+.option seed=1 method=gear reltol=1e-4 itl4=100
+.temp 27
+"""
+
+
+def test_header_tolerances_known_answer():
+    assert adc_power.header_tolerances(HEADER, ["reltol", "trtol"]) == {"reltol": 1e-4, "trtol": 7.0}
+
+
+def test_header_tolerances_default_without_an_option_line():
+    assert adc_power.header_tolerances("* tt\n.temp 27\n", ["reltol"]) == {"reltol": 1e-3}
+
+
+def test_header_tolerances_garbled_value_fails():
+    with pytest.raises(adc_power.MeasureError, match="unreadable option"):
+        adc_power.header_tolerances(".option reltol=1e-4x\n", ["reltol"])
+
+
+def test_calibration_run_restores_the_header_before_the_window():
+    lines = adc_power.calibration_run(HEADER, 8.5e-6)
+    assert lines == ["option reltol=0.001", "stop when time > 8.500000000e-06", "run", "option reltol=0.0001",
+                     "resume"]
+
+
+def test_controller_deck_switches_tolerances_inside_the_last_calibration_period(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text("".join(f"cell (sg13g2_buf_{size}) {{ pin (A) {{ capacitance : 0.00{size}; }} }}\n"
+                               for size in (1, 2, 4)))
+    # the cosim model carries the same ports as the synthesised controller
+    netlist = adc_dc.ROOT / "benches/sar_ctrl_cosim.sp"
+    text = adc_power.controller_deck(str(header), "cells.spice", netlist, "out.dat", 1.2, [0.1, -0.2],
+                                     liberty=liberty)
+    clock = adc_power.Clock(adc_power.CAL_PERIOD)
+    switch = float(text.split("stop when time > ")[1].split()[0])
+    assert clock.falling(adc_power.CAL_EDGES - 1) < switch < clock.rising(adc_power.CAL_EDGES)
+    assert "\n.tran 10n" in text and "\ntran " not in text
+    assert text.index("option reltol=0.001") < text.index("\nrun\n") < text.index("option reltol=0.0001") \
+        < text.index("resume")
