@@ -215,7 +215,9 @@ def calibration_run(header_text, window_start, tolerances=CAL_TOLERANCES):
     restored = header_tolerances(header_text, tolerances)
     loose = " ".join(f"{name}={value:g}" for name, value in tolerances.items())
     tight = " ".join(f"{name}={value:g}" for name, value in restored.items())
-    return [f"option {loose}", f"stop when time > {window_start:.9e}", "run", f"option {tight}", "resume"]
+    # the stop condition holds for the rest of the run, so it is deleted before the run resumes
+    return [f"option {loose}", f"stop when time > {window_start:.9e}", "run", "delete all", f"option {tight}",
+            "resume"]
 
 
 def controller_deck(header, stdcells, netlist, data, vdd, inputs, options=CONTROLLER_OPTIONS, ceiling=CEILING,

@@ -171,8 +171,8 @@ def test_header_tolerances_garbled_value_fails():
 
 def test_calibration_run_restores_the_header_before_the_window():
     lines = adc_power.calibration_run(HEADER, 8.5e-6)
-    assert lines == ["option reltol=0.001", "stop when time > 8.500000000e-06", "run", "option reltol=0.0001",
-                     "resume"]
+    assert lines == ["option reltol=0.001", "stop when time > 8.500000000e-06", "run", "delete all",
+                     "option reltol=0.0001", "resume"]
 
 
 def test_controller_deck_switches_tolerances_inside_the_last_calibration_period(tmp_path):
