@@ -29,6 +29,8 @@ ngspice spends its time at clock edges, 50 to 60 time points an edge at 0.15 to 
 
 The deck in adc_dc uses Sparse, trtol 7, a 200 ns ceiling with a breakpoint 20 ns ahead of each edge of the bench clock, and the capacitor loads.
 
+Calibration runs at ngspice's default reltol of 1e-3, and the header's 1e-4 returns a quarter of a calibration period before the edge that raises cal_done, so the two conversions that count run at the header's tolerances. Only the controller's state at the end of calibration matters, and the bench checks it (trim word 37, cal_done on the 60th edge). The analysis is a .tran line started by `run`, stopped by `stop when` at the switch, and resumed once the stop condition has been deleted, because an option set in the control block reaches that analysis on resume and not one that the tran command started. Calibration held 6807 of the 10939 time points of the deck before (adc_dc at tt, 2026-12-26). The deck as adc_dc writes it at tt, run with ngspice in batch mode on 2026-12-26, took 583 s and 7179 points against 970 s and 10939 (3186 points of calibration against 6807), and its controller power was 0.5988 uW against 0.5967 uW, 0.35 % higher (note "Simulation time of the whole circuit").
+
 The whole circuit with the controller on transistors ran 3.4 us in 88 s at tt when it started from an operating point with reset asserted, at trtol 7 with KLU at 100 pA and the clock source straight on the clock buffer. With its earlier settings (supplies ramped from zero, trtol 1) it had not finished 5 us in 31 minutes. On the controller alone trtol 1 cost little, which points at the ramp from zero, but the whole circuit was not run with the ramp and trtol 7 to confirm it.
 
 ## Runs

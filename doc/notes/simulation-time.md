@@ -70,6 +70,47 @@ The runs differ by up to 16 % with the same decks, so the machine's speed moves 
 
 The model bench costs about what it did. Its block runs no longer search the offset at trim word 63 (a check figure only, 8 of 35 comparator cycles, about 5 core-seconds), which pays for the AC runs of the loaded array at seven top-node differences and for a droop deck that now holds the whole extracted array and all four top switches. At tt two runs took 31.4 core-seconds each before the runs at held-apart top nodes were added. The planted top-switch fault is caught by a row of its own on the model's INL at tt on nominal devices (inl_nominal, same limit as inl), one model run instead of the 60 of the row inl.
 
+## Time points of the conversions deck
+
+Each time point of the conversions deck costs about the same, about 7 ms at tt (152946 points in 1090 s), so the deck's time follows its count of points. Before the change below a 1.667 us cycle held about 940 points at every corner, counted from the deck's output after the first 3 us (`signoff sim signoff/shale_split.toml adc_dc --corner C -j 1`, 2026-12-26, C each of tt, slow_cold and fast_hot):
+
+| Part of the cycle, from the clock's fall | Points a cycle |
+| --- | --- |
+| 0 to 10 ns, the fall | 127 to 138 |
+| 10 to 170 ns, breakpoints every 2 ns | 454 to 457 |
+| 170 to 833 ns | 72 |
+| 833 to 843 ns, the rise | 183 to 186 |
+| 843 ns to the next fall | 90 to 96 |
+
+After a breakpoint ngspice cuts its next step to a tenth of the smaller of its last step and the time to the next breakpoint, and a step can at most double from one point to the next. So each 2 ns of the window cost about 4.4 points, against one point each 10 ns at the step ceiling, and the window held half of all points while the decisions in it took under a quarter of them. The quiet parts of the cycle ran at the 10 ns ceiling. The two clock edges, where the kit buffers, the drivers and the comparator's clock switch, hold a third of the points and were left as they are.
+
+Copies of the slow_cold deck stopped at 30 us (reset and 17 calibration cycles), with only the breakpoint source and the tran line changed, ran with ngspice in batch mode on 2026-12-26, two at a time:
+
+| Window | Spacing | Ceiling | Points a cycle | Steps in the window | Wall time |
+| --- | --- | --- | --- | --- | --- |
+| 10 to 170 ns, the deck as it was | 2 ns | 10 ns | 879 | 1.0 ns at the 99th percentile | 99 s |
+| 10 to 300 ns | 4 ns | 50 ns | 738 | 2.3 ns at the 99th percentile | 92 s |
+| 10 to 350 ns | 6 ns | 50 ns | 670 | at most 3.2 ns | 89 s |
+| 10 to 350 ns, a sine of 8.8 MHz on its own 1 pF in place of breakpoints | none | 50 ns | 606 | at most 5.7 ns | 91 s |
+
+The deck now takes breakpoints every 4 ns from 10 ns to 350 ns after each fall and a 50 ns ceiling (`WINDOW`, `WINDOW_STEP` and `CEILING` in benches/adc_dc.py). The window holds the slower comparator's decisions (about 250 ns at slow_cold) with the margin that 170 ns gave the 121 ns of the first comparator, and the 4 ns spacing keeps the steps in it near the 2 ns of the note "Comparator decisions in ngspice". The 6 ns spacing and the sine cost fewer points but let steps of 3 to 6 ns into the decisions, where ngspice stopped the decks before, and neither was run over a whole deck. With the present comparator the cut is small, because the window grew by 180 ns. A 2 ns window grown to 350 ns, as the slower comparator would have needed, would hold about 1260 points a cycle against about 850.
+
+## Cost cuts for the slower comparator
+
+Each bench below was run once before and once after at each corner named, as `signoff sim signoff/shale_split.toml BENCH --corner C -j 1` with its processor time taken by /usr/bin/time (user and system), on 2026-12-26 with two such runs at a time and other simulations on the machine. The runs before are of commit 145964f.
+
+| Bench, corner | Before | After | Figures |
+| --- | --- | --- | --- |
+| adc_dc, tt | conversions deck 1090 s, 940 points a cycle; controller deck 970 s; bench 34.7 core-minutes | conversions deck 1065 s, 849 points a cycle; controller deck 583 s with ngspice alone (see below) | codes equal, residues within 0.0018 LSB; power_uw 1.0153 and 1.0176 |
+| adc_dc, slow_cold | conversions deck 1091 s, 932 points a cycle; bench 18.7 core-minutes | conversions deck 1040 s, 846 points a cycle; bench 17.8 core-minutes | codes equal, residues within 0.0021 LSB, residue_difference_lsb 0.0894 and 0.0900 |
+| adc_dc, fast_hot | conversions deck 1084 s, 941 points a cycle; bench 18.6 core-minutes | conversions deck 1068 s, 852 points a cycle; bench 18.2 core-minutes | codes equal, residues within 0.0020 LSB, residue_difference_lsb 0.0637 and 0.0621 |
+| model, fast_hot, `--samples 2` | 100.8 s for three runs, 33.6 core-seconds a run | 90.5 s, 30.2 core-seconds a run | every printed figure equal on the nominal run and samples 1 and 2 |
+
+Residues are the top-node differences before each decision of every point, referred to the input, compared between the two runs of a corner. The model's parameters are equal except the input gain at held-apart top nodes (`gain_ratio_N`), within 1.6e-6 of its value, because the loaded-array deck now drives all msb plates of a side in one ac run at each difference (two runs in place of twelve, 34 analyses in place of 94) and ngspice prints each gain to six digits.
+
+The controller deck now calibrates at ngspice's default reltol (note "Power of the converter"). In the run after at tt the deck stopped at the switch of tolerances and did not resume, because its stop condition still held, and the bench failed on its power row. The deck that the mended bench writes was then run with ngspice in batch mode in the same run folder (2026-12-26): 583 s and 7179 time points against 970 s and 10939, of which calibration 3186 against 6807. The bench's power function on that deck and the conversions deck after gave power_uw = 1.0176 (0.4189 uW analog blocks and buffers, 0.5988 uW controller) against 1.0153 (0.4186 and 0.5967) before, 0.23 % apart. The whole bench at tt with the mended deck was not run again.
+
+At the rates above the cuts take about 12 core-minutes off CI: about 6.5 from the controller deck, about 3.5 from the 61 model runs, and about 2 from the three conversions decks with the present comparator. That brings the third clean clone's 219.5 core-minutes to about 207, still above the 200 of the architecture and well above the 165 aimed at, before the cut of comparator_trim. The slower comparator adds to the conversions decks, where its longer decisions cost points that no window can save.
 ## Conversions deck in two halves
 
 With the extracted array the one conversions deck took 2326 s at tt, more than the 30 minutes that one run may take in CI. The eight DC points now run in two decks side by side, each with its own reset and calibration and four of the points, one of the full-scale pair in each (`HALVES` in benches/adc_dc.py). Each deck simulates 192.5 us against 272.5 us before, and the two together cost more processor time than the one deck, since the calibration runs twice. The controller deck for power runs beside them at tt.
