@@ -111,6 +111,7 @@ Residues are the top-node differences before each decision of every point, refer
 The controller deck now calibrates at ngspice's default reltol (note "Power of the converter"). In the run after at tt the deck stopped at the switch of tolerances and did not resume, because its stop condition still held, and the bench failed on its power row. The deck that the mended bench writes was then run with ngspice in batch mode in the same run folder (2026-12-26): 583 s and 7179 time points against 970 s and 10939, of which calibration 3186 against 6807. The bench's power function on that deck and the conversions deck after gave power_uw = 1.0176 (0.4189 uW analog blocks and buffers, 0.5988 uW controller) against 1.0153 (0.4186 and 0.5967) before, 0.23 % apart. The whole bench at tt with the mended deck was not run again.
 
 At the rates above the cuts take about 12 core-minutes off CI: about 6.5 from the controller deck, about 3.5 from the 61 model runs, and about 2 from the three conversions decks with the present comparator. That brings the third clean clone's 219.5 core-minutes to about 207, still above the 200 of the architecture and well above the 165 aimed at, before the cut of comparator_trim. The slower comparator adds to the conversions decks, where its longer decisions cost points that no window can save.
+
 ## Conversions deck in two halves
 
 With the extracted array the one conversions deck took 2326 s at tt, more than the 30 minutes that one run may take in CI. The eight DC points now run in two decks side by side, each with its own reset and calibration and four of the points, one of the full-scale pair in each (`HALVES` in benches/adc_dc.py). Each deck simulates 192.5 us against 272.5 us before, and the two together cost more processor time than the one deck, since the calibration runs twice. The controller deck for power runs beside them at tt.
