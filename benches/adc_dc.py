@@ -48,14 +48,14 @@ CONTROLLER_SETTINGS = [
     SOLVER_SETTINGS[2],
 ]
 
-# Short steps while the comparator decides: a source of breakpoints every 4 ns from 10 ns to 350 ns
-# after each clock fall, which holds the decision at every corner (about 250 ns at slow_cold) with
-# margin, keeps ngspice's steps there at 2 ns or less. ngspice cuts its step to a tenth of the spacing
+# Short steps while the comparator decides: a source of breakpoints every 4 ns from 10 ns to 210 ns
+# after each clock fall, which holds the decision and the hold of ia and ib after it at every corner
+# (32 ns at fast_hot to 120 ns at slow_cold) with margin, keeps ngspice's steps there at 2 ns or less. ngspice cuts its step to a tenth of the spacing
 # after each breakpoint, so a 2 ns spacing cost twice the time points for steps of 1 ns or less. The
 # source drives only its own resistor. Without it, steps of 4 to 10 ns led into the decisions where
 # ngspice stopped the conversions decks. Elsewhere the step may grow to CEILING, since between the
 # settling of the plates and the next clock edge no node moves faster than the leakage of the top nodes.
-WINDOW = (10e-9, 350e-9)
+WINDOW = (10e-9, 210e-9)
 WINDOW_STEP = 4e-9
 CEILING = "50n"
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"

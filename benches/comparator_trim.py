@@ -409,16 +409,16 @@ def tran(stop, ceiling):
 
 
 def timed_cycles(ceiling=""):
-    # one cycle at +0.5 lsb from the trimmed offset, then one at -0.5 lsb on the system clock;
+    # one cycle at +0.5 lsb from the offset at word 31, then one at -0.5 lsb on the system clock;
     # the second cycle, reset phase included, gives the energy of a decision that toggles the outputs
     first_readout = SEARCH_DELAY + EDGE + SYSTEM_HIGH - READ_BEFORE_FALL
     first_fall = SEARCH_DELAY + EDGE + SYSTEM_HIGH
     second_fall = first_fall + SYSTEM_PERIOD
     return [
         clock_pulse(SYSTEM_HIGH, SYSTEM_PERIOD),
-    ] + set_word("found") + [
-        f"let plus = offset_trimmed + {HALF_LSB}",
-        f"let minus = offset_trimmed - {HALF_LSB}",
+    ] + set_word("31") + [
+        f"let plus = offset_t31 + {HALF_LSB}",
+        f"let minus = offset_t31 - {HALF_LSB}",
     ] + set_input("plus") + [
         "save v(clk) v(xcomp.setp) v(xcomp.setn) vcomp#branch",
         f"stop when time > {first_readout}",
@@ -454,14 +454,12 @@ def control_text(vdd, trim_temp=None, hold_temp=None, ceiling=""):
     else:
         # the end points and the carry are taken with the half bit off, as the search sees them
         lines += search_start(ceiling=ceiling) + offset_search("t31", 31)
-        lines += trim_search()
         lines += offset_search("t32", 32, "offset_t31", NEAR_SPAN, NEAR_HALVINGS)
         lines += ["let stride = 31 * (offset_t32 - offset_t31)"]
         lines += offset_search("t0", 0, "offset_t31 - stride", END_SPAN, END_HALVINGS)
         lines += ["let stride = (offset_t31 - offset_t0) * 32 / 31"]
         lines += offset_search("t63", 63, "offset_t31 + stride", NEAR_SPAN * 2, NEAR_HALVINGS + 1)
-        lines += calibrated() + offset_search("trimmed", "found", "0", NEAR_SPAN, NEAR_HALVINGS)
-        lines += search_end("found", "offset_trimmed") + timed_cycles(ceiling)
+        lines += search_end("offset_t31") + timed_cycles(ceiling)
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -566,8 +564,7 @@ def checked_word(word):
 def figures(results, floating):
     """Figures of the driven deck, with the gain, trim word and trimmed offset of the floating deck.
     Offsets are at the converter's input; the floating deck's is so already."""
-    low, below, above, high, driven = need(
-        results, "offset_t0", "offset_t31", "offset_t32", "offset_t63", "offset_trimmed")
+    low, below, above, high = need(results, "offset_t0", "offset_t31", "offset_t32", "offset_t63")
     delay_plus, delay_minus, energy = need(results, "delay_plus", "delay_minus", "energy")
     gain, word, trimmed = need(floating, "input_gain", "trim_word", "offset_trimmed")
     gain = checked_gain(gain)
@@ -575,7 +572,6 @@ def figures(results, floating):
         "input_gain": gain,
         "offset_untrimmed_mv": abs(below + above) / 2 / gain * 1e3,
         "offset_trimmed_mv": abs(trimmed) * 1e3,
-        "offset_driven_mv": abs(driven) / gain * 1e3,
         "trim_word": checked_word(word),
         # step, range and carry stay at the comparator's pins
         "trim_step_mv": (high - low) / 63 * 1e3,

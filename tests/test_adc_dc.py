@@ -81,12 +81,12 @@ def test_breakpoints_cover_every_decision_window():
     stop = adc_dc.stop_time(adc_dc.POINTS)
     times = adc_dc.window_breakpoints(stop)
     falls = int(stop / adc_dc.PERIOD)
-    assert len(times) == falls * 86
+    assert len(times) == falls * 51
     assert max(times) < stop
     for fall in range(1, falls + 1):
         inside = [moment - fall * adc_dc.PERIOD for moment in times
                   if 0 < moment - fall * adc_dc.PERIOD < adc_dc.PERIOD / 2]
-        assert inside[0] == pytest.approx(10e-9) and inside[-1] == pytest.approx(350e-9)
+        assert inside[0] == pytest.approx(10e-9) and inside[-1] == pytest.approx(210e-9)
         assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(4e-9)
 
 

@@ -35,7 +35,7 @@ def test_known_answer():
     assert values["input_gain"] == pytest.approx(0.8)
     assert values["offset_untrimmed_mv"] == pytest.approx(1.0)
     assert values["offset_trimmed_mv"] == pytest.approx(0.4)
-    assert values["offset_driven_mv"] == pytest.approx(0.3125)
+    assert "offset_driven_mv" not in values
     assert values["trim_word"] == 34
     assert values["trim_step_mv"] == pytest.approx(0.4)
     assert values["trim_range_mv"] == pytest.approx(12.6)
@@ -90,7 +90,7 @@ def test_delay_takes_the_worst(first, second):
 
 
 def test_trim_search_direction():
-    text = bench.control_text(1.2)
+    text = bench.control_text(1.2, -20, 85)
     trial = text.index("let trial = found + 32")
     keep = text.index("let found = trial", trial)
     assert "if decision" in text[trial:keep]
@@ -196,12 +196,13 @@ def test_floating_timing():
 
 
 def test_half_bit_is_off_for_the_search_and_on_after():
-    for text in (bench.control_text(1.2), bench.floating_control_text(1.2), bench.control_text(1.2, -20, 85)):
+    for text in (bench.floating_control_text(1.2), bench.control_text(1.2, -20, 85)):
         on = text.index("alter vcalibrating dc = 0")
         assert text.count("alter vcalibrating dc = 0") == 1
         assert text.rindex("let found = trial") < on < text.index("let offset_trimmed = offset")
+    # the driven deck measures the end points and the carry with the half bit off, and searches no word
     driven = bench.control_text(1.2)
-    assert driven.index("let offset_t63 = offset") < driven.index("alter vcalibrating dc = 0")
+    assert "alter vcalibrating dc = 0" not in driven and "let found = trial" not in driven
     deck = bench.deck_text("h", "n", 1.2)
     assert "vcalibrating calibrating 0 dc {vdd}" in deck and "xinvhalf half calibrating" in deck
     assert "xtrima ia ta5 ta4 ta3 ta2 ta1 ta0 half vddt 0 trim_array" in deck
