@@ -2,7 +2,7 @@
 
 In a conversion the comparator decides on top nodes that float on the array's capacitance, while the trim search runs with them held at vcm through the top switches. comparator_trim therefore runs two decks on each sample.
 
-The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time. Its own trim search and trimmed offset are printed as `offset_driven_mv`. The step, range and carry are figures at the comparator's pins. The untrimmed and driven offsets are divided by the input gain of the same run, so that every offset that the bench prints is at the converter's input, where the specification's limits are.
+The driven deck feeds the comparator's inputs through 1 kOhm onto 0.85 pF. It gives the untrimmed offset, the trim step and range, the carry step across word 31 to 32, the energy and the decision time. It no longer runs a trim search of its own: its trimmed offset (`offset_driven_mv`, the third case of the table below) cost a quarter of its processor time and gates nothing, so it was dropped to keep CI within its budget. The step, range and carry are figures at the comparator's pins. The untrimmed offset is divided by the input gain of the same run, so that every offset that the bench prints is at the converter's input, where the specification's limits are.
 
 The floating deck holds the extracted array (cell sar_cdac) with the four top switches and their top_en buffer, and the top-node routes of the top level. The trim search runs as in calibration: top switches closed, every plate at vcm, one decision a system clock cycle. The trimmed offset is then found with the word held, by a search in which every step converts the first decision of a conversion. The top switches close, the six MSB-segment plates of each side track vcm minus and plus half the trial input through 1 kOhm, the switches open 1.25 us later, the plates return to vcm after one cycle and the comparator fires half a cycle after that. `offset_trimmed_mv` and `trim_word` come from this deck. The offset is referred to the converter's input by construction, since the search moves the plates.
 
