@@ -55,9 +55,11 @@ CONTROLLER_SETTINGS = [
 # source drives only its own resistor. Without it, steps of 4 to 10 ns led into the decisions where
 # ngspice stopped the conversions decks. Elsewhere the step may grow to CEILING, since between the
 # settling of the plates and the next clock edge no node moves faster than the leakage of the top nodes.
+# A 50 ns ceiling stopped the first setting at slow_cold with timestep too small at vref, at the last
+# decision of a conversion; 25 ns completed the first setting at every corner and costs about 3 % more.
 WINDOW = (10e-9, 210e-9)
 WINDOW_STEP = 4e-9
-CEILING = "50n"
+CEILING = "25n"
 # without d_cosim ngspice keeps its loose trtol, and the gates then stop it with "timestep too small"
 GATE_OPTIONS = ".option trtol=1"
 # with the controller on transistors ngspice found no initial time point when the supplies started at

@@ -100,7 +100,7 @@ def test_deck_carries_the_breakpoint_source(monkeypatch):
     corners = " ".join(line[1:] for line in source.splitlines()[1:] if line.startswith("+")).replace(")", "").split()
     assert len(corners) == 2 * len(adc_dc.window_breakpoints(stop))
     assert "rwindow window 0 1meg" in text
-    assert f"tran 10n {stop:.6e} 0 50n uic" in text
+    assert f"tran 10n {stop:.6e} 0 25n uic" in text
 
 
 # build products, checked before any deck
