@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plans for the drawn array and the model, found R3-1 to R3-10, and a fourth, of the build that met every locked row, found R4-1 to R4-12. Each finding below changed the design. The last column names the project's test or run for each.
+The design review of the plan worked concrete cases through it against the specification before design work began, and found DR-1 to DR-6. A second reading of the plan added R2-1 to R2-3, which were found by reading and not by simulation. A third review, of the first build and of the plans for the drawn array and the model, found R3-1 to R3-10, and a fourth, of the build that met every locked row, found R4-1 to R4-12. A fifth, of the hardened build, found R5-1 to R5-9, of which R5-1 to R5-4 and the integration-node part of R5-6 are answered here; R5-5, R5-7, R5-8, R5-9 and the LSB-node part of R5-6 are not built yet. Each finding below changed the design. The last column names the project's test or run for each.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The trim cancels an offset that stays put with a correction that follows kT/q, so a part drifts after calibration by about its own untrimmed offset times dT / T. The 50 C rule came from the worst of 20 samples at tt alone.
      - serious
      - The drift is bounded by (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT over all 120 runs, since only the threshold-mismatch part of the offset drifts and word 31 or 32 can still hold some of it. With 4 steps of margin and the 0.445 mV residual, a part may move by 489 C / (abs(T - 31.5) + 4) before rst_n must be pulsed, and 13 C holds over the whole trim range. The trim word is not a port, so the datasheet gives 13 C.
-     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot over 20 samples each way, 2026-12-26: worst held offset 0.914 mV at slow_cold (note "Trim word held across temperature"). These runs used the comparator before its input pair was resized for R4-11, and were not repeated on the present pair.
+     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot over 20 samples and the nominal run each way, 2026-12-26, on the kept comparator and trim units, every offset at the input (R5-1): the drift fits (abs(T - 31.5) + 3.62) x 1.73 uV/K x dT at the input, and three of the 126 held offsets passed 0.977 mV over the whole 105 C (note "Trim word held across temperature"). The interval in the README and the datasheet comes from that fit and the worst floating residual of the clean-clone CI. The runs of the table's earlier rule were at the comparator's pins on an earlier comparator. Supply was not moved with the word held.
    * - R4-3
      - The model took its weights, top-node capacitance and input gain from the array and its top switches alone, so its DAC steps were 4 % larger than the transistors', and adc_dc compared residues scaled by two different gains.
      - serious
@@ -126,8 +126,8 @@ The design review of the plan worked concrete cases through it against the speci
    * - R4-4
      - No schematic block carried wire loads, and trim_range at slow_cold had a margin of 7 % over its 8 mV row, less than about 11 fF of routing on each integration node.
      - serious
-     - Capacitance per length from 100 um test lines of Metal2 and Metal3 drawn by layout/wire_test.py and extracted by Magic as the array is (65 to 462 aF/um). Every block and the top level carry the floorplan's wire loads as capacitors with their length and capacitance per length (note "Wire loads of the schematic blocks"). The trim shunt capacitors were resized for a step just under 0.4 mV at fast_hot. The 15 % margin is not met: the range is 31.5 steps and the step follows kT/q, which spreads it by 1.415 from slow_cold to fast_hot, so 9.2 mV at slow_cold needs 0.413 mV at fast_hot, above the 0.4 mV of the offset budget.
-     - comparator_trim, ``signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3``, 2026-12-26: range 8.74 to 8.77 mV at slow_cold and step 0.391 to 0.395 mV at fast_hot. Row trim_range_margin (9.2 mV at slow_cold) is open in signoff/pending.
+     - Capacitance per length from 100 um test lines of Metal2 and Metal3 drawn by layout/wire_test.py and extracted by Magic as the array is (65 to 462 aF/um). Every block and the top level carry the floorplan's wire loads as capacitors with their length and capacitance per length, ia and ib their inner routes too (R5-6, note "Wire loads of the schematic blocks"). The first sizing held the step to 0.4 mV at fast_hot and left the range at slow_cold 9 % over its row. With the residual centred by the half-step unit (R5-4), bit 0's shunt is 3.02 fF and the nominal step at fast_hot 0.440 mV, within the 0.45 mV that the centred residual allows.
+     - Rows trim_range (8 mV) and trim_range_margin (9.2 mV) at slow_cold, @R44@
    * - R4-5
      - up[k] and dn[k] came from two flops fed from comp and its inverse, so a decision that resolved at the clock edge could set both and short vref to ground through a bit driver.
      - moderate
@@ -142,7 +142,7 @@ The design review of the plan worked concrete cases through it against the speci
      - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
      - serious
      - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
-     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes in the first run, 2550 s and 227.3 core-minutes in the second on a slower machine, and 2331 s and 219.5 core-minutes in the third, so 200 core-minutes and 30 minutes are not yet held (note "Simulation time of the whole circuit"). The next cut is a controller deck that starts after calibration.
+     - @R47@
    * - R4-8
      - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
      - minor
@@ -161,10 +161,35 @@ The design review of the plan worked concrete cases through it against the speci
    * - R4-11
      - The floating top nodes lost about 0.18 mV a cycle at 0.67 V apart at fast_hot, which narrowed the mid-scale code in every part.
      - serious
-     - The input pair is 24u/0.45u in six fingers instead of 32u/0.4u in eight. The pair's leakage goes with its width and not its gate area (a 32u/0.2u pair lost as much), so the droop fell to about 0.8 of its old value, not to a quarter. A narrower pair raised the flicker noise past what the noise run accepts, and about 29 uV a cycle comes from the switches, so a quarter needs a change of the comparator's timing or topology (note "Droop of the floating top nodes").
-     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: 141 to 151 uV against 176 to 186 uV before over 5 samples, ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 5 -j 1``, 2026-12-26. In the clean-clone CI of 2026-12-26, with top_short and the route loads, 155 to 199 uV over 20 samples at fast_hot, with the worst DNL 0.542 LSB and SNDR 58.61 dB there.
+     - Three attempts (note "Droop of the floating top nodes"). The input pair is 24u/0.45u in six fingers instead of 32u/0.4u in eight, which cut the droop to about 0.8 of its old value, because the pair's leakage goes with its width and not its gate area. ia and ib are then held at ground from the decision to the clock's fall, through 0.3/1 um switches, with the latch and the detector kept in their decided state (R5-3). A 12u/0.9u pair at half the tail current was built and measured too, but not kept, because its 250 ns decisions at slow_cold read right only with a 1 ns step ceiling in every comparator bench. The row stays open with its three attempts, and the unit of twice the area is the next cut.
+     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: @R411@
    * - R4-12
      - ``make adc-dc`` from a fresh clone simulated for 19 minutes and then stopped, because it did not build the model that adc_dc compares with.
      - serious
      - ``make adc-dc`` builds the model too, and adc_dc checks the synthesised netlist, the cosimulation build, the layout and the model binary, missing or older than their sources, before any deck starts.
      - tests/test_adc_dc.py. From a fresh clone with an empty HOME, ``make adc-dc`` built every product and started its decks (stopped there, 2026-12-26), and with the model binary removed adc_dc stopped at once with "build/model/model_record is missing; run make model".
+   * - R5-1
+     - The comparator's offsets were in two scales. offset_trimmed came from the floating deck and was referred to the input, while the untrimmed offset, the trim step and range and every held offset of ``make trim-drift`` were read at the comparator's pins, about 0.74 of the input. The held offsets listed within 0.977 mV were 1.07 to 1.23 mV at the input, and the 13 C recalibration interval was about twice too long.
+     - serious
+     - The floating deck measures the gain from the MSB plates to the comparator's inputs with an ac analysis of its own network before its transient, and comparator_trim divides every offset it prints by that gain (``input_gain``). A held run measures the gain at both temperatures. The trim step, range and carry stay at the pins and say so. The model prints its own trimmed offset at the input too. The recalibration rule is derived again from held offsets at the input.
+     - @R51@
+   * - R5-2
+     - benches/unit/top_switch.sp referred its figures to the input through a typed gain of 0.939 from an older array, while its own networks have gains of 0.74 to 0.78, so the droop of the switches at fast_hot read about a fifth low.
+     - moderate
+     - The deck runs an ac analysis of its step and hold networks before the transient, with the switches open, and divides by those gains. Narrower PMOS pairs in top_short, which would win back the droop budget, left up to 0.33 LSB at the sampling instant over 20 samples at slow_cold, so top_short and the top switches are unchanged.
+     - ``signoff sim signoff/shale_split.toml top_switch --corner C``, and over 20 samples (``--samples 20 -j 1``) at slow_cold and fast_hot at 1.08 V and 1.32 V, 2026-12-26: the droop of the switches is 0.253 to 0.273 LSB at fast_hot against the 0.25 LSB budget, not met, and top_reset 0.0005 to 0.083 LSB at slow_cold and 0.0012 to 0.077 LSB at fast_hot, but 0.0098 to 0.858 LSB at slow_cold with 1.32 V, five samples above 0.1 LSB (note "Top nodes after a full-scale step"). Both misses stay open: the droop budget falls with the top-node capacitance of the array of twice the unit area, and the slow pull-up of a low node at ss, -20 C and 1.32 V needs a change of the switches.
+   * - R5-3
+     - The floating top nodes lost 155 to 199 uV a cycle at fast_hot against the 45 uV row, mostly through the gate edges of the comparator's 24 um input pair in both the evaluate and the reset phase.
+     - serious
+     - ia and ib are held at ground from the decision to the clock's fall, through 0.3/1 um switches, with the latch and the detector held in their decided state. A pair of half the width at half the tail current (12u/0.9u) was built and measured as well, and lost 74 to 110 uV a cycle, but its 250 ns decisions at slow_cold needed a 1 ns step ceiling in every comparator bench to read right, about twice their processor time, so it was not kept. The row droop stays open with three recorded attempts (note "Droop of the floating top nodes").
+     - @R53@
+   * - R5-4
+     - The sign-only search left its residual on one side of zero, up to a whole step, which is what held the step to 0.4 mV at fast_hot and the range at slow_cold under its 15 % margin.
+     - moderate
+     - Each trim array has a seventh unit equal to bit 0. The one on ia is switched in by cal_done once the search is done, half a word step that centres the residual, and the one on ib stays off so that both loads stay equal. A unit fixed for the whole calibration would not move the residual, because the search would settle one word away. Bit 0's shunt is 3.02 fF, for a nominal step of 0.44 mV at fast_hot. The model adds half of bit 0's step once cal_done rises.
+     - @R54@
+   * - R5-6
+     - The wire-load estimate of ia and ib counted only the 55 um along the trim array, not the comparator's inner routes.
+     - moderate
+     - Each integration node carries its drain strap across the pair (15 um beside the other side's, 4.02 fF), its line to the latch input (10 um side by side, 2.68 fF) and its line to the detector, reset and hold switches (10 um alone, 0.73 fF) until the comparator is drawn. The LSB node's route and the bridge are left to the array of twice the unit area.
+     - The trim range of R5-4 is taken with these loads on ia and ib.

@@ -80,3 +80,6 @@ A noise per decision of this kind goes as the square root of the pair's Id/gm di
 | w=32u l=4u ng=8 | fails, held current 7 % above the transient's | fails, held current 24 % above the transient's |
 
 The runs that fail on spread carry flicker noise, or a roll-off from gate capacitance, inside the integration's decade, where sqrt(Sv / (2 T_int)) no longer holds. With the long pair the tail node is still charging at T_int / 2, so the held point is not the integrating one.
+
+The 12u/0.9u pair was not kept, and the noise run stays on the converter's clock with its 2 ns ceiling for the kept 24u/0.45u pair with ia and ib held after the decision. On nominal devices it gave 0.092 mV per decision at tt (T_int 56.1 ns, 30.7 nV/sqrt(Hz)), 0.069 mV at slow_cold (123.7 ns, 34.3 nV/sqrt(Hz)) and 0.125 mV at fast_hot (30.9 ns, 31.1 nV/sqrt(Hz)), each on the first setting (`signoff sim signoff/shale_split.toml model --corner C --samples 0`, 2026-12-26).
+
