@@ -521,11 +521,19 @@ def analysis_temps(text):
     return [float(value) for value in re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.MULTILINE)]
 
 
+# a floating node (the sr latch's stack, or vcm behind its source resistance) can leave the first
+# matrix of an operating point singular
+RECOVERED_SINGULAR = re.compile(r"^Warning: singular matrix: +check node \S+\n\s*\nNote: Starting dynamic gmin stepping\n"
+                                r"Note: Dynamic gmin stepping completed\n", re.MULTILINE)
+
+
 def parse_log(text):
     if "DONE" not in text.split():
         raise BenchError("ngspice stopped before the end of the control block")
     # an aborted transient leaves stale decisions behind, so the simulator's own error is named first
-    # gmin stepping that fails before source stepping finds the operating point is no failure
+    # gmin stepping that fails before source stepping finds the operating point is no failure, and
+    # neither is a singular matrix at the start of an operating point that gmin stepping then solves
+    text = RECOVERED_SINGULAR.sub("", text)
     if re.search(r"^\s*Error|(?<!gmin stepping )failed|[Ss]ingular|[Tt]imestep too small|aborted", text, re.MULTILINE):
         raise BenchError("ngspice reported an error")
     for marker in ("UNRESOLVED", "BOUND"):

@@ -167,9 +167,9 @@ At power-up the controller holds the top switches closed and all bottom plates a
 
 Calibration takes 60 cycles (100 us). For each trim bit the bit under test is set, nine decisions are taken, and the bit is kept when at least five of them are high. When cal_done rises, the half-step unit on node A is switched in. The majority vote is used on each bit because one noisy decision on an upper bit can't be undone by the later ones. The trim word is kept in a separate register from the conversion registers, and only a reset clears it.
 
-The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, which stays put, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back at the tt, slow_cold and fast_hot process corners, over 20 mismatch samples each way, the held offset stayed within 0.914 mV, and every drift fitted (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT, where T is the trim word. A word near 31.5 does not promise a small drift, because current-factor mismatch also follows kT/q and its part of the offset moves with the correction. These figures come from ``make trim-drift CORNER=C`` on the schematic, run on 2026-12-26 with the comparator before its input pair was resized to 24u/0.45u (design note "Trim word held across temperature"). Supply changes were not run with the word held.
+The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, which stays put, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back at the tt, slow_cold and fast_hot process corners, over 20 mismatch samples and the nominal run each way, every drift at the converter's input fitted (abs(T - 31.5) + 3.62) x 1.73 uV/K x dT, where T is the trim word, and three of the 126 parts held more than 0.977 mV after the whole 105 C. A word near 31.5 does not promise a small drift, because current-factor mismatch also follows kT/q and its part of the offset moves with the correction. These figures come from ``make trim-drift CORNER=C`` on the schematic, run on 2026-12-26 with the inputs driven through 1 kOhm (design note "Trim word held across temperature"). Supply changes were not run with the word held.
 
-With the largest trimmed residual of those runs (0.445 mV) and 4 steps of margin in the fit, a part stays within the specification's 0.977 mV while the die temperature has moved by less than 489 C / (abs(T - 31.5) + 4) since its last calibration.
+With the largest trimmed residual at the input of the clean-clone CI (@R@ mV, from the floating deck and the model's noisy search) and 4 steps of margin in the fit, a part stays within the specification's 0.977 mV while the die temperature has moved by less than @NUM@ C / (abs(T - 31.5) + 4) since its last calibration.
 
 .. list-table:: Recalibration interval
    :header-rows: 1
@@ -177,18 +177,9 @@ With the largest trimmed residual of those runs (0.445 mV) and 4 steps of margin
 
    * - Trim word T
      - Temperature change allowed
-   * - 31, 32
-     - 109 C, the whole operating range
-   * - 28, 35
-     - 65 C
-   * - 23, 40
-     - 39 C
-   * - 16, 47
-     - 25 C
-   * - 0, 63
-     - 14 C
+@DSINTERVALS@
 
-The trim word is not a port, so rst_n must be pulsed to recalibrate after the die temperature has moved by more than 13 C since the last calibration, the interval that holds over the whole trim range.
+The trim word is not a port, so rst_n must be pulsed to recalibrate after the die temperature has moved by more than @WHOLE@ C since the last calibration, the interval that holds over the whole trim range.
 
 Operating conditions
 --------------------

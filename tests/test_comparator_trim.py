@@ -335,6 +335,23 @@ def test_gmin_stepping_warnings_pass():
     assert bench.parse_log(GMIN_WARNINGS + log_with(KNOWN)) == bench.parse_log(log_with(KNOWN))
 
 
+SINGULAR_SOLVED = ("Warning: singular matrix:  check node xcomp.sn1\n\nNote: Starting dynamic gmin stepping\n"
+                   "Note: Dynamic gmin stepping completed\n")
+
+
+def test_singular_matrix_solved_by_gmin_stepping_passes():
+    assert bench.parse_log(SINGULAR_SOLVED + log_with(KNOWN)) == bench.parse_log(log_with(KNOWN))
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check node vcm\n",
+    "Warning: singular matrix:  check node vcm\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+])
+def test_singular_matrix_left_unsolved_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(text + log_with(KNOWN))
+
+
 def test_failed_source_stepping_fails():
     with pytest.raises(bench.BenchError):
         bench.parse_log("Warning: source stepping failed\n" + log_with(KNOWN))

@@ -63,7 +63,9 @@ The datasheet, doc/datasheet.rst, gives the design, ports, timing and calibratio
 
 ngspice stops some runs with "timestep too small" after a Newton run-away at a comparator decision, because the kit's OSDI device models have no voltage limiting. A run that stops so, and only such a run, is repeated with the next of a fixed list of solver settings, and each bench prints the setting of its figures (`solver_setting`, `solver_setting_floating` for comparator_trim's floating deck, and `controller_solver_setting` for adc_dc's controller deck). The conversions deck also holds ngspice's steps at 2 ns or less while the comparator decides. Where several settings completed, they gave the same codes and trimmed offsets (note "Comparator decisions in ngspice" in doc/notes).
 
-The trim correction follows kT/q while the threshold part of the offset that it cancels stays put, so a part drifts after calibration. Over `make trim-drift` at tt, slow_cold and fast_hot (20 samples each way, 2026-12-26, on the comparator before its input pair was resized) every drift fits (abs(T - 31.5) + 3.5) x 1.08 uV/K x dT, where T is the trim word. A part may therefore move by 489 C / (abs(T - 31.5) + 4) since its last calibration, and 13 C holds over the whole trim range. The trim word is not a port, so rst_n should be pulsed to recalibrate after the die temperature has moved by more than 13 C (note "Trim word held across temperature" in doc/notes).
+The trim search is sign-only, so it stops with the offset on one side of zero, up to one word step. When cal_done rises, a seventh trim unit equal to bit 0 is switched in on node A, which moves the correction by half a word step and centres that residual, and the trim step may then reach 0.45 mV at fast_hot at the comparator's pins. The trim step and range in the table are at the pins; every offset is at the converter's input, through the input gain measured in the same run.
+
+The trim correction follows kT/q while the threshold part of the offset that it cancels stays put, so a part drifts after calibration. Over `make trim-drift` at tt, slow_cold and fast_hot (20 samples and the nominal run each way between -20 C and 85 C, 2026-12-26) every drift at the input fits (abs(T - 31.5) + 3.62) x 1.73 uV/K x dT, where T is the trim word, and three of the 126 parts held more than 0.977 mV after the whole 105 C. With the worst floating residual of CI (@R@ mV at the input, the model's noisy search included) and 4 steps of margin, a part stays within 0.977 mV while the die temperature moves by less than @NUM@ C / (abs(T - 31.5) + 4) since its last calibration, and @WHOLE@ C holds over the whole trim range. The trim word is not a port, so rst_n should be pulsed to recalibrate after the die temperature has moved by more than @WHOLE@ C (note "Trim word held across temperature" in doc/notes). Supply was not moved with the word held.
 
 ## Blocks
 
@@ -94,7 +96,7 @@ A conversion takes twelve cycles of the 600 kHz clock. The top switches open at 
 | vref, vcm | analog in | 1.0 V and 0.5 V references |
 | vinp, vinn | analog in | differential input, ±1.0 V full scale around vcm |
 | clk | in | 600 kHz clock |
-| rst_n | in | asynchronous active-low reset, released through a two-flop synchronizer; calibration starts on release. Pulse it to recalibrate after the die temperature has moved by more than 13 C since the last calibration |
+| rst_n | in | asynchronous active-low reset, released through a two-flop synchronizer; calibration starts on release. Pulse it to recalibrate after the die temperature has moved by more than @WHOLE@ C since the last calibration |
 | code[9:0] | out | offset-binary code, clip(floor((vinp - vinn) / LSB) + 512, 0, 1023) with LSB = 1.953 mV |
 | done | out | high for one cycle when code is new |
 | cal_done | out | high from the end of calibration until the next reset |
