@@ -37,4 +37,4 @@ The pair's share goes with its width and not with its gate area, so it is tunnel
 
 The second attempt is kept, and the third is not. With the 12u/0.9u pair the comparator decided in about 250 ns at slow_cold, and there ngspice's steps of up to 10 ns corrupted its decisions during the integration. On nominal devices at slow_cold the floating offset read +0.023, +0.227 and +0.305 mV at trim words 30, 31 and 32 with the bench's own `tran 10n 1`, where a word moves it by about 0.43 mV at the input, and -0.648, -0.227 and +0.211 mV with a 1 ns step ceiling (copies of comparator_trim's floating deck with the word forced and the half-step unit off, run with ngspice on 2026-12-26). The 24u/0.45u pair gave -0.570, -0.195 and +0.195 mV with the bench's own steps. Stops of 1 ns from the latch's firing on did not mend it, so the error arises during the integration (note "Comparator decisions in ngspice"). A 1 ns ceiling on the comparator's benches costs about twice their processor time, which CI can't carry within its 200 core-minutes, so the pair that the benches resolve at 10 ns stays until they resolve slow decisions more cheaply. The hold of the second attempt also changed from 0.5/0.13 um switches to 0.3/1 um, because the fast pull-down kicked the inputs through the pair's overlap and stopped ngspice at the inputs on the first solver setting at slow_cold and fast_hot.
 
-The comparator is therefore the 24u/0.45u pair with its 4u tail, ia and ib held at ground after the decision, and the inner routes of the third attempt on ia and ib. On nominal devices its droop is 131.7 uV a cycle at fast_hot and its decisions take 58 ns at tt, 120 ns at slow_cold and 32 ns at fast_hot (`signoff sim signoff/shale_split.toml model --corner fast_hot --samples 0` and `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26). The row droop stays open with its best built figure from the clean-clone CI in the design review, and 73.7 to 109.5 uV recorded for the third attempt. The next cut is a unit capacitor of twice the area, which divides every share of the loss by the top-node capacitance.
+The comparator is therefore the 24u/0.45u pair with its 4u tail, ia and ib held at ground after the decision, and the inner routes of the third attempt on ia and ib. On nominal devices its droop is 131.7 uV a cycle at fast_hot and its decisions take 58 ns at tt, 120 ns at slow_cold and 32 ns at fast_hot (`signoff sim signoff/shale_split.toml model --corner fast_hot --samples 0` and `signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 0`, 2026-12-26). In the clean-clone CI of this comparator (`bash .ci/run`, 2026-12-26) the row read 123.1 to 187.1 uV over the 20 samples at fast_hot, the worst on sample 3, against 115.9 to 152.5 uV for the second attempt with its 0.5/0.13 um hold switches and without the inner routes, and 73.7 to 109.5 uV for the third attempt. The row stays open. The next cut is a unit capacitor of twice the area, which divides every share of the loss by the top-node capacitance.
