@@ -169,7 +169,7 @@ Calibration takes 60 cycles (100 us). For each trim bit the bit under test is se
 
 The trim correction follows kT/q, while the offset it cancels comes mostly from threshold mismatch, which stays put, so a trim word found at one temperature leaves a different offset at another. With the word held from -20 C to 85 C and back at the tt, slow_cold and fast_hot process corners, over 20 mismatch samples and the nominal run each way, every drift at the converter's input fitted (abs(T - 31.5) + 3.62) x 1.73 uV/K x dT, where T is the trim word, and three of the 126 parts held more than 0.977 mV after the whole 105 C. A word near 31.5 does not promise a small drift, because current-factor mismatch also follows kT/q and its part of the offset moves with the correction. These figures come from ``make trim-drift CORNER=C`` on the schematic, run on 2026-12-26 with the inputs driven through 1 kOhm (design note "Trim word held across temperature"). Supply changes were not run with the word held.
 
-With the largest trimmed residual at the input of the clean-clone CI (@R@ mV, from the floating deck and the model's noisy search) and 4 steps of margin in the fit, a part stays within the specification's 0.977 mV while the die temperature has moved by less than @NUM@ C / (abs(T - 31.5) + 4) since its last calibration.
+With the largest trimmed residual at the input of the clean-clone CI (0.617 mV, from the floating deck and the model's noisy search) and 4 steps of margin in the fit, a part stays within the specification's 0.977 mV while the die temperature has moved by less than 208 C / (abs(T - 31.5) + 4) since its last calibration.
 
 .. list-table:: Recalibration interval
    :header-rows: 1
@@ -177,9 +177,18 @@ With the largest trimmed residual at the input of the clean-clone CI (@R@ mV, fr
 
    * - Trim word T
      - Temperature change allowed
-@DSINTERVALS@
+   * - 31, 32
+     - 46 C, less than the operating range
+   * - 28, 35
+     - 27 C
+   * - 23, 40
+     - 16 C
+   * - 16, 47
+     - 10 C
+   * - 0, 63
+     - 5 C
 
-The trim word is not a port, so rst_n must be pulsed to recalibrate after the die temperature has moved by more than @WHOLE@ C since the last calibration, the interval that holds over the whole trim range.
+The trim word is not a port, so rst_n must be pulsed to recalibrate after the die temperature has moved by more than 5 C since the last calibration, the interval that holds over the whole trim range.
 
 Operating conditions
 --------------------
@@ -268,7 +277,7 @@ Each figure names its source.
    * - layout
      - the drawn array, or the controller routed by the kit's OpenROAD flow
 
-The limits are the specification's, except those of the trim range, the trim carry, the residue, the settling rows, the top-node difference after a full-scale step and the loss of the floating top nodes, which are the project's own. The trim range must cover the 7.81 mV stretch limit of the untrimmed offset at slow_cold, the corner with the smallest range, and should keep 15 % margin over 8 mV, which it does not (design note "Wire loads of the schematic blocks"). The offset step from trim word 31 to 32 must not be negative, because a sign-only search can stop far from the offset when the trim is not monotonic across that carry. The residue row compares the top-node difference before every decision, referred to the input, up to the first decision that the model and the transistors take differently, because codes of DC points can agree within 1 LSB even when the model is wrong by more (design review, findings R3-10 and R4-9). The trimmed offset is measured as a conversion sees it, with the top nodes floating on the array after the trim search, and referred to the converter's input. Devices are silent in an ngspice transient, so no transistor row includes noise.
+The limits are the specification's, except those of the trim range, the trim carry, the residue, the settling rows, the top-node difference after a full-scale step and the loss of the floating top nodes, which are the project's own. The trim range must cover the 7.81 mV stretch limit of the untrimmed offset at slow_cold, the corner with the smallest range, and keeps 15 % margin over 8 mV once the residual of the search is centred (design note "Wire loads of the schematic blocks"). The trim step, range and carry are at the comparator's pins, and every offset is at the converter's input, through the input gain measured in the same run. The offset step from trim word 31 to 32 must not be negative, because a sign-only search can stop far from the offset when the trim is not monotonic across that carry. The residue row compares the top-node difference before every decision, referred to the input, up to the first decision that the model and the transistors take differently, because codes of DC points can agree within 1 LSB even when the model is wrong by more (design review, findings R3-10 and R4-9). The trimmed offset is measured as a conversion sees it, with the top nodes floating on the array after the trim search, and referred to the converter's input. Devices are silent in an ngspice transient, so no transistor row includes noise.
 
 .. list-table::
    :header-rows: 1
@@ -282,40 +291,40 @@ The limits are the specification's, except those of the trim range, the trim car
      - Source
      - Run
    * - DNL, worst of 20 samples
-     - ±0.7 LSB
-     - 0.458 LSB
-     - 0.333 LSB
+     - 0.7 LSB
+     - 0.431 LSB
+     - 0.375 LSB
      - 0.542 LSB
      - model
      - CI
-   * - INL, worst of 20 samples
-     - ±1.0 LSB
-     - 0.494 LSB
-     - 0.420 LSB
-     - 0.596 LSB
+   * - INL (end-point), worst of 20 samples
+     - 1.0 LSB
+     - 0.440 LSB
+     - 0.436 LSB
+     - 0.562 LSB
      - model
      - CI
    * - SNDR at -1 dBFS and 1013 Hz, worst of 20 samples
-     - 54 dB minimum (58 dB stretch)
-     - 59.21 dB
-     - 59.49 dB
-     - 58.61 dB
+     - 54 dB (58 dB stretch)
+     - 59.51 dB
+     - 59.58 dB
+     - 58.96 dB
      - model
      - CI
-   * - Comparator noise per decision, an estimate from .noise
+   * - Comparator noise per decision, an estimate from .noise (R3-8)
      -
-     - 0.091 mV to 0.097 mV
-     - 0.069 mV to 0.073 mV
-     - 0.123 mV to 0.133 mV
+     - 0.090 to 0.095 mV
+     - 0.068 to 0.071 mV
+     - 0.122 to 0.131 mV
      - schematic
-     - CI
-   * - Loss of the floating top-node difference in one cycle at about 0.7 V apart
-     - 45 uV at fast_hot, not met
-     - -12 uV to 36 uV
-     - -25 uV to -22 uV
-     - 155 uV to 199 uV
+     - CI, model bench (note "Comparator noise")
+   * - Loss of the floating top-node difference in one cycle at about 0.7 V apart (R4-11, R5-3)
+     - 45 uV at fast_hot (project's row, open)
+     - -32 to -28 uV
+     - -35 to -34 uV
+     - 123 to 187 uV
      - schematic
-     - CI
+     - CI, model bench (note "Droop of the floating top nodes")
    * - Largest code error of eight DC inputs after calibration
      - 1 LSB at tt, 2 LSB at every corner
      - 0 LSB
@@ -323,19 +332,19 @@ The limits are the specification's, except those of the trim range, the trim car
      - 0 LSB
      - extracted
      - CI
-   * - Largest code difference between model and transistors on the eight DC inputs
+   * - Largest code difference, model against transistors, eight DC points
      - 1 LSB
      - 0 LSB
      - 0 LSB
-     - 1 LSB
-     - model, extracted
+     - 0 LSB
+     - model and extracted
      - CI
-   * - Largest residue difference before every decision up to the first where they differ, noise-free model against transistors
-     - 0.1 LSB
-     - 0.0754 LSB
-     - 0.0894 LSB
-     - 0.0637 LSB
-     - model, extracted
+   * - Largest residue difference before every decision up to the first where they differ, noise-free model against transistors (R3-10, R4-9)
+     - 0.1 LSB (project's row)
+     - 0.0750 LSB
+     - 0.0897 LSB
+     - 0.0673 LSB
+     - model and extracted
      - CI
    * - Clock cycles from reset release to cal_done
      - 64
@@ -344,162 +353,176 @@ The limits are the specification's, except those of the trim range, the trim car
      - 60
      - extracted
      - CI
+   * - Top nodes topp, topn, lowest and highest, with the full-scale pair back to back (DR-1, R4-1)
+     -
+     - -0.149 to 1.128 V
+     - -0.177 to 1.174 V
+     - -0.097 to 1.039 V
+     - extracted
+     - CI
+   * - LSB-segment top nodes lsbp, lsbn (DR-1)
+     - inside the rails
+     - 0.086 to 0.913 V
+     - 0.085 to 0.915 V
+     - 0.089 to 0.908 V
+     - extracted
+     - CI
    * - Mean power from vdd, vref and vcm over two conversions
      - 4 uW at tt
-     - 1.015 uW
+     - 1.033 uW
      -
      -
-     - extracted
+     - extracted, with the controller on transistors in its own deck
      - CI
-   * - Top nodes topp and topn, lowest and highest
-     -
-     - -0.149 V to 1.128 V
-     - -0.177 V to 1.174 V
-     - -0.097 V to 1.039 V
+   * - Top-node difference left at the sampling instant after a full-scale step, through the deck's own gain (R4-1, R5-2)
+     - 0.1 LSB (project's row)
+     - 0.0085 LSB
+     - 0.0065 LSB
+     - 0.0036 LSB
      - extracted
-     - CI
-   * - LSB-segment top nodes lsbp and lsbn, lowest and highest
-     - inside the rails
-     - 0.086 V to 0.914 V
-     - 0.085 V to 0.915 V
-     - 0.089 V to 0.908 V
-     - extracted
-     - CI
-   * - Top-node difference left at the sampling instant after a full-scale step, input-referred
+     - CI, top_switch bench
+   * - The same over 20 samples, at 1.08 V and 1.32 V
      - 0.1 LSB
-     - 0.0068 LSB
-     - 0.0061 LSB
-     - 0.0031 LSB
+     -
+     - 0.0005 to 0.083 LSB at 1.08 V, 0.0098 to 0.858 LSB at 1.32 V (not met)
+     - 0.0012 to 0.077 LSB at 1.32 V, 0.0009 to 0.040 LSB at 1.08 V
      - extracted
-     - CI
-   * - Droop of the top switches and top_short over ten floating cycles, input-referred
+     - ``signoff sim signoff/shale_split.toml top_switch --corner C --samples 20 -j 1`` with ``--at vdd=V``, 2026-12-26 (note "Top nodes after a full-scale step")
+   * - Droop of the top switches and top_short over ten floating cycles, through the deck's own gain
      - 0.25 LSB at fast_hot
-     - 0.020 LSB
-     - 0.003 LSB
-     - 0.220 LSB
+     - 0.024 LSB
+     - 0.0033 LSB
+     - 0.269 LSB (not met)
      - extracted
-     - CI
+     - CI, top_switch bench
    * - Slowest settling of a plate to 0.2 mV after its driver switches
-     - 833 ns
+     - 833 ns (project's row)
      - 31 ns
      - 201 ns
      - 22 ns
      - extracted
-     - CI
+     - CI, bit_driver bench
    * - Slowest settling of a plate to 0.2 mV of its input while tracking
-     - 2500 ns
+     - 2500 ns (project's row)
      - 152 ns
      - 984 ns
      - 55 ns
      - extracted
-     - CI
-   * - Comparator offset after the trim search, floating top nodes, input-referred, worst of 20 samples
-     - 0.977 mV
-     - 0.570 mV
-     - 0.445 mV
-     - 0.602 mV
-     - extracted
-     - CI
-   * - Comparator offset after the trim search, inputs driven through 1 kOhm, worst of 20 samples
+     - CI, sample_switch bench
+   * - Failed checks of the logic bench around the model, RTL and gates
+     - 0
+     - 0
      -
-     - 0.289 mV
-     - 0.258 mV
-     - 0.367 mV
-     - schematic
-     - CI
-   * - Comparator offset before trim, worst of 20 samples
-     - 7.81 mV (stretch)
-     - 2.53 mV
-     - 2.57 mV
-     - 2.44 mV
-     - schematic
-     - CI
-   * - Trim range on each side of the untrimmed offset
-     - 8 mV minimum at slow_cold, 9.2 mV with margin not met
-     - 10.50 mV to 10.59 mV
-     - 8.74 mV to 8.77 mV
-     - 12.33 mV to 12.44 mV
-     - schematic
-     - CI
-   * - Trim step
-     - 0.4 mV at fast_hot
-     - 0.333 mV to 0.336 mV
-     - 0.277 mV to 0.278 mV
-     - 0.391 mV to 0.395 mV
-     - schematic
-     - CI
-   * - Offset step from trim word 31 to 32
-     - 0 mV minimum
-     - 0.273 mV to 0.367 mV
-     - 0.242 mV to 0.320 mV
-     - 0.180 mV to 0.414 mV
-     - schematic
-     - CI
-   * - Comparator energy per decision
      -
-     - 0.333 pJ to 0.359 pJ
-     - 0.304 pJ to 0.328 pJ
-     - 0.531 pJ to 0.567 pJ
-     - schematic
+     - model
      - CI
-   * - Comparator decision time
+   * - Controller outputs unknown after reset, RTL and gates in Icarus
+     - 0
+     - 0
      -
-     - 53 ns to 60 ns
-     - 116 ns to 130 ns
-     - 29 ns to 34 ns
-     - schematic
+     -
+     - RTL and gates
      - CI
-   * - Largest weight error of a bit or the LSB segment at the MSB top node, gain removed
+   * - Route violations of the controller in the kit's OpenROAD flow
+     - 0
+     - 0
+     -
+     -
+     - layout
+     - CI
+   * - Worst setup and hold slack, slow and fast corners with a 5 % derate
+     - 0 ns
+     - setup 48.65 ns, hold 0.124 ns
+     -
+     -
+     - layout
+     - CI
+   * - Largest weight error of a bit or the LSB segment at the MSB top node, gain removed (R3-6)
      - 0.1 LSB
      - 0.032 LSB
      - 0.028 LSB
      - 0.041 LSB
      - extracted
      - CI
-   * - DRC errors (both kit decks), LVS and area of sar_cdac
+   * - DRC (both kit decks), LVS, area of sar_cdac
      - 0 errors, match
-     - 0 errors, match, 11443 um²
+     - 0 errors, match, 11443 um^2
      -
      -
      - layout
      - CI
-   * - Failed checks of the self-checking logic bench
-     - 0
-     - 0
+   * - Comparator offset after the trim search, floating top nodes, at the input, worst of 20 (R4-8, R5-4)
+     - 0.977 mV
+     - 0.508 mV
+     - 0.617 mV
+     - 0.570 mV
+     - extracted
+     - CI
+   * - Comparator offset after the model's own noisy trim search, at the input, worst of 20
      -
-     -
+     - 0.291 mV
+     - 0.277 mV
+     - 0.316 mV
      - model
      - CI
-   * - Outputs unknown after reset
-     - 0
-     - 0
-     -
-     -
-     - model
+   * - Comparator offset before trim, at the input, worst of 20 (R5-1)
+     - 7.81 mV (stretch)
+     - 2.30 mV
+     - 2.15 mV
+     - 2.58 mV
+     - schematic
      - CI
-   * - Route violations of the controller
-     - 0
-     - 0
+   * - Input gain from the MSB plates to the comparator's inputs
      -
-     -
-     - layout
+     - 0.733
+     - 0.741 to 0.742
+     - 0.723
+     - extracted
+     - CI, comparator_trim's floating deck
+   * - Trim step, at the comparator's pins (DR-2, R5-4)
+     - 0.45 mV at fast_hot
+     - 0.379 to 0.381 mV
+     - 0.317 to 0.320 mV
+     - 0.438 to 0.442 mV
+     - schematic
      - CI
-   * - Worst setup slack of the controller, slow and fast corners with a 5 % derate
-     - 0 ns minimum
-     - 48.65 ns
-     -
-     -
-     - layout
+   * - Trim range, each side, at the comparator's pins (DR-2, R4-4)
+     - 8 mV, and 9.2 mV with 15 % margin (project's rows)
+     - 11.93 to 12.01 mV
+     - 9.98 to 10.07 mV
+     - 13.80 to 13.91 mV
+     - schematic
      - CI
-   * - Worst hold slack of the controller, slow and fast corners with a 5 % derate
-     - 0 ns minimum
-     - 0.124 ns
-     -
-     -
-     - layout
+   * - Local step across the 31-to-32 carry, at the pins (DR-3)
+     - above 0
+     - 0.305 to 0.430 mV
+     - 0.273 to 0.383 mV
+     - 0.352 to 0.445 mV
+     - schematic
      - CI
+   * - Comparator energy per decision
+     -
+     - 0.335 to 0.379 pJ
+     - 0.312 to 0.344 pJ
+     - 0.554 to 0.575 pJ
+     - schematic
+     - CI
+   * - Comparator decision time
+     -
+     - 54 to 60 ns
+     - 118 to 131 ns
+     - 30 to 34 ns
+     - schematic
+     - CI
+   * - Offset with the trim word held from -20 C to 85 C and back, at the input, worst of 20 and the nominal run each way
+     - 0.977 mV
+     - 0.991 mV
+     - 1.148 mV
+     - 1.048 mV
+     - schematic, inputs driven
+     - ``make trim-drift CORNER=C``, 2026-12-26 (note "Trim word held across temperature"); a part stays within 0.977 mV only inside the recalibration interval below
 
-The eight DC inputs converted to their ideal codes at every corner, the full-scale pair of codes 31 and 992 back to back. Of the 1.015 uW at tt the controller on transistors draws the larger part, and the power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors (design note "Power of the converter"). The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code, and are back at vcm well before the sampling instant. At fast_hot the floating top nodes lose 155 uV to 199 uV of their difference each cycle at 0.7 V apart, mostly through the gates of the comparator's input pair and through top_short, and the model takes this loss from a transistor run of the same corner and sample. The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
+The eight DC inputs converted to their ideal codes at every corner, the full-scale pair of codes 31 and 992 back to back. Of the 1.033 uW at tt the controller on transistors draws the larger part, and the power is the sum of two decks that run side by side, one with the conversions and one with the controller alone on transistors (design note "Power of the converter"). The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code, and are back at vcm well before the sampling instant. At fast_hot the floating top nodes lose 123 uV to 187 uV of their difference each cycle at 0.7 V apart, mostly through the gates of the comparator's input pair and through top_short, and the model takes this loss from a transistor run of the same corner and sample. The logic and flow rows have no transistor corner, and the flow times its own slow and fast corners in one run, so their figures stand in the tt column.
 
 A run that ngspice stops with "timestep too small" is repeated with the next solver setting of its bench, and only such a run. Each bench prints the setting that gave its figures (design note "Comparator decisions in ngspice").
 
@@ -510,9 +533,9 @@ A run that ngspice stops with "timestep too small" is repeated with the next sol
    * - Run
      - Command and conditions
    * - CI
-     - ``signoff run signoff/shale_split.toml`` and ``signoff run signoff/sar_cdac.toml`` within ``.ci/run`` on a clean clone, 2026-12-26, at commit 40e5f83, with 20 mismatch samples at each corner for the rows that have them
+     - ``signoff run signoff/shale_split.toml`` and ``signoff run signoff/sar_cdac.toml`` within ``.ci/run`` on a clean clone, 2026-12-26, at commit c8b0da0, with 20 mismatch samples at each corner for the rows that have them
    * - trim drift
-     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot, 2026-12-26, on the comparator before its input pair was resized (design note "Trim word held across temperature")
+     - ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot, 2026-12-26, 20 samples and the nominal run each way, every offset at the input (design note "Trim word held across temperature")
 
 The real-number model
 ---------------------
@@ -555,12 +578,12 @@ Plots
 .. figure:: plots/linearity.png
    :alt: DNL and INL against code
 
-   DNL and end-point INL of the mismatch sample with the largest DNL of all three corners (fast_hot sample 3), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff run signoff/shale_split.toml`` in the CI run (``.ci/run`` on a clean clone at commit 40e5f83, 2026-12-26). The narrow code at 511 is the droop of the floating top nodes at mid-scale.
+   DNL and end-point INL of a mismatch sample with the largest DNL of all three corners (fast_hot sample 17, which ties with sample 12), from the model, made by ``make plots`` (tools/datasheet_plots.py) from the output folder of ``signoff run signoff/shale_split.toml`` in the CI run (``.ci/run`` on a clean clone at commit c8b0da0, 2026-12-26). The narrow code at 511 is the droop of the floating top nodes at mid-scale.
 
 .. figure:: plots/spectrum.png
    :alt: output spectrum of a -1 dBFS sine
 
-   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR of all three corners (fast_hot sample 9), from the model, made by ``make plots`` from the output folder of the same run.
+   Output spectrum of the 4096-point sine at -1 dBFS of the mismatch sample with the lowest SNDR of all three corners (fast_hot sample 20), from the model, made by ``make plots`` from the output folder of the same run.
 
 .. figure:: plots/offset_trimmed.png
    :alt: trimmed comparator offset against mismatch sample at each corner

@@ -127,7 +127,7 @@ The design review of the plan worked concrete cases through it against the speci
      - No schematic block carried wire loads, and trim_range at slow_cold had a margin of 7 % over its 8 mV row, less than about 11 fF of routing on each integration node.
      - serious
      - Capacitance per length from 100 um test lines of Metal2 and Metal3 drawn by layout/wire_test.py and extracted by Magic as the array is (65 to 462 aF/um). Every block and the top level carry the floorplan's wire loads as capacitors with their length and capacitance per length, ia and ib their inner routes too (R5-6, note "Wire loads of the schematic blocks"). The first sizing held the step to 0.4 mV at fast_hot and left the range at slow_cold 9 % over its row. With the residual centred by the half-step unit (R5-4), bit 0's shunt is 3.02 fF and the nominal step at fast_hot 0.440 mV, within the 0.45 mV that the centred residual allows.
-     - Rows trim_range (8 mV) and trim_range_margin (9.2 mV) at slow_cold, @R44@
+     - Rows trim_range (8 mV) and trim_range_margin (9.2 mV) at slow_cold, both met in the clean-clone CI of 2026-12-26 (commit c8b0da0): range 9.98 to 10.07 mV at slow_cold and step 0.438 to 0.442 mV at fast_hot over 20 samples, at the pins. The first sizing read 8.74 to 8.77 mV at slow_cold (``signoff sim signoff/shale_split.toml comparator_trim --corner C --samples 20 -j 3``, 2026-12-26). Two attempts are recorded in the note "Wire loads of the schematic blocks", and trim_range_margin is off the list of open items.
    * - R4-5
      - up[k] and dn[k] came from two flops fed from comp and its inverse, so a decision that resolved at the clock edge could set both and short vref to ground through a bit driver.
      - moderate
@@ -142,7 +142,7 @@ The design review of the plan worked concrete cases through it against the speci
      - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
      - serious
      - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
-     - @R47@
+     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes, 2550 s and 227.3, and 2331 s and 219.5 in the three runs before the cuts, then 1612 s and 158.4 core-minutes at commit c239075 and 1707 s and 162.5 core-minutes at commit c8b0da0, after the conversions deck's 25 ns ceiling and 4 ns breakpoints, the controller deck's calibration at ngspice's default reltol, the model's loaded-array gains in two ac runs a difference and comparator_trim without its driven search (note "Simulation time of the whole circuit").
    * - R4-8
      - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
      - minor
@@ -162,7 +162,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The floating top nodes lost about 0.18 mV a cycle at 0.67 V apart at fast_hot, which narrowed the mid-scale code in every part.
      - serious
      - Three attempts (note "Droop of the floating top nodes"). The input pair is 24u/0.45u in six fingers instead of 32u/0.4u in eight, which cut the droop to about 0.8 of its old value, because the pair's leakage goes with its width and not its gate area. ia and ib are then held at ground from the decision to the clock's fall, through 0.3/1 um switches, with the latch and the detector kept in their decided state (R5-3). A 12u/0.9u pair at half the tail current was built and measured too, but not kept, because its 250 ns decisions at slow_cold read right only with a 1 ns step ceiling in every comparator bench. The row stays open with its three attempts, and the unit of twice the area is the next cut.
-     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: @R411@
+     - Row droop (45 uV a cycle at fast_hot over 20 samples), open in signoff/pending: 123 to 187 uV over 20 samples at fast_hot in the clean-clone CI of 2026-12-26 (commit c8b0da0), with the worst DNL 0.542 LSB, INL 0.562 LSB and SNDR 58.96 dB there, against 155 to 199 uV, 0.542 LSB, 0.596 LSB and 58.61 dB before; 116 to 153 uV with the first hold switches and 74 to 110 uV for the 12u/0.9u pair, ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 2``, 2026-12-26.
    * - R4-12
      - ``make adc-dc`` from a fresh clone simulated for 19 minutes and then stopped, because it did not build the model that adc_dc compares with.
      - serious
@@ -172,7 +172,7 @@ The design review of the plan worked concrete cases through it against the speci
      - The comparator's offsets were in two scales. offset_trimmed came from the floating deck and was referred to the input, while the untrimmed offset, the trim step and range and every held offset of ``make trim-drift`` were read at the comparator's pins, about 0.74 of the input. The held offsets listed within 0.977 mV were 1.07 to 1.23 mV at the input, and the 13 C recalibration interval was about twice too long.
      - serious
      - The floating deck measures the gain from the MSB plates to the comparator's inputs with an ac analysis of its own network before its transient, and comparator_trim divides every offset it prints by that gain (``input_gain``). A held run measures the gain at both temperatures. The trim step, range and carry stay at the pins and say so. The model prints its own trimmed offset at the input too. The recalibration rule is derived again from held offsets at the input.
-     - @R51@
+     - comparator_trim over 20 samples at every corner in the clean-clone CI of 2026-12-26 (commit c8b0da0): input_gain 0.723 to 0.742, untrimmed offset at most 2.58 mV at the input. ``make trim-drift CORNER=C`` at tt, slow_cold and fast_hot, 2026-12-26: 126 runs at the input, held offsets up to 1.148 mV over 105 C, and the interval 208 C / (abs(T - 31.5) + 4), or 5 C over the whole trim range, from the worst floating residual of that CI (note "Trim word held across temperature"). tests/test_comparator_trim.py checks the gain's known answer, a gain off by a factor of two or of the wrong sign, and a missing gain.
    * - R5-2
      - benches/unit/top_switch.sp referred its figures to the input through a typed gain of 0.939 from an older array, while its own networks have gains of 0.74 to 0.78, so the droop of the switches at fast_hot read about a fifth low.
      - moderate
@@ -182,12 +182,12 @@ The design review of the plan worked concrete cases through it against the speci
      - The floating top nodes lost 155 to 199 uV a cycle at fast_hot against the 45 uV row, mostly through the gate edges of the comparator's 24 um input pair in both the evaluate and the reset phase.
      - serious
      - ia and ib are held at ground from the decision to the clock's fall, through 0.3/1 um switches, with the latch and the detector held in their decided state. A pair of half the width at half the tail current (12u/0.9u) was built and measured as well, and lost 74 to 110 uV a cycle, but its 250 ns decisions at slow_cold needed a 1 ns step ceiling in every comparator bench to read right, about twice their processor time, so it was not kept. The row droop stays open with three recorded attempts (note "Droop of the floating top nodes").
-     - @R53@
+     - Row droop in the clean-clone CI of 2026-12-26 (commit c8b0da0): 123 to 187 uV over 20 samples at fast_hot, open in signoff/pending with its three attempts, against 155 to 199 uV before. ``signoff sim signoff/shale_split.toml model --corner fast_hot --samples 20 -j 2``, 2026-12-26: 116 to 153 uV with 0.5/0.13 um hold switches, 74 to 110 uV with the 12u/0.9u pair. Copies of the floating deck with the trim word forced showed the 12u/0.9u pair's figures at slow_cold following the step only with a 1 ns ceiling (note "Droop of the floating top nodes").
    * - R5-4
      - The sign-only search left its residual on one side of zero, up to a whole step, which is what held the step to 0.4 mV at fast_hot and the range at slow_cold under its 15 % margin.
      - moderate
      - Each trim array has a seventh unit equal to bit 0. The one on ia is switched in by cal_done once the search is done, half a word step that centres the residual, and the one on ib stays off so that both loads stay equal. A unit fixed for the whole calibration would not move the residual, because the search would settle one word away. Bit 0's shunt is 3.02 fF, for a nominal step of 0.44 mV at fast_hot. The model adds half of bit 0's step once cal_done rises.
-     - @R54@
+     - Row trim_range_margin met (R4-4). offset_trimmed, worst of 20 at the input, in the clean-clone CI: 0.508, 0.617 and 0.570 mV at tt, slow_cold and fast_hot, against 0.570, 0.445 and 0.602 mV before with a step of at most 0.4 mV; the step at fast_hot is now 0.440 mV and the carry 0.352 to 0.445 mV. The model's noisy search leaves at most 0.316 mV. A half-size seventh unit moved the residual by a quarter step only (note "Wire loads of the schematic blocks"). tests/test_comparator_trim.py checks that the unit is off for the search and on after it.
    * - R5-6
      - The wire-load estimate of ia and ib counted only the 55 um along the trim array, not the comparator's inner routes.
      - moderate

@@ -65,6 +65,8 @@ The whole of CI was then timed on a clean clone with the comparator's floating d
 | first clean clone of the merged design | 2029 s | 195.5 core-minutes | 1843 s | 138 s |
 | second clean clone, with the model's route loads, on a slower machine (the same conversions deck took about 33 minutes against 23) | 2550 s | 227.3 core-minutes | 2343 s | 163 s |
 | third clean clone, commit 40e5f83, the log check of the block runs mended | 2331 s | 219.5 core-minutes | 2130 s | 144 s |
+| clean clone of commit c239075: the kept comparator, the trim resized, the decision window back to 210 ns with a 25 ns ceiling, comparator_trim without its driven search | 1612 s | 158.4 core-minutes | 1392 s | 176 s |
+| clean clone of commit c8b0da0: the log check of comparator_trim mended for the two slow_cold samples that the run before failed | 1707 s | 162.5 core-minutes | 1458 s | 210 s |
 
 The runs differ by up to 16 % with the same decks, so the machine's speed moves the figure by about as much as the margin. The 200 core-minutes are met in the first run and missed in the other two, and the wall time is 4 to 13 minutes over the 30 minutes aimed at, so the cost of CI is still open. signoff starts the model and comparator_trim samples before adc_dc (the model's first samples at 01:48 and the conversions decks at 01:54 in the first run), and the three conversions decks then run for about 23 minutes on a loaded machine, so they set the end of the spec phase. Starting adc_dc first is not a setting of signoff. The cut that remains is the controller deck from the state after calibration, above, and a shorter conversions deck.
 
@@ -111,6 +113,10 @@ Residues are the top-node differences before each decision of every point, refer
 The controller deck now calibrates at ngspice's default reltol (note "Power of the converter"). In the run after at tt the deck stopped at the switch of tolerances and did not resume, because its stop condition still held, and the bench failed on its power row. The deck that the mended bench writes was then run with ngspice in batch mode in the same run folder (2026-12-26): 583 s and 7179 time points against 970 s and 10939, of which calibration 3186 against 6807. The bench's power function on that deck and the conversions deck after gave power_uw = 1.0176 (0.4189 uW analog blocks and buffers, 0.5988 uW controller) against 1.0153 (0.4186 and 0.5967) before, 0.23 % apart. The whole bench at tt with the mended deck was not run again.
 
 At the rates above the cuts take about 12 core-minutes off CI: about 6.5 from the controller deck, about 3.5 from the 61 model runs, and about 2 from the three conversions decks with the present comparator. That brings the third clean clone's 219.5 core-minutes to about 207, still above the 200 of the architecture and well above the 165 aimed at, before the cut of comparator_trim. The slower comparator adds to the conversions decks, where its longer decisions cost points that no window can save.
+
+## Cuts kept
+
+The 12u/0.9u pair of the third droop attempt was not kept, so the conversions deck's window of breakpoints ends at 210 ns after each clock fall again, every 4 ns, which covers the kept comparator's decisions (about 120 ns at slow_cold) and the hold of ia and ib after them. The 50 ns ceiling stopped the first solver setting at slow_cold with "timestep too small" at vref, at the last decision of a conversion (`signoff sim signoff/shale_split.toml adc_dc --corner slow_cold -j 1`, 2026-12-26), and the second setting then ran the whole deck again. Copies of the three corners' decks with a ceiling of 10 ns and of 25 ns, run with ngspice side by side, completed on the first setting at every corner in 1141 to 1165 s and 1070 to 1102 s of processor time, so the ceiling is 25 ns. comparator_trim's driven deck no longer searches the trim word on its own (13 of its 48 decisions). With these, the clean clone of commit c239075 above cost 158.4 core-minutes and 1612 s.
 
 ## Conversions deck in two halves
 

@@ -27,17 +27,21 @@ with the extra 3.62 steps set by fast_hot sample 9 (word 30, +0.930 mV over 105 
 
 ## Recalibration
 
-A part's held offset is its trimmed residual plus its drift. The residual as a conversion sees it is the floating deck's, at the input, and the worst of the clean-clone CI over 20 samples at three corners was @RES@. Devices are silent in the transient, so the residual of a noisy search is taken from the model bench of the same run, whose own search runs with the comparator's noise estimate and left at most @MODELRES@. With the larger of the two, @R@ mV, and the fit above with 4 steps, a part stays within 0.977 mV while the die temperature has moved by less than
+A part's held offset is its trimmed residual plus its drift. The residual as a conversion sees it is the floating deck's, at the input, and the worst of the clean-clone CI over 20 samples at three corners was 0.617 mV (slow_cold). Devices are silent in the transient, so the residual of a noisy search is taken from the model bench of the same run, whose own search runs with the comparator's noise estimate and left at most 0.316 mV (fast_hot). With the larger of the two, 0.617 mV, and the fit above with 4 steps, a part stays within 0.977 mV while the die temperature has moved by less than
 
-    dT = @ALLOW@ mV / ((|T - 31.5| + 4) x 1.73 uV/K) = @NUM@ C / (|T - 31.5| + 4)
+    dT = 0.360 mV / ((|T - 31.5| + 4) x 1.73 uV/K) = 208 C / (|T - 31.5| + 4)
 
 since its last calibration.
 
 | Trim word T | Interval |
 | --- | --- |
-@INTERVALS@
+| 31, 32 | 46 C, less than the operating range |
+| 28, 35 | 27 C |
+| 23, 40 | 16 C |
+| 16, 47 | 10 C |
+| 0, 63 | 5 C |
 
-The trim word is not a port, so a user can apply only the interval that holds over the whole trim range, @WHOLE@ C. Supply was not moved with the word held, and the drift was measured with the inputs driven rather than floating.
+The trim word is not a port, so a user can apply only the interval that holds over the whole trim range, 5 C. Supply was not moved with the word held, and the drift was measured with the inputs driven rather than floating.
 
 ## Earlier runs, at the pins
 
