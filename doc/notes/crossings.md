@@ -35,6 +35,8 @@ The slow settling of a plate from vref back to vcm, 200.6 ns at slow and cold ag
 
 The driven searches of comparator_trim then moved to a 455 ns clock with a 380 ns high phase, read 365 ns after the rising edge, and a decision that is unresolved there keeps the clock high for one more period and is read again 825 ns after the edge, no earlier than the controller reads it (note "Trimmed offset with floating top nodes" for the bench). `signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 2` on 2026-12-26 (197 s, 336 core-seconds), with the seventh trim bit and the resized trim units, completed the nominal run and all five samples. offset_trimmed was met on every sample (worst 0.414 mV at the input, sample 4), offset_untrimmed at most 3.61 mV, and on nominal devices the range was 9.15 mV, the step 0.290 mV and the carry 0.289 mV at the pins. No completed run needed the late read. On nominal devices the driven deck took 28.6 to 32.0 core-seconds at slow_cold and fast_hot with the 300 ns clock and 33.1 (slow_cold) and 29.3 (fast_hot) with the new one, and the floating deck, which already read at the controller's time, 12.9 to 14.1 before and 14.4 to 14.7 after (each deck rerun alone with ngspice from the bench's run folder, 2026-12-26). Four runs stopped with "timestep too small" on their first solver setting and took their figures from a later one (nominal and sample 4 from setting 2, sample 1 from setting 3). The range row with margin applies at slow_cold only, and at ss_bcs the range is 0.5 % short of its 9.2 mV.
 
+The searches then went back to a 300 ns clock with a 225 ns high phase for the kept comparator, and a decision unresolved at the early read keeps the clock high until 813 ns after the rising edge, when the controller reads it (note "Comparator decisions in ngspice"). With the kept comparator (24u/0.45u pair, ia and ib held after the decision) and the trim units of bit 0's 3.02 fF shunt, `signoff sim benches/crossings.toml comparator_trim --corner ss_bcs --samples 5 -j 3` on 2026-12-26 (144 s, 391 core-seconds) completed the nominal run and all five samples, two of them on a later solver setting. offset_trimmed was at most 0.305 mV at the input, offset_untrimmed at most 2.20 mV, and on nominal devices the range was 9.39 mV, the step 0.298 mV and the carry 0.289 mV at the pins, with decisions of 110 to 115 ns. The other crossings of comparator_trim were not run again with this comparator.
+
 ## Earlier runs by hand
 
 The runs below, of 2026-12-25, came before that configuration. The unit decks then carried their corner in their `.lib`, `.temp` and `.param vdd` lines, and a copy of each was edited for each crossing and run with ngspice in batch mode, with the kit's OSDI modules loaded from a `.spiceinit`. Every run completed with no ngspice error.
