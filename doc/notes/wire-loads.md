@@ -16,6 +16,10 @@ Lengths follow the floorplan of the architecture: the array in the middle, its t
 | Net | Route | Metal, case | Length | Load |
 | --- | --- | --- | --- | --- |
 | ia, ib (comparator) | along the trim array (bit 5 spans 38 um and 50 um), beside its plates | Metal2, one neighbour | 55 um | 14.7 fF |
+| ia, ib (comparator) | drain strap across the common-centroid pair | Metal2, one neighbour | 15 um | 4.02 fF |
+| ia, ib (comparator) | to the latch inputs | Metal2, one neighbour | 10 um | 2.68 fF |
+| ia, ib (comparator) | to the detector, reset and hold switches | Metal2, alone | 10 um | 0.73 fF |
+| decided (comparator) | to the hold switches | Metal2, alone | 10 um | 0.73 fF |
 | lp, ln (comparator) | cross-coupled latch pair | Metal2, one neighbour | 10 um | 2.7 fF |
 | sa, sb (comparator) | latch sources | Metal2, alone | 5 um | 0.37 fF |
 | setp, setn (comparator) | latch to the SR latch | Metal2, alone | 10 um | 0.73 fF |
