@@ -50,9 +50,9 @@ CONTROLLER_SETTINGS = [
 
 # Short steps while the comparator decides: a source of breakpoints every 4 ns from 10 ns to 210 ns
 # after each clock fall, which holds the decision and the hold of ia and ib after it at every corner
-# (32 ns at fast_hot to 120 ns at slow_cold) with margin, keeps ngspice's steps there at 2 ns or less. ngspice cuts its step to a tenth of the spacing
-# after each breakpoint, so a 2 ns spacing cost twice the time points for steps of 1 ns or less. The
-# source drives only its own resistor. Without it, steps of 4 to 10 ns led into the decisions where
+# (32 ns at fast_hot to 120 ns at slow_cold) with margin, keeps ngspice's steps there at 2 ns or less.
+# ngspice cuts its step to a tenth of the spacing after each breakpoint, so a 2 ns spacing cost twice
+# the time points for steps of 1 ns or less. The source drives only its own resistor. Without it, steps of 4 to 10 ns led into the decisions where
 # ngspice stopped the conversions decks. Elsewhere the step may grow to CEILING, since between the
 # settling of the plates and the next clock edge no node moves faster than the leakage of the top nodes.
 # A 50 ns ceiling stopped the first setting at slow_cold with timestep too small at vref, at the last

@@ -264,13 +264,19 @@ def next_cycle():
     ]
 
 
+# output swing and latch split at the last time point, and whether either leaves the decision open
+LATCH_STATE = [
+    "let last = length(time) - 1",
+    "let swing = v(outp)[last] - v(outn)[last]",
+    "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+]
+UNRESOLVED = "(abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq (swing gt 0)) eq 0)"
+
+
 def read_decision():
     # the latch nodes are checked as well as the outputs, because the sr latch would
     # otherwise pass on the previous decision when the latch failed to resolve
-    return [
-        "let last = length(time) - 1",
-        "let swing = v(outp)[last] - v(outn)[last]",
-        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+    return LATCH_STATE + [
         "let decision = swing gt 0",
         "let agree = (split gt 0) eq decision",
         "if abs(swing) lt 0.5 * supply",
@@ -291,11 +297,8 @@ def held_late():
     edge 12 ns after the late read, and the next search cycle starts on the rise after that."""
     extra = SYSTEM_HIGH - SEARCH_HIGH
     skipped = math.ceil((extra + READ_BEFORE_FALL) / SEARCH_PERIOD)
-    return [
-        "let last = length(time) - 1",
-        "let swing = v(outp)[last] - v(outn)[last]",
-        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
-        "if (abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq (swing gt 0)) eq 0)",
+    return LATCH_STATE + [
+        f"if {UNRESOLVED}",
         "  echo LATE READ",
         f"  alter @vclock[pulse] = [ $&supply $&supply {SEARCH_DELAY} {EDGE} {EDGE} {SEARCH_HIGH} {SEARCH_PERIOD} ]",
         f"  let late = readout + {extra:.6g}",

@@ -175,8 +175,7 @@ def parse_bias_gains(text, gains):
         missing = [side for side in "pn" if side not in measured]
         if missing:
             raise BlockError(f"no gain at {difference:g} V for the {' and '.join(missing)} plates")
-        (p_to_p, p_to_n), (n_to_p, n_to_n) = measured["p"], measured["n"]
-        ratio = ((p_to_p - p_to_n) + (n_to_n - n_to_p)) / 2 / zero
+        ratio = (side_gain("p", *measured["p"]) + side_gain("n", *measured["n"])) / zero
         # a few tenths of a percent; more would mean a top node driven into a junction
         if not abs(ratio - 1) < 0.02:
             raise BlockError(f"input gain at {difference:g} V is {ratio:.4f} of that at zero")
@@ -203,15 +202,15 @@ def parse_capacitance(text):
     return found
 
 
+def side_gain(side, to_p, to_n):
+    """Share of the input gain of plates on one side, from their gains to topp and topn: p plates track +vid/2
+    and n plates -vid/2, then go to vcm."""
+    return (to_p - to_n) / 2 if side == "p" else (to_n - to_p) / 2
+
+
 def input_gain(gains):
-    """Gain from the differential input to topn - topp: the msb plates track +vid/2 and -vid/2, then go to vcm."""
-    total = 0.0
-    for bit in MSB_PLATES:
-        to_p, to_n = gains[f"bp{bit}"]
-        total += (to_p - to_n) / 2
-        to_p, to_n = gains[f"bn{bit}"]
-        total += (to_n - to_p) / 2
-    return total
+    """Gain from the differential input to topn - topp."""
+    return sum(side_gain(side, *gains[f"b{side}{bit}"]) for bit in MSB_PLATES for side in "pn")
 
 
 def differential_gain(gains):
@@ -254,12 +253,9 @@ def near_decision():
     """comparator_trim's read of a decision, counting the latch left undecided at the read instead of failing.
     A bisection only lands there with its input within microvolts of the offset, and whichever way it
     then goes, the offset stays inside its last interval."""
-    return [
-        "let last = length(time) - 1",
-        "let swing = v(outp)[last] - v(outn)[last]",
-        "let split = v(xcomp.ln)[last] - v(xcomp.lp)[last]",
+    return comparator_trim.LATCH_STATE + [
         "let decision = swing gt 0",
-        "if (abs(swing) lt 0.5 * supply) or (abs(split) lt 0.5 * supply) or (((split gt 0) eq decision) eq 0)",
+        f"if {comparator_trim.UNRESOLVED}",
         "  let unresolved = unresolved + 1",
         "end",
     ]
