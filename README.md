@@ -56,7 +56,7 @@ Each figure names its source: model (the real-number model of model/, with param
 | Comparator energy per decision | | 0.335 to 0.379 pJ | 0.312 to 0.344 pJ | 0.554 to 0.575 pJ | schematic | CI |
 | Comparator decision time | | 54 to 60 ns | 118 to 131 ns | 30 to 34 ns | schematic | CI |
 | Offset with the trim word held from -20 C to 85 C and back, at the input, worst of 20 and the nominal run each way | 0.977 mV | 0.991 mV | 1.148 mV | 1.048 mV | schematic, inputs driven | `make trim-drift CORNER=C`, 2026-12-26 (note "Trim word held across temperature"); a part stays within 0.977 mV only inside the recalibration interval below |
-| Wall time and processor time of `.ci/run` on 8 cores | 30 minutes, 200 core-minutes | 1707 s, 162.5 core-minutes at commit c8b0da0; 1612 s, 158.4 core-minutes at commit c239075, where two slow_cold runs of comparator_trim failed the bench's own log check | | | | clean-clone runs of 2026-12-26 (note "Simulation time of the whole circuit") |
+| Wall time and processor time of `.ci/run` on 8 cores | 30 minutes, 200 core-minutes | 1911 s, 182.5 core-minutes at commit b3c625f (30 minutes not met); 1707 s, 162.5 core-minutes at commit c8b0da0, with the same decks; 1612 s, 158.4 core-minutes at commit c239075, where two slow_cold runs of comparator_trim failed the bench's own log check | | | | clean-clone runs of 2026-12-26 (note "Simulation time of the whole circuit") |
 
 The top nodes leave the rails for a moment at the start of tracking after a full-scale step, when the plates leave the last code and kick each node by about 0.75 V, and the top switches and top_short bring them back to vcm well before the sampling instant. The LSB nodes stay inside the rails.
 

@@ -67,6 +67,9 @@ The whole of CI was then timed on a clean clone with the comparator's floating d
 | third clean clone, commit 40e5f83, the log check of the block runs mended | 2331 s | 219.5 core-minutes | 2130 s | 144 s |
 | clean clone of commit c239075: the kept comparator, the trim resized, the decision window back to 210 ns with a 25 ns ceiling, comparator_trim without its driven search | 1612 s | 158.4 core-minutes | 1392 s | 176 s |
 | clean clone of commit c8b0da0: the log check of comparator_trim mended for the two slow_cold samples that the run before failed | 1707 s | 162.5 core-minutes | 1458 s | 210 s |
+| clean clone of commit b3c625f: the same decks, with the benches' latch read and input-gain term shared | 1911 s | 182.5 core-minutes | 1665 s | 197 s |
+
+The last two runs simulate the same decks, every deck on the same solver setting, yet the conversions decks took 1341 to 1368 s in the last against about 1200 s before, and the wall time went from 1707 s to 1911 s, over the 30 minutes. signoff starts the conversions decks about five minutes after the model and comparator_trim samples, so they end the spec phase, and the machine's speed decides whether CI stays within 30 minutes. The 200 core-minutes held in every run. The cut that would give the wall time its margin is on the conversions decks themselves, which were not cut further here.
 
 The runs differ by up to 16 % with the same decks, so the machine's speed moves the figure by about as much as the margin. The 200 core-minutes are met in the first run and missed in the other two, and the wall time is 4 to 13 minutes over the 30 minutes aimed at, so the cost of CI is still open. signoff starts the model and comparator_trim samples before adc_dc (the model's first samples at 01:48 and the conversions decks at 01:54 in the first run), and the three conversions decks then run for about 23 minutes on a loaded machine, so they set the end of the spec phase. Starting adc_dc first is not a setting of signoff. The cut that remains is the controller deck from the state after calibration, above, and a shorter conversions deck.
 
