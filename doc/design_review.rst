@@ -142,7 +142,7 @@ The design review of the plan worked concrete cases through it against the speci
      - CI cost 317 core-minutes, about 160 minutes on a 2-core machine, past CI's limit of 120 minutes.
      - serious
      - One conversions deck a corner, with the eight points ordered so that the full-scale pair runs back to back. The planted top-switch fault is aimed at a row of its own on the model's INL at tt on nominal devices, one model run instead of 60. .ci/run prints its wall time and its processor time.
-     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes, 2550 s and 227.3, and 2331 s and 219.5 in the three runs before the cuts, then 1612 s and 158.4 core-minutes at commit c239075 1707 s and 162.5 core-minutes at commit c8b0da0 and 1911 s and 182.5 core-minutes at commit b3c625f with the same decks, so the 200 core-minutes hold and the 30 minutes do not hold with margin, after the conversions deck's 25 ns ceiling and 4 ns breakpoints, the controller deck's calibration at ngspice's default reltol, the model's loaded-array gains in two ac runs a difference and comparator_trim without its driven search (note "Simulation time of the whole circuit").
+     - .ci/run on a clean clone, 2026-12-26: 2029 s and 195.5 core-minutes, 2550 s and 227.3, and 2331 s and 219.5 in the three runs before the cuts, then 1612 s and 158.4 core-minutes at commit c239075, 1707 s and 162.5 core-minutes at commit c8b0da0, and 1911 s and 182.5 core-minutes at commit b3c625f with the same decks, so the 200 core-minutes hold and the 30 minutes do not hold with margin, after the conversions deck's 25 ns ceiling and 4 ns breakpoints, the controller deck's calibration at ngspice's default reltol, the model's loaded-array gains in two ac runs a difference and comparator_trim without its driven search (note "Simulation time of the whole circuit").
    * - R4-8
      - The trim search runs with the top nodes held at vcm, while in a conversion they float, and the trimmed offset was measured with the inputs driven through 1 kOhm, a third case.
      - minor
